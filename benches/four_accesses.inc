@@ -1,0 +1,39 @@
+* ---------------------------------------------------------------------------
+* four_accesses.inc      read 1, read 0, write 1 over 0, write 0 over 1
+* ---------------------------------------------------------------------------
+* Rows 0 and 1 are read and rows 2 and 3 written, back to back from t_start,
+* each cell starting at the opposite of what its access leaves in it.
+
+.param t_edge  = 50p
+.param vth     = {0.5*vdd}
+.param t_start = 11.25n
+
+* ---------------------------------------------------------------------------
+* stimulus
+* ---------------------------------------------------------------------------
+vclk    clk_a   0  pulse(0 {vdd} 1.25n {t_edge} {t_edge} {t_half-t_edge} {2*t_half})
+
+* co-simulation breakpoints
+* ngspice can take back a step that the co-simulated sequencer has already run
+* past, which Icarus stops on as a time reversal. A breakpoint 20 ps after each
+* clock event keeps that step shorter than the sequencer's 50 ps output delay.
+vbreak  cosim_bp 0 pulse(0 1 {t_half+t_edge/2+30p} 1p 1p {t_half/2} {t_half})
+rbreak  cosim_bp 0 1meg
+vrst    rst_a   0  pwl(0 0 6n 0 {6n+t_edge} {vdd})
+vreq    req_a   0  pwl(0 0 {t_start-t_half} 0 {t_start-t_half+t_edge} {vdd})
+
+vwe     we_a    0  pwl(0 0 {t_start+1.5*t_access} 0 {t_start+1.5*t_access+t_edge} {vdd})
+vrow0   row0_a  0  pulse(0 {vdd} {t_start+0.5*t_access} {t_edge} {t_edge} {t_access-t_edge} {2*t_access})
+vrow1   row1_a  0  pwl(0 0 {t_start+1.5*t_access} 0 {t_start+1.5*t_access+t_edge} {vdd})
+vrow2   row2_a  0  0
+vrow3   row3_a  0  0
+vdin    din_s   0  pwl(0 {vdd} {t_start+3*t_access} {vdd} {t_start+3*t_access+t_edge} 0)
+
+.include benches/column_rig.inc
+
+* a 1, a 0, then the opposite of what each write brings
+* the transient starts from these values (uic), so the MIM's node behind its
+* series resistor is set too
+.ic v(xcol.xcell0.sn)={vdd} v(xcol.xcell1.sn)=0 v(xcol.xcell2.sn)=0 v(xcol.xcell3.sn)={vdd}
+.ic v(xcol.xcell0.xstore.1)={vdd} v(xcol.xcell1.xstore.1)=0 v(xcol.xcell2.xstore.1)=0 v(xcol.xcell3.xstore.1)={vdd}
+

@@ -1,0 +1,60 @@
+* ---------------------------------------------------------------------------
+* control_buffers.sp      kit-cell drivers for the column control lines
+* ---------------------------------------------------------------------------
+
+.subckt control_buffers eq_in trim_in sense_in set_in lat_en_in csl_in iopre_in wen_in din_in
++ eq eq_b trim trim_b sense sense_b set lat_en lat_en_b csl iopre_b write_zero write_one vdd vss
+
+* equalize
+* inv_4 pair for 24 um of equalizer gate and its wire, so EQ is down within
+* 0.15 ns and the trim sees the whole tick after it. The lone inv_2 on eq_b
+* carries the 20 um of injection dummies.
+xeq1       eq_n       eq_in      vdd  vss  sg13g2_inv_4
+xeq2       eq         eq_n       vdd  vss  sg13g2_inv_4
+xeqb       eq_b       eq_in      vdd  vss  sg13g2_inv_2
+
+* trim switches
+* A complement pair is two inverters against one. The first of the two is
+* inv_4 and the lone one inv_1, so the one-stage path is as slow as the
+* two-stage one and the 50% crossings stay within 8 ps from tt to ss_cold.
+* inv_2 and inv_1 give 30 to 60 ps edges into a switch pair (about 8 fF).
+xtrim1     trim_n     trim_in    vdd  vss  sg13g2_inv_4
+xtrim2     trim       trim_n     vdd  vss  sg13g2_inv_2
+xtrimb     trim_b     trim_in    vdd  vss  sg13g2_inv_1
+
+* cross-couple switches
+* same loads and sizes as the trim switches
+xsense1    sense_n    sense_in   vdd  vss  sg13g2_inv_4
+xsense2    sense      sense_n    vdd  vss  sg13g2_inv_2
+xsenseb    sense_b    sense_in   vdd  vss  sg13g2_inv_1
+
+* set foot
+* buf_4 for the foot NMOS gate and wire (about 20 fF)
+xset       set        set_in     vdd  vss  sg13g2_buf_4
+
+* restore latch enables
+* lat_en_b carries the PMOS enable (about 25 fF against 15 fF on lat_en).
+* That extra load slows the one-stage path enough with inv_2 throughout,
+* within 18 ps of lat_en at ss_cold.
+xlat1      lat_n      lat_en_in  vdd  vss  sg13g2_inv_2
+xlat2      lat_en     lat_n      vdd  vss  sg13g2_inv_2
+xlatb      lat_en_b   lat_en_in  vdd  vss  sg13g2_inv_2
+
+* column select
+* SET falls and CSL rises on the same clock edge, so CSL is gated by the SET
+* line itself and rises only once the foot is off (0.12 ns later at fs_hot).
+* buf_2 for two transfer-gate NMOS (about 12 fF).
+xcslgate   csl_raw    set        csl_in     vdd  vss  sg13g2_nor2b_1
+xcsl       csl        csl_raw    vdd        vss  sg13g2_buf_2
+
+* I/O precharge
+* inv_2 for the precharge and equalize PMOS (about 15 fF)
+xiopre     iopre_b    iopre_in   vdd  vss  sg13g2_inv_2
+
+* write driver gates
+* The data bit is combined with wen here, so it may change at any time while
+* wen is low. Each output drives one 3 um pull-down (about 8 fF).
+xwzero     write_zero din_in     wen_in     vdd  vss  sg13g2_nor2b_1
+xwone      write_one  din_in     wen_in     vdd  vss  sg13g2_and2_1
+
+.ends control_buffers

@@ -1,0 +1,45 @@
+* ---------------------------------------------------------------------------
+* offset_trim_sa.sp      offset-trimming sense amplifier pair
+* ---------------------------------------------------------------------------
+
+.subckt offset_trim_sa bl blb trim trim_b sense sense_b set vdd vss
+
+* true and complement halves
+* Each half's trim switch feeds back to its own input, and its cross-couple
+* switch drives the other half's input.
+xtrue  bl   xt  xt  yt  xc  trim  trim_b  sense  sense_b  foot  vdd  vss  sense_half
+xcomp  blb  xc  xc  yc  xt  trim  trim_b  sense  sense_b  foot  vdd  vss  sense_half
+
+* set foot
+xfoot  foot  set  vss  vss  sg13_lv_nmos  w=2.0u  l=0.13u
+
+.ends offset_trim_sa
+
+* ---------------------------------------------------------------------------
+* One half of the pair. The trim switch ends on its own port (fb) so that the
+* loop-gain testbench can break the trim loop without copying the devices.
+* ---------------------------------------------------------------------------
+
+.subckt sense_half bl in fb out far trim trim_b sense sense_b foot vdd vss
+
+* coupling capacitor, top plate on the input
+xcc   in    bl       cap_cmim      w=6.3u   l=6.3u
+
+* inverter
+* long channel for a gain near 30 at the trip point, 110 uS at ss_cold
+xmp   out   in       vdd   vdd  sg13_lv_pmos  w=1.4u  l=0.3u
+xmn   out   in       vss   vss  sg13_lv_nmos  w=0.7u  l=0.3u
+
+* trim switch
+* sized for settling at ss_cold, where both devices sit near threshold
+xtn   out   trim     fb    vss  sg13_lv_nmos  w=0.8u  l=0.13u
+xtp   out   trim_b   fb    vdd  sg13_lv_pmos  w=0.8u  l=0.13u
+
+* cross-couple switch
+xsn   out   sense    far   vss  sg13_lv_nmos  w=1.0u  l=0.13u
+xsp   out   sense_b  far   vdd  sg13_lv_pmos  w=1.0u  l=0.13u
+
+* set device, gate-driven
+xset  bl    out      foot  vss  sg13_lv_nmos  w=1.0u  l=0.3u
+
+.ends sense_half

@@ -1,0 +1,34 @@
+* ---------------------------------------------------------------------------
+* wordline_driver.sp      VDD to VPP level shifter and wordline inverter
+* ---------------------------------------------------------------------------
+
+.subckt wordline_driver in wl vdd vpp vss
+
+* input inverter
+xinvp    in_b      in        vdd      vdd  sg13_lv_pmos  w=2.00u   l=0.13u
+xinvn    in_b      in        vss      vss  sg13_lv_nmos  w=1.00u   l=0.13u
+
+* cross-coupled loads
+* Narrow and 1 um long so that the cascoded pull-downs win at sf_cold with a
+* 3.6 V rail, and so that the contention current of each edge stays small.
+xloada   select_b  select    vpp      vpp  sg13_hv_pmos  w=0.30u   l=1.00u
+xloadb   select    select_b  vpp      vpp  sg13_hv_pmos  w=0.30u   l=1.00u
+
+* cascoded pull-downs
+* The input devices are lv because the cascode gates at VDD hold their drains
+* below VDD less one hv threshold. The cascodes carry only VDD of gate drive,
+* so they are four times the input width to hold WL to 50 % within 1 ns at sf_cold.
+xcasa    select_b  vdd       foota    vss  sg13_hv_nmos  w=4.00u   l=0.50u
+xina     foota     in        vss      vss  sg13_lv_nmos  w=1.50u   l=0.13u
+xcasb    select    vdd       footb    vss  sg13_hv_nmos  w=4.00u   l=0.50u
+xinb     footb     in_b      vss      vss  sg13_lv_nmos  w=1.50u   l=0.13u
+
+* wordline inverter
+* The pull-down is driven from in_b, so it turns on before select_b has risen
+* and WL falls one level-shifter delay earlier. The pull-up is kept at 0.4 um,
+* enough for one cell and 20 fF, because it conducts until select_b has risen.
+xoutp    wl        select_b  vpp      vpp  sg13_hv_pmos  w=0.40u   l=0.50u
+xoutc    wl        vdd       outfoot  vss  sg13_hv_nmos  w=2.00u   l=0.50u
+xoutn    outfoot   in_b      vss      vss  sg13_lv_nmos  w=1.00u   l=0.13u
+
+.ends wordline_driver

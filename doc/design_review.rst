@@ -1,0 +1,135 @@
+.. ---------------------------------------------------------------------------
+.. design_review.rst      findings against the column plan and their cover
+.. ---------------------------------------------------------------------------
+
+Design review
+=============
+
+The plan was reviewed before design work by reviewers who had no part in it and
+were given only the specification and the plan. They worked concrete cases by
+hand, and nothing was simulated at that stage. A second reading of the plan and
+the specification added cases C1 and C2. Each finding below has its failing
+case, its severity, the fix taken and the test or run that covers it. A cover
+marked *not built yet* stands in the pending list (signoff/pending).
+
+.. list-table:: Review findings
+   :header-rows: 1
+   :widths: 5 8 35 30 22
+
+   * - Id
+     - Severity
+     - Failing case
+     - Fix
+     - Covered by
+   * - R1
+     - fatal
+     - Set devices used as switches from the pair's outputs to the bitlines
+       short the coupling capacitors once the cross-couple closes, so the pair
+       becomes a plain latch on the bitlines. At tt with 20 mV of trip
+       mismatch a 15 mV stored 1 reads 0.
+     - The set NMOS are gate-driven by the pair's outputs, with drains on BL
+       and BLB and sources on a foot NMOS driven by its own sequencer output.
+     - offset bench at every corner (after-trim figure beside the before-trim
+       one); directed sense_core read with at least 20 mV of trip mismatch
+       and a 15 mV step.
+   * - R2
+     - fatal
+     - Set held through column select fights a write of the opposite data, so
+       every inverse-checkerboard write fails.
+     - SET is half a tick (tick 4 to 4.5) and ends before CSL rises. A
+       write has no set phase at all and opens CSL with SENSE.
+     - checkerboard bench writes each pattern over its inverse; the sequencer
+       test checks on every half tick that SET and CSL, and TRIM and SENSE,
+       are never high together.
+   * - R3
+     - major
+     - Pair inputs left floating while the latch swings the bitlines: at
+       fs_hot a coupling capacitor lifts an lv gate to about 1.75 V.
+     - The cross-couple stays closed from sense through restore and opens
+       before the next trim.
+     - cycle bench prints the largest lv device voltage; project row
+       lv_stress holds it within 1.5 V.
+   * - R4
+     - major
+     - The signal budget used typical Cs at ff_hot, took the 90 % restore loss
+       from VDD/2, left out channel charge and used a MIM pitch below the
+       rules. Stored 0 came to 52 to 57 mV against 60 mV.
+     - The budget takes each corner's capacitor model, the loss
+       ratio x (1 - level) x VDD, overlap and channel charge, and a pitch from
+       rules MIM.b and MIM.c.
+     - budget unit tests with a known answer (63.7 mV); hold bench at ff_hot,
+       as written and once with the cell preset to 90 % of its rail.
+   * - R5
+     - major
+     - The offset budget left out the latch term 2/(A-1), the Miller load on
+       the inverter input and the history term, and came to 9.6 mV at tt.
+     - Full expression in the budget, with A, k and the trip mismatch taken
+       from operating-point and mismatch runs at every corner.
+     - offset bench enters trim from a latched previous read and prints k, A,
+       the trip difference and the history difference for each sample.
+   * - R6
+     - major
+     - Sense time is set by the sequencer's ticks, so a pair 2.4 times slower
+       still meets it and the locked model agreement cannot see the pair.
+     - Project row model_resolve compares the pair's resolve time between
+       model and transistors, and the model's planted fault is aimed at the
+       pair.
+     - sense bench prints resolve_ns; model_resolve is not built yet.
+   * - R7
+     - major
+     - The worst row cycle is not at the five corners: restore of a 1 is
+       slowest at ss, 1.32 V, VPP 3.0 V and 105 C.
+     - The cycle rows run at -40 and 105 C and at 1.08 and 1.32 V at every
+       corner, with writes over the opposite data.
+     - cycle bench at those 20 conditions.
+   * - R8
+     - major
+     - VPP up to 3.6 V is 9 % over the hv rating at L 0.45 um, held by idle
+       drivers.
+     - hv devices at L 0.5 um or more, pull-downs cascoded with gates at VDD,
+       the remaining stress stated in the datasheet.
+     - cycle bench prints the largest hv and lv device voltages.
+   * - R9
+     - minor
+     - A 1.25 ns trim window after EQ fell was short of the trim time
+       constant at ss_cold.
+     - EQ falls a full tick before TRIM.
+     - trim_settle at every corner (trim_startup, 1 mV).
+   * - R10
+     - major
+     - CI time: a 1 ms hold with a running clock and a doubled model run put
+       the total at 150 to 220 CPU minutes.
+     - Clock stopped during holds, retention driven by PWL without the
+       sequencer, every run counted.
+     - CI prints each run's time and the total.
+   * - R11
+     - minor
+     - The before-trim figure was divided by k, and a pair with trim left out
+       cannot be run.
+     - VM_T - VM_C is printed without division.
+     - unit tests of the offset measurement: 10 mV prints 10 mV and the sign
+       flips with the sides.
+   * - C1
+     - major
+     - Nothing precharged the I/O lines or enabled a write driver. A write
+       leaves io high and iob low, the next read dumps about 160 mV against a
+       100 mV signal, and an NMOS gate lifts iob only to VDD - Vt.
+     - column_select holds an I/O precharge to VDD and NMOS write
+       pull-downs. The sequencer drives iopre (off from tick 3.5 until CSL
+       has closed) and wen, which the control buffers combine with the data
+       bit into one gate a side.
+     - every column bench runs the real precharge and write driver and counts
+       their energy.
+   * - C2
+     - major
+     - At ss_cold the pair regenerates with a time constant near 1 ns, so the
+       untrimmed set devices and latch may take the decision, and a bench
+       judged at the pair's outputs would not see it.
+     - Each offset trial is judged at the restored BL and BLB at the phase
+       table's edges, with mismatch in every device of the sense core. The
+       error budget carries the set pair referred to the input and compares
+       the latch's 3 sigma offset with the weakest bitline signal. The latch
+       enables a half tick (1.25 ns) after SENSE, and the pair resolves in
+       1.14 ns at ss_cold.
+     - offset bench at every corner; error budget; sense bench prints
+       resolve_ns.

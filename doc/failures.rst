@@ -1,0 +1,208 @@
+.. ---------------------------------------------------------------------------
+.. failures.rst      design failures met and their fixes
+.. ---------------------------------------------------------------------------
+
+Design failures
+===============
+
+Each note gives the failure as it was seen in simulation, its cause and the
+fix now in the design. All were met on schematic netlists.
+
+Sense core
+----------
+
+Trim settling at ss_cold
+   The trim settling error at ss_cold was 1.64 mV against the 1 mV limit. The
+   0.3 um trim switches sat near threshold on both devices at 1.08 V and -40 C,
+   so their resistance stretched the trim time constant. They are now 0.8 um,
+   which gives 0.89 mV with a phase margin of 68 degrees or more. The narrow
+   switch is kept as a planted fault.
+
+Equalizer too weak at ss_cold
+   The equalizer left 150 mV between BL and BLB at ss_cold, because its gate
+   is only VDD/2 above VBLP. The shorting device is now 16 um and the two
+   precharge devices 4 um, which leaves about 32 mV. The trim stores what
+   remains, and the error budget carries the common-mode part as a signal loss.
+
+Equalizer charge injection
+   As EQ fell, the channel and overlap charge of the 24 um of equalizer
+   moved both bitlines by about -43 mV at ff_hot. The trim stores the
+   difference, but the common-mode step moved the charge-sharing start and
+   cost signal. Dummy devices with source and drain on each bitline, driven by
+   eq_b, now take the charge back and leave under 10 mV.
+
+Offset budget without the untrimmed devices
+   The first offset budget held only the trimmed pair. The set devices and
+   the restore latch are untrimmed and act on the bitlines, so the budget now
+   carries the set pair referred to the input (about 2 mV) and the latch's
+   3 sigma offset, which is compared with the weakest bitline signal. The
+   offset bench judges each trial at the restored bitlines, with mismatch in
+   every device.
+
+Metastable bisection trial
+   The offset search stopped on a trial whose bitlines had not restored. The
+   trial nearest the flip point is metastable at the end of the access, as is
+   expected in a bisection, so search trials are judged by the sign of
+   BL - BLB. The directed read still requires a full restore.
+
+Bitcell
+-------
+
+Wordline coupling against a stored 0
+   The hold bench preset to 90 % of the rail gave 55 mV for a stored 0 at
+   ff_hot against the 60 mV limit. The budget had taken only the overlap of
+   the access device, while once it conducts its whole channel charge lands
+   on the bitline and the cell. The access device is now 0.5 um wide instead
+   of 0.6 um and the equalizer dummies remove the common-mode step, which
+   gives 62 mV.
+
+Wordline driver
+---------------
+
+Slow wordline fall
+   The wordline fell in 1.8 ns at tt and sf_cold while its pull-down was
+   driven from the level-shifter node, which rises only through the weak
+   cross-coupled PMOS. The pull-down is now driven from the input side through
+   an lv device under an hv cascode.
+
+Two-stage hv buffer
+   A second hv stage behind the level shifter rose in 1.6 to 1.9 ns at
+   sf_cold, because a cascoded NMOS with its gate at VDD gives only about
+   40 uA/um there. It was dropped.
+
+Wordline energy
+   The first driver took 1.09 pJ from VPP for each access at tt, most of it
+   contention in the level shifter and crowbar current in the output stage
+   while its pull-up turned off. The level-shifter loads are now 0.3/1.0 um,
+   the cascodes 4 um and the output pull-up 0.4 um, which gives 0.60 pJ with
+   the wordline still at 50 % within 0.71 ns at sf_cold.
+
+Column select
+-------------
+
+Floating write stack node
+   The write driver was two NMOS in series a side, wen over the data bit.
+   With wen low, a falling data bit kicked the middle node 0.25 V below
+   ground, which put 1.57 V across the wen device at 1.32 V. Each side is now
+   one 3 um NMOS whose gate is wen and the data bit combined in the control
+   buffers (nor2b and and2 cells), so there is no middle node.
+
+Write lost at sf_cold
+   A write over a latched pair failed at sf_cold with 1.5 um transfer gates
+   and 4 um write stacks, which lost to the latch PMOS. They are now 3 um and
+   6 um, which flip the pair in 0.95 ns.
+
+Sequencer and control lines
+---------------------------
+
+Write swung the bitlines twice
+   A write sensed and latched the old data first, and the write driver then
+   overturned the latch, so both bitlines went rail to rail twice. A write
+   over the opposite data took 2.30 pJ at tt. Writes now have no set phase
+   and open CSL with SENSE, a half tick before the latch, so the latch is set
+   by the new data. See Access energy below for the figures.
+
+SET and CSL on one edge
+   SET falls and CSL rises on the same half tick, so equal buffer paths left
+   no gap between them. CSL is now gated by the SET line itself through a
+   kit NOR cell, which gives 0.12 to 0.22 ns.
+
+Complement skew
+   Complement pairs built from an inv_1 against a lone inv_1 were 24 ps apart
+   at tt and 40 ps at ss_cold. An inv_4 first stage brings them within 8 ps.
+
+Benches
+-------
+
+Directed read on one seed
+   The directed read used a fixed seed whose trip mismatch fell below the
+   20 mV it requires once the inverter sizes moved. The bench now scans seeds
+   from 1 upwards for the first sample with at least 20 mV and puts the cell
+   on the side that the mismatch works against.
+
+Device stress bound
+   The first lv stress figure was the widest swing of any lv node, taken as
+   if every pair of nodes could meet on one device. That gave 2.2 V. The
+   cycle bench now takes the largest voltage between the terminals of each
+   lv device.
+
+Lost initial data at -40 C
+   The column's operating point failed at -40 C, and ngspice then starts the
+   transient from its own solution and drops the .ic values, so the preset
+   cells read back as 0. The column benches now start the transient from
+   their initial values (uic) with every supply at 0 V, and set the MIM
+   capacitor's inner node beside each storage node.
+
+Co-simulation time reversal
+   At 105 C and 1.32 V ngspice took back a time step after the co-simulated
+   sequencer had already run past it, and Icarus reported a time reversal.
+   The column benches cap the time step at 20 ps around the accesses, which
+   removed it at that condition.
+
+Operating point of the column
+   The column's operating point failed to converge with its latches, level
+   shifters and co-simulated sequencer. The column benches now ramp the
+   supplies from 0 V over 2 ns, so the operating point is the trivial one and
+   every latch settles in transient before the first access.
+
+Print step as time-step limit
+   ngspice caps the time step at the print step when no maximum is given, so a
+   1 ms retention deck with a 20 ps print step and the 10 us hold ran for many
+   minutes. Each deck now states its print step and maximum step, and the hold
+   bench's clock is two pulse trains of set length, so no clock edge falls
+   inside the hold.
+
+Access energy
+-------------
+
+The access energy limit (1.5 pJ at tt) is not met. The energy bench runs a
+read of a 1, a read of a 0, and writes of a 1 and a 0 over the opposite data,
+and integrates every column supply over each access. Each attempt is recorded
+with its figures from that bench at tt on schematic netlists.
+
+.. list-table:: Access energy attempts
+   :header-rows: 1
+   :widths: 8 42 25 25
+
+   * - Attempt
+     - Change
+     - Before (pJ)
+     - After (pJ)
+   * - 1
+     - Wordline driver resized (level-shifter loads 0.3/1.0 um, cascodes
+       4 um, output pull-up 0.4 um), VPP energy 1.09 to 0.60 pJ an access
+     - reads 2.06 to 2.2, writes about 2.75
+     - reads 1.61 and 1.70, writes 2.30 and 2.28
+   * - 2
+     - Writes without a set phase, CSL opened with SENSE
+     - writes 2.30 and 2.28
+     - writes 1.81 and 1.72, reads unchanged
+
+A run of the energy bench at tt with the column's VDD split by block gave
+the share of each supply for one access. The table gives the range over the
+four accesses.
+
+.. list-table:: Access energy by supply, tt, schematic
+   :header-rows: 1
+   :widths: 40 20
+
+   * - Supply
+     - pJ
+   * - VDD, sense core (inverters at their trip points, restore)
+     - 0.61 to 0.70
+   * - VDD, control buffers
+     - 0.26 to 0.35
+   * - VDD, column select and I/O precharge
+     - 0.09 to 0.12
+   * - VDD, row buffers and level-shifter inputs
+     - 0.04
+   * - VPP, wordline driver
+     - 0.60
+   * - VBLP
+     - 0.01 to 0.02
+
+The two sense inverters draw about 15 uA each at their trip points from the
+start of trim to SENSE, 0.3 to 0.4 pJ of the sense core's share. Halving
+their widths with the coupling capacitors was taken through the error budget
+only: it saves about 0.18 pJ, but the trim then needs 6 half ticks at
+ss_cold against the 5 it has, and the access would still be near 1.6 pJ.

@@ -1,0 +1,431 @@
+# ---------------------------------------------------------------------------
+# offset.py      sense amplifier offset by bisection on the bitline step
+# ---------------------------------------------------------------------------
+"""Sense-core offset decks and their results.
+
+Every trial runs two accesses, so that the one under test enters trim from
+the rails latched by the first. Offsets are in mV of BL - BLB, and a
+positive offset_after_mv is the step a stored 1 needs to read as 1.
+"""
+
+import math
+import os
+import pathlib
+import re
+import subprocess
+
+from ruttrimsense import phases
+
+# ---------------------------------------------------------------------------
+# search settings
+# ---------------------------------------------------------------------------
+SEARCH_LOW_MV = -40.0
+SEARCH_HIGH_MV = 40.0
+SEARCH_TRIALS = 9
+CALIBRATION_V = 0.02          # injection source swing for the small-signal trials
+PREVIOUS_V = 0.6              # injection source swing of the latching first read
+ACCESSES = 2
+EDGE_NS = 0.1
+CONTROL_OHMS = 200
+
+TRUE_IN, TRUE_OUT = "xcore.xsa.xt", "xcore.xsa.yt"
+COMP_IN, COMP_OUT = "xcore.xsa.xc", "xcore.xsa.yc"
+
+
+class MeasurementError(RuntimeError):
+    """A simulation result that is missing, garbled or out of range."""
+
+
+# ---------------------------------------------------------------------------
+# bench times
+# ---------------------------------------------------------------------------
+def access_ns():
+    return phases.ACCESS_HALF_TICKS * phases.HALF_TICK_NS
+
+
+def probe_times_ns():
+    """Sampling times within the access under test."""
+    start = (ACCESSES - 1) * access_ns()
+    trim_fall = phases.edges_ns("trim")[1]
+    wl_rise = phases.edges_ns("wl")[0]
+    sense_rise = phases.edges_ns("sense")[0]
+    lat_fall = phases.edges_ns("lat_en")[1]
+    return {
+        "store": start + trim_fall + 0.4,
+        "before": start + wl_rise - 0.05,
+        "sense": start + sense_rise - 0.05,
+        "end": start + lat_fall - 0.5,
+    }
+
+
+# ---------------------------------------------------------------------------
+# deck text
+# ---------------------------------------------------------------------------
+def pulse_points(name, level, accesses=ACCESSES):
+    """PWL points of one phase over the accesses, high at `level`."""
+    rise, fall = phases.edges_ns(name)
+    points = [(0.0, "0")]
+    for index in range(accesses):
+        start = index * access_ns()
+        high_from, high_to = start + rise, start + fall
+        if high_from == 0.0:
+            points = [(0.0, level)]
+        else:
+            points += [(high_from, "0"), (high_from + EDGE_NS, level)]
+        points += [(high_to, level), (high_to + EDGE_NS, "0")]
+    return points
+
+
+def complement_points(points, level):
+    flipped = {"0": level, level: "0"}
+    return [(time, flipped[value]) for time, value in points]
+
+
+def pwl(points):
+    return "pwl(" + " ".join(f"{time:.4f}n {value}" for time, value in points) + ")"
+
+
+def control_sources():
+    lines = []
+    for name in ("eq", "trim", "sense", "set", "lat_en"):
+        points = pulse_points(name, "{vdd}")
+        lines.append(f"v{name:<9} {name}_src   0  {pwl(points)}")
+        lines.append(f"r{name:<9} {name}_src   {name}  {CONTROL_OHMS}")
+        if name in ("eq", "trim", "sense", "lat_en"):
+            inverse = complement_points(points, "{vdd}")
+            lines.append(f"v{name}_b{' ' * (7 - len(name))} {name}_b_src 0  {pwl(inverse)}")
+            lines.append(f"r{name}_b{' ' * (7 - len(name))} {name}_b_src {name}_b  {CONTROL_OHMS}")
+    return lines
+
+
+def injection_source():
+    """Bitline step source: the latching read in the first access, the trial step in the last."""
+    first = phases.edges_ns("wl")[0]
+    last = first + (ACCESSES - 1) * access_ns()
+    return (f"vinj      inj_src  0  pwl(0 0 {first:.4f}n 0 {first + EDGE_NS:.4f}n {{previous}} "
+            f"{last:.4f}n {{previous}} {last + EDGE_NS:.4f}n {{previous+step}})")
+
+
+def circuit_text(root, header, netlist, cell_on_complement=False):
+    """Sense core with lumped bitlines, supplies, controls and the step injection.
+
+    The step goes on bench node bl. With cell_on_complement it reaches the
+    core's blb port, as for a cell on the complement bitline.
+    """
+    ports = "blb bl" if cell_on_complement else "bl blb"
+    root = pathlib.Path(root)
+    return "\n".join([
+        "sense core offset by bisection on the bitline step",
+        "",
+        f".include {header}",
+        f".include {netlist}",
+        f".include {root / 'cells' / 'sense_core.sp'}",
+        ".options method=gear reltol=1e-4",
+        ".param previous=0 step=0",
+        "",
+        "* supplies",
+        "vdd       vdd      0  {vdd}",
+        "vblp_src  vblp_s   0  {vdd/2}",
+        "rblp      vblp_s   vblp  100",
+        "",
+        "* controls",
+        *control_sources(),
+        "",
+        "* lumped bitlines",
+        "* 260 fF of wire and drains a side, plus the 35 fF injection capacitor",
+        "xcbl      bl       0  cap_cmim  w=13.2u  l=13.2u",
+        "xcblb     blb      0  cap_cmim  w=13.2u  l=13.2u",
+        "",
+        "* bitline step through a kit capacitor, matched on BLB",
+        injection_source(),
+        "rinj      inj_src  inj   1k",
+        "xcinj     inj      bl    cap_cmim  w=4.83u  l=4.83u",
+        "vinjb     injb_src 0  0",
+        "rinjb     injb_src injb  1k",
+        "xcinjb    injb     blb   cap_cmim  w=4.83u  l=4.83u",
+        "",
+        "* device under test",
+        f"xcore  {ports} eq eq_b vblp trim trim_b sense sense_b set lat_en lat_en_b vdd 0  sense_core",
+        "",
+    ])
+
+
+def measure_lines(label, full=True):
+    """Measures of one trial and the TRIAL line that reports them."""
+    times = probe_times_ns()
+    probes = [("xt0", TRUE_IN, 0.001), ("xc0", COMP_IN, 0.001),
+              ("xts", TRUE_IN, times["store"]), ("xcs", COMP_IN, times["store"])]
+    if full:
+        for when in ("before", "sense"):
+            probes += [(f"bl_{when}", "bl", times[when]), (f"blb_{when}", "blb", times[when]),
+                       (f"xt_{when}", TRUE_IN, times[when]), (f"yt_{when}", TRUE_OUT, times[when])]
+        probes += [("bl_end", "bl", times["end"]), ("blb_end", "blb", times["end"])]
+    lines = [f"meas tran {name} find v({node}) at={time:.4f}n" for name, node, time in probes]
+    values = " ".join(f"{name}=$&{name}" for name, _, _ in probes)
+    lines.append(f'echo "TRIAL {label} {values}"')
+    return lines
+
+
+def control_text():
+    stop_full = ACCESSES * access_ns()
+    stop_store = probe_times_ns()["store"] + 0.1
+    tran_full = f"tran 20p {stop_full:.4f}n"
+    lines = [
+        ".control",
+        "set num_threads=1",
+        f"save v(bl) v(blb) v({TRUE_IN}) v({TRUE_OUT}) v({COMP_IN}) v({COMP_OUT})",
+        "",
+        "* small-signal trials after a latched 0",
+        f"alterparam previous = {-PREVIOUS_V}",
+        f"alterparam step = {CALIBRATION_V}",
+        "reset",
+        tran_full,
+        *measure_lines("up"),
+        "let split_up = (bl_sense - blb_sense) - (bl_before - blb_before)",
+        'set split_up = "$&split_up"',
+        "destroy all",
+        f"alterparam step = {-CALIBRATION_V}",
+        "reset",
+        tran_full,
+        *measure_lines("down"),
+        "let split_down = (bl_sense - blb_sense) - (bl_before - blb_before)",
+        'set split_down = "$&split_down"',
+        "destroy all",
+        "",
+        "* trim entered after a latched 1",
+        f"alterparam previous = {PREVIOUS_V}",
+        "alterparam step = 0",
+        "reset",
+        f"tran 20p {stop_store:.4f}n",
+        *measure_lines("history", full=False),
+        "destroy all",
+        "",
+        "* bisection on the bitline step, after a latched 0",
+        f"alterparam previous = {-PREVIOUS_V}",
+        f"let ratio = ($split_up - $split_down) / {2 * CALIBRATION_V}",
+        'set ratio = "$&ratio"',
+        'echo "RATIO $ratio"',
+        f"set low = {SEARCH_LOW_MV}",
+        f"set high = {SEARCH_HIGH_MV}",
+        f"repeat {SEARCH_TRIALS}",
+        "  let middle = ($low + $high) / 2",
+        '  set middle = "$&middle"',
+        "  let amplitude = middle / 1000 / $ratio",
+        "  alterparam step = $&amplitude",
+        "  reset",
+        f"  {tran_full}",
+        *("  " + line for line in measure_lines("search $middle")),
+        "  if bl_end > blb_end",
+        '    set high = "$middle"',
+        "  else",
+        '    set low = "$middle"',
+        "  end",
+        "  destroy all",
+        "end",
+        ".endc",
+        ".end",
+    ]
+    return "\n".join(lines) + "\n"
+
+
+def deck_text(root, header, netlist):
+    return circuit_text(root, header, netlist) + control_text()
+
+
+# ---------------------------------------------------------------------------
+# log reading
+# ---------------------------------------------------------------------------
+ERROR_LINE = re.compile(r"^\s*(error\b|fatal\b)|timestep too small|simulation\(s\) aborted|no such variable",
+                        re.IGNORECASE | re.MULTILINE)
+
+
+def parse_trials(text):
+    """TRIAL lines of a log as a list of (label words, {name: value})."""
+    errors = ERROR_LINE.findall(text)
+    if errors:
+        raise MeasurementError(f"ngspice reported {len(errors)} error line(s)")
+    trials = []
+    for line in text.splitlines():
+        if not line.startswith("TRIAL "):
+            continue
+        words = line.split()[1:]
+        label = [word for word in words if "=" not in word]
+        values = {}
+        for word in words:
+            if "=" not in word:
+                continue
+            name, _, number = word.partition("=")
+            try:
+                values[name] = float(number)
+            except ValueError:
+                raise MeasurementError(f"garbled value in: {line}") from None
+            if not math.isfinite(values[name]):
+                raise MeasurementError(f"non-finite value in: {line}")
+        trials.append((label, values))
+    return trials
+
+
+def trip_difference_mv(true_volts, complement_volts):
+    """Trip point of the true inverter minus that of the complement, in mV."""
+    return (true_volts - complement_volts) * 1e3
+
+
+def bisect(reads_one, low, high, count):
+    """Step at which reads_one(step) turns true, searched over [low, high] in count trials."""
+    if not low < high or count < 1:
+        raise ValueError("empty search range")
+    for _ in range(count):
+        middle = (low + high) / 2
+        if reads_one(middle):
+            high = middle
+        else:
+            low = middle
+    return (low + high) / 2
+
+
+def replay_search(search_trials, low=SEARCH_LOW_MV, high=SEARCH_HIGH_MV, count=SEARCH_TRIALS):
+    """Threshold from the logged search trials, checking that they follow the bisection."""
+    if len(search_trials) != count:
+        raise MeasurementError(f"{len(search_trials)} search trials logged, {count} expected")
+    pending = list(search_trials)
+
+    def reads_one(step):
+        logged_step, bl_end, blb_end = pending.pop(0)
+        if abs(logged_step - step) > 1e-6 * max(1.0, abs(step)):
+            raise MeasurementError(f"search trial at {logged_step} mV, bisection expected {step} mV")
+        return bl_end > blb_end
+
+    threshold = bisect(reads_one, low, high, count)
+    resolution = (high - low) / 2 ** count
+    if threshold - low < resolution or high - threshold < resolution:
+        raise MeasurementError(f"read flips outside the {low} to {high} mV search range")
+    return threshold
+
+
+def restored_one(bl_end, blb_end, vdd):
+    """A read of 1 restored to 80% of the supply or more."""
+    return bl_end - blb_end >= 0.8 * vdd
+
+
+def figures(text):
+    """Figures of one sample from the ngspice log."""
+    trials = parse_trials(text)
+    by_label = {" ".join(label): values for label, values in trials}
+    for needed in ("up", "down", "history"):
+        if needed not in by_label:
+            raise MeasurementError(f"trial '{needed}' missing from the log")
+    up, down, history = by_label["up"], by_label["down"], by_label["history"]
+
+    for values in (down, history, *(v for l, v in trials if l[0] == "search")):
+        for name in ("xt0", "xc0"):
+            if abs(values[name] - up[name]) > 1e-6:
+                raise MeasurementError("trip points differ between trials, so the mismatch was not kept")
+
+    input_swing = (up["xt_sense"] - up["xt_before"]) - (down["xt_sense"] - down["xt_before"])
+    output_swing = (up["yt_sense"] - up["yt_before"]) - (down["yt_sense"] - down["yt_before"])
+    bitline_swing = (up["bl_sense"] - up["bl_before"]) - (down["bl_sense"] - down["bl_before"])
+    if bitline_swing <= 0 or input_swing <= 0:
+        raise MeasurementError("the calibration step did not reach the input")
+
+    search = []
+    for label, values in trials:
+        if label[0] == "search":
+            search.append((float(label[1]), values["bl_end"], values["blb_end"]))
+
+    return {
+        "offset_after_mv": replay_search(search),
+        "offset_before_mv": trip_difference_mv(up["xts"], up["xcs"]),
+        "k": input_swing / bitline_swing,
+        "gain": -output_swing / input_swing,
+        "trip_diff_mv": trip_difference_mv(up["xt0"], up["xc0"]),
+        "history_mv": trip_difference_mv(history["xts"], history["xcs"]) - trip_difference_mv(up["xts"], up["xcs"]),
+    }
+
+
+# ---------------------------------------------------------------------------
+# running
+# ---------------------------------------------------------------------------
+def run_ngspice(deck, folder, name):
+    folder = pathlib.Path(folder)
+    path = folder / f"{name}.sp"
+    path.write_text(deck)
+    done = subprocess.run(["ngspice", "-b", str(path)], cwd=folder, capture_output=True, text=True)
+    log = done.stdout + done.stderr
+    (folder / f"{name}.log").write_text(log)
+    if done.returncode != 0:
+        raise MeasurementError(f"ngspice exited with {done.returncode}, see {name}.log")
+    return log
+
+
+def environment():
+    names = ("SIGNOFF_HEADER", "SIGNOFF_NETLIST", "SIGNOFF_DIR", "SIGNOFF_VDD")
+    missing = [name for name in names if not os.environ.get(name)]
+    if missing:
+        raise MeasurementError("not run by signoff: " + ", ".join(missing) + " unset")
+    return {name: os.environ[name] for name in names}
+
+
+def main():
+    settings = environment()
+    deck = deck_text(pathlib.Path.cwd(), settings["SIGNOFF_HEADER"], settings["SIGNOFF_NETLIST"])
+    log = run_ngspice(deck, settings["SIGNOFF_DIR"], "offset")
+    for name, value in figures(log).items():
+        print(f"{name} = {value:.4f}")
+
+
+# ---------------------------------------------------------------------------
+# directed read with a large trip mismatch
+# ---------------------------------------------------------------------------
+MISMATCH_LIBRARY = re.compile(r"^(\.lib\s+\S+\s+)(mos_\w+?|res_\w+?|cap_\w+?|hbt_\w+?)(_mismatch)?\s*$", re.MULTILINE)
+
+
+def mismatch_header(text, seed):
+    """A header with the kit's mismatch sections and the given seed."""
+    text = MISMATCH_LIBRARY.sub(lambda match: f"{match[1]}{match[2]}_mismatch", text)
+    text, count = re.subn(r"(?m)^\.option\s+seed=\d+", f".option seed={seed}", text)
+    if count != 1:
+        raise MeasurementError("header holds no .option seed line")
+    return text
+
+
+def trip_control_text():
+    """Operating point with both trim loops closed, for a seed scan."""
+    return "\n".join([
+        ".control",
+        "set num_threads=1",
+        "save v(bl) v(blb) v(" + TRUE_IN + ") v(" + COMP_IN + ")",
+        "tran 1p 2p",
+        *measure_lines("trip", full=False)[:2],
+        'echo "TRIAL trip xt0=$&xt0 xc0=$&xc0"',
+        ".endc",
+        ".end",
+    ]) + "\n"
+
+
+def read_control_text(step_mv):
+    """Calibration trials, then one read of the given bitline step after a latched 0."""
+    text = control_text()
+    head = text[:text.index("* trim entered after a latched 1")]
+    tran_full = f"tran 20p {ACCESSES * access_ns():.4f}n"
+    return head + "\n".join([
+        f"alterparam previous = {-PREVIOUS_V}",
+        f"let amplitude = {step_mv / 1000} / (($split_up - $split_down) / {2 * CALIBRATION_V})",
+        "alterparam step = $&amplitude",
+        "reset",
+        tran_full,
+        *measure_lines(f"read {step_mv}"),
+        ".endc",
+        ".end",
+    ]) + "\n"
+
+
+def read_figures(text, vdd, cell_on_complement=False):
+    """Bit read on bench node bl, and the trip point of its side less the other side's."""
+    trials = {" ".join(label[:1]): values for label, values in parse_trials(text)}
+    if "read" not in trials or "up" not in trials:
+        raise MeasurementError("read trial missing from the log")
+    read = trials["read"]
+    return {
+        "read_bit": 1 if restored_one(read["bl_end"], read["blb_end"], vdd) else 0,
+        "trip_mismatch_mv": (-1 if cell_on_complement else 1) * trip_difference_mv(read["xt0"], read["xc0"]),
+    }

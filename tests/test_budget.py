@@ -1,0 +1,95 @@
+# ---------------------------------------------------------------------------
+# test_budget.py      error budget arithmetic
+# ---------------------------------------------------------------------------
+
+import pytest
+
+from ruttrimsense import budget, spice
+
+
+# known signal
+# Cs 45 fF, Cbl 260 fF, 1.08 V, cell at 90 % of its rail: 63.7 mV before
+# droop, coupling and imbalance
+def test_signal_known_answer():
+    assert budget.signal_mv(45e-15, 260e-15, 1.08, 0.90) == pytest.approx(63.7, abs=0.1)
+
+
+def test_shortfall_taken_from_vdd_not_half():
+    ratio = 45 / 305
+    halved = 1e3 * ratio * (1.08 / 2 - 0.1 * 1.08 / 2)
+    assert abs(budget.signal_mv(45e-15, 260e-15, 1.08, 0.90) - halved) > 7
+
+
+def test_signal_loses_droop_coupling_and_imbalance():
+    base = budget.signal_mv(70e-15, 310e-15, 1.08, 0.90)
+    worse = budget.signal_mv(70e-15, 310e-15, 1.08, 0.90, droop_v=0.010, coupling_v=0.005, imbalance_v=0.002)
+    ratio = 70 / 380
+    assert base - worse == pytest.approx(1e3 * (ratio * 0.010 + 0.005 + 0.002), rel=1e-6)
+
+
+# corner capacitor models
+def test_fast_corner_takes_best_case_mim():
+    table = budget.corners()
+    assert table["ff_hot"]["cap"] == "bcs"
+    area = budget.MIM_AREA_F_PER_UM2 * 6.85 ** 2
+    edge = budget.mim_f(6.85, "typ") - area
+    assert budget.mim_f(6.85, "bcs") == pytest.approx(0.9 * area + edge, rel=1e-9)
+    assert budget.mim_f(6.85, "bcs") < 0.92 * budget.mim_f(6.85, "typ")
+
+
+def test_rule_based_pitch():
+    assert budget.cell_pitch_um() == pytest.approx(6.85 + 0.60)
+    assert budget.bitline_length_um() == pytest.approx(128 * 7.45)
+
+
+# offset expression
+def test_residual_offset_plan_figures():
+    # A near 20, k near 0.6 and 18 mV of trip mismatch leave about 3.1 mV
+    assert 1e3 * budget.residual_offset_v(18e-3, 20, 0.6) == pytest.approx(3.16, abs=0.05)
+
+
+def test_residual_grows_as_k_and_gain_fall():
+    nominal = budget.residual_offset_v(18e-3, 20, 0.6)
+    assert budget.residual_offset_v(18e-3, 20, 0.3) == pytest.approx(2 * nominal)
+    assert budget.residual_offset_v(18e-3, 5, 0.6) > 2 * nominal
+
+
+def test_miller_load_lowers_k():
+    plain = budget.coupling_ratio(60e-15, 3e-15, 0.0, 20, 3e-15)
+    loaded = budget.coupling_ratio(60e-15, 3e-15, 1e-15, 20, 3e-15)
+    assert plain == pytest.approx(60 / 66)
+    assert loaded == pytest.approx(60 / 87)
+
+
+def test_history_term():
+    assert budget.history_v(budget.DESIGN, 0.5) == pytest.approx(1.0e-3)
+
+
+def test_half_ticks_round_up():
+    assert budget.half_ticks_for(1.25e-9) == 1
+    assert budget.half_ticks_for(1.26e-9) == 2
+    assert budget.half_ticks_for(6.0e-9) == 5
+
+
+# ngspice output
+def test_parse_reads_values():
+    assert spice.parse("leak_one = 1.5e-15\nsplit = -2\n") == {"leak_one": 1.5e-15, "split": -2.0}
+
+
+def test_parse_fails_on_error_line():
+    with pytest.raises(spice.SpiceError):
+        spice.parse("Error: unknown subckt\nleak_one = 1e-15\n")
+
+
+def test_parse_fails_on_empty_output():
+    with pytest.raises(spice.SpiceError):
+        spice.parse("Circuit: leak\nno. of data rows : 1\n")
+
+
+def test_signal_items_use_the_corner_capacitor():
+    figures = {"drain_f": 0.3e-15, "leak_one_a": 0.0, "leak_zero_a": 0.0, "eq_offset_v": 0.0, "eq_split_v": 0.0}
+    table = budget.corners()
+    fast = budget.signal_items(budget.DESIGN, table["ff_hot"], figures)
+    typical = dict(table["ff_hot"], cap="typ")
+    assert fast["cs_ff"] == pytest.approx(1e15 * budget.mim_f(6.85, "bcs"))
+    assert fast["signal_zero_mv"] < budget.signal_items(budget.DESIGN, typical, figures)["signal_zero_mv"] - 3

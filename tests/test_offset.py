@@ -1,0 +1,163 @@
+# ---------------------------------------------------------------------------
+# test_offset.py      offset bench measurement code
+# ---------------------------------------------------------------------------
+
+import re
+import subprocess
+import sys
+
+import pytest
+
+from ruttrimsense import offset
+
+VDD = 1.2
+
+
+# ---------------------------------------------------------------------------
+# synthetic logs
+# ---------------------------------------------------------------------------
+def trial_line(label, **values):
+    return "TRIAL " + label + " " + " ".join(f"{name}={value}" for name, value in values.items())
+
+
+def synthetic_log(threshold_mv=3.0, true_trip=0.510, complement_trip=0.500, history_shift=0.0,
+                  k=0.6, gain=25.0, ratio=0.1):
+    """A log as the deck writes it, for a pair with known figures."""
+    trips = dict(xt0=true_trip, xc0=complement_trip, xts=true_trip, xcs=complement_trip)
+    lines = []
+    for label, sign in (("up", 1), ("down", -1)):
+        bitline = sign * ratio * offset.CALIBRATION_V
+        lines.append(trial_line(
+            label, **trips,
+            bl_before=0.6, blb_before=0.6, xt_before=true_trip, yt_before=true_trip,
+            bl_sense=0.6 + bitline, blb_sense=0.6,
+            xt_sense=true_trip + k * bitline, yt_sense=true_trip - gain * k * bitline,
+            bl_end=VDD if sign > 0 else 0.0, blb_end=0.0 if sign > 0 else VDD))
+    lines.append(trial_line("history", xt0=true_trip, xc0=complement_trip,
+                            xts=true_trip + history_shift, xcs=complement_trip))
+    lines.append(f"RATIO {ratio}")
+
+    def reads_one(step):
+        one = step > threshold_mv
+        lines.append(trial_line(f"search {step:g}", **trips, bl_end=VDD if one else 0.0, blb_end=0.0 if one else VDD))
+        return one
+
+    offset.bisect(reads_one, offset.SEARCH_LOW_MV, offset.SEARCH_HIGH_MV, offset.SEARCH_TRIALS)
+    return "\n".join(lines) + "\n"
+
+
+# ---------------------------------------------------------------------------
+# known answers
+# ---------------------------------------------------------------------------
+def test_trip_difference_keeps_value_and_sign():
+    assert offset.trip_difference_mv(0.510, 0.500) == pytest.approx(10.0)
+    assert offset.trip_difference_mv(0.500, 0.510) == pytest.approx(-10.0)
+
+
+def test_offset_before_is_not_divided_by_k():
+    figures = offset.figures(synthetic_log(true_trip=0.510, complement_trip=0.500, k=0.5))
+    assert figures["offset_before_mv"] == pytest.approx(10.0)
+    assert figures["trip_diff_mv"] == pytest.approx(10.0)
+    swapped = offset.figures(synthetic_log(true_trip=0.500, complement_trip=0.510, k=0.5))
+    assert swapped["offset_before_mv"] == pytest.approx(-10.0)
+
+
+@pytest.mark.parametrize("threshold", [-17.3, 0.0, 4.2, 31.0])
+def test_bisection_finds_a_synthetic_threshold(threshold):
+    found = offset.bisect(lambda step: step > threshold, -40.0, 40.0, 9)
+    assert found == pytest.approx(threshold, abs=80.0 / 2 ** 9)
+
+
+def test_figures_from_a_synthetic_log():
+    figures = offset.figures(synthetic_log(threshold_mv=-6.0, k=0.6, gain=25.0, history_shift=0.0005))
+    assert figures["offset_after_mv"] == pytest.approx(-6.0, abs=0.2)
+    assert figures["k"] == pytest.approx(0.6, rel=1e-6)
+    assert figures["gain"] == pytest.approx(25.0, rel=1e-6)
+    assert figures["history_mv"] == pytest.approx(0.5, rel=1e-6)
+
+
+def test_history_sign_follows_the_previous_read():
+    assert offset.figures(synthetic_log(history_shift=-0.002))["history_mv"] == pytest.approx(-2.0)
+
+
+# ---------------------------------------------------------------------------
+# bad input
+# ---------------------------------------------------------------------------
+def test_missing_log_fails():
+    with pytest.raises(offset.MeasurementError):
+        offset.figures("")
+
+
+def test_garbled_value_fails():
+    log = synthetic_log().replace("xts=0.51", "xts=0.5x1", 1)
+    with pytest.raises(offset.MeasurementError):
+        offset.figures(log)
+
+
+def test_missing_search_trial_fails():
+    lines = synthetic_log().splitlines()
+    last_search = max(index for index, line in enumerate(lines) if line.startswith("TRIAL search"))
+    with pytest.raises(offset.MeasurementError):
+        offset.figures("\n".join(lines[:last_search]))
+
+
+def test_ngspice_error_fails():
+    with pytest.raises(offset.MeasurementError):
+        offset.figures(synthetic_log() + "Error: &bl_end: no such variable.\n")
+
+
+def test_threshold_outside_the_range_fails():
+    with pytest.raises(offset.MeasurementError):
+        offset.figures(synthetic_log(threshold_mv=55.0))
+
+
+def test_unresolved_trial_at_the_threshold_counts_by_sign():
+    lines = synthetic_log(threshold_mv=3.0).splitlines()
+    last = max(index for index, line in enumerate(lines) if line.startswith("TRIAL search"))
+    lines[last] = re.sub(r"bl_end=(\S+) blb_end=(\S+)",
+                         lambda match: "bl_end=0.62 blb_end=0.58" if float(match[1]) > float(match[2])
+                         else "bl_end=0.58 blb_end=0.62", lines[last])
+    assert offset.figures("\n".join(lines))["offset_after_mv"] == pytest.approx(3.0, abs=0.2)
+
+
+def test_mismatch_redrawn_between_trials_fails():
+    log = synthetic_log().replace("TRIAL down xt0=0.51", "TRIAL down xt0=0.52", 1)
+    with pytest.raises(offset.MeasurementError):
+        offset.figures(log)
+
+
+def test_bench_outside_signoff_exits_nonzero(tmp_path):
+    environment = {"PATH": "/usr/bin:/bin"}
+    done = subprocess.run([sys.executable, "benches/offset.py"], env=environment, capture_output=True, text=True)
+    assert done.returncode != 0
+    assert "=" not in done.stdout
+
+
+# ---------------------------------------------------------------------------
+# directed read
+# ---------------------------------------------------------------------------
+def test_mismatch_header_switches_sections_and_seed():
+    header = (".lib /kit/cornerMOSlv.lib mos_tt\n.lib /kit/cornerCAP.lib cap_typ_mismatch\n"
+              ".lib /kit/cornerDIO.lib dio_tt\n.option seed=1 \n")
+    text = offset.mismatch_header(header, 77)
+    assert "mos_tt_mismatch" in text
+    assert "cap_typ_mismatch\n" in text and "_mismatch_mismatch" not in text
+    assert "dio_tt\n" in text
+    assert ".option seed=77" in text
+
+
+def test_read_bit_follows_the_restored_bitlines():
+    one = trial_line("read 15", xt0=0.525, xc0=0.500, xts=0.5, xcs=0.5, bl_end=VDD, blb_end=0.0)
+    zero = trial_line("read 15", xt0=0.500, xc0=0.525, xts=0.5, xcs=0.5, bl_end=0.0, blb_end=VDD)
+    up = trial_line("up", xt0=0.5, xc0=0.5)
+    assert offset.read_figures(up + "\n" + one, VDD) == {"read_bit": 1, "trip_mismatch_mv": pytest.approx(25.0)}
+    assert offset.read_figures(up + "\n" + zero, VDD) == {"read_bit": 0, "trip_mismatch_mv": pytest.approx(-25.0)}
+    unresolved = one.replace(f"bl_end={VDD} blb_end=0.0", "bl_end=0.7 blb_end=0.5")
+    assert offset.read_figures(up + "\n" + unresolved, VDD)["read_bit"] == 0
+
+
+def test_trip_mismatch_sign_follows_the_read_side():
+    read = trial_line("read 15", xt0=0.500, xc0=0.520, xts=0.5, xcs=0.5, bl_end=VDD, blb_end=0.0)
+    up = trial_line("up", xt0=0.5, xc0=0.5)
+    assert offset.read_figures(up + "\n" + read, VDD)["trip_mismatch_mv"] == pytest.approx(-20.0)
+    assert offset.read_figures(up + "\n" + read, VDD, cell_on_complement=True)["trip_mismatch_mv"] == pytest.approx(20.0)

@@ -1,0 +1,52 @@
+# ---------------------------------------------------------------------------
+# test_phases.py      phase table and its generated files
+# ---------------------------------------------------------------------------
+
+import pathlib
+
+from ruttrimsense import phases
+
+ROOT = pathlib.Path(__file__).resolve().parent.parent
+
+
+def test_generated_files_are_current():
+    assert (ROOT / "rtl" / "phases.svh").read_text() == phases.svh_text()
+    assert (ROOT / "benches" / "phases.inc").read_text() == phases.spice_text()
+
+
+def overlap(first, second):
+    (rise_a, fall_a), (rise_b, fall_b) = phases.PHASES[first], phases.PHASES[second]
+    return max(rise_a, rise_b) < min(fall_a, fall_b)
+
+
+def test_set_and_csl_never_overlap():
+    assert not overlap("set", "csl")
+
+
+def test_trim_and_sense_never_overlap():
+    assert not overlap("trim", "sense")
+
+
+def test_eq_falls_a_full_tick_before_trim():
+    assert phases.PHASES["trim"][1] - phases.PHASES["eq"][1] >= 2
+
+
+def test_precharge_off_around_csl():
+    off_from, off_to = phases.PHASES["iopre"][1], phases.PHASES["iopre"][0]
+    for name in ("csl", "csl_write"):
+        csl_rise, csl_fall = phases.PHASES[name]
+        assert off_from < csl_rise and off_to > csl_fall
+
+
+def test_write_pull_downs_within_write_csl():
+    wen_rise, wen_fall = phases.PHASES["wen"]
+    csl_rise, csl_fall = phases.PHASES["csl_write"]
+    assert csl_rise <= wen_rise and wen_fall <= csl_fall
+
+
+def test_write_csl_before_latch():
+    assert phases.PHASES["csl_write"][0] < phases.PHASES["lat_en"][0]
+
+
+def test_edges_in_ns():
+    assert phases.edges_ns("wl") == (7.5, 17.5)

@@ -1,0 +1,53 @@
+# ---------------------------------------------------------------------------
+# test_rtl.py      sequencer reset test and its planted fault
+# ---------------------------------------------------------------------------
+
+import pathlib
+import shutil
+import subprocess
+
+import pytest
+
+ROOT = pathlib.Path(__file__).resolve().parent.parent
+FAULTS = [ROOT / "tests" / "faults" / "set_into_csl.patch"]
+COPIED = ["Makefile", "rtl", "ruttrimsense", "tests/rtl", "tests/faults"]
+
+
+def run_make(root, target):
+    return subprocess.run(["make", "-C", str(root), target], capture_output=True, text=True)
+
+
+def copy_project(destination):
+    for name in COPIED:
+        source = ROOT / name
+        if source.is_dir():
+            shutil.copytree(source, destination / name, ignore=shutil.ignore_patterns("__pycache__"))
+        else:
+            shutil.copy2(source, destination / name)
+
+
+def test_reset_test_passes():
+    result = run_make(ROOT, "test-rtl")
+    assert result.returncode == 0, result.stdout + result.stderr
+    assert "reset_unknown_outputs = 0" in result.stdout
+    assert " 0 failed" in result.stdout
+
+
+def test_sequencer_builds_for_cosim():
+    result = run_make(ROOT, "rtl")
+    assert result.returncode == 0, result.stdout + result.stderr
+    assert (ROOT / "build" / "rtl" / "sequencer.vvp").is_file()
+
+
+@pytest.mark.parametrize("patch", FAULTS, ids=lambda path: path.stem)
+def test_planted_fault_is_caught(patch, tmp_path):
+    assert patch.read_text().lower().startswith("deliberate test bug")
+    copy_project(tmp_path)
+    applied = subprocess.run(["patch", "-p1", "-i", str(patch)], cwd=tmp_path,
+                             capture_output=True, text=True)
+    assert applied.returncode == 0, applied.stdout + applied.stderr
+
+    result = run_make(tmp_path, "test-rtl")
+    assert result.returncode != 0
+    assert "FAIL" in result.stdout
+    assert "SET and CSL high together" in result.stdout
