@@ -93,3 +93,30 @@ def test_signal_items_use_the_corner_capacitor():
     typical = dict(table["ff_hot"], cap="typ")
     assert fast["cs_ff"] == pytest.approx(1e15 * budget.mim_f(6.85, "bcs"))
     assert fast["signal_zero_mv"] < budget.signal_items(budget.DESIGN, typical, figures)["signal_zero_mv"] - 3
+
+
+# untrimmed devices
+def test_three_sigma_known_answer():
+    # mean 1 mV, sample sigma 2 mV
+    values = [-1e-3, 1e-3, 3e-3, 1e-3, 1e-3]
+    assert budget.three_sigma(values) == pytest.approx(1e-3 + 3 * 1e-3 * 2 ** 0.5, rel=1e-9)
+    assert budget.three_sigma([-v for v in values]) == pytest.approx(budget.three_sigma(values))
+
+
+def test_three_sigma_needs_two_samples():
+    with pytest.raises(Exception):
+        budget.three_sigma([1e-3])
+
+
+def offset_figures(set_3sigma_v):
+    return {"gm_s": 230e-6, "go_s": 8.3e-6, "cgs_f": 1.5e-15, "cgd_f": 0.3e-15,
+            "trip_mismatch_3sigma_v": 22e-3, "set_3sigma_v": set_3sigma_v, "latch_3sigma_v": 30e-3}
+
+
+def test_set_pair_referred_through_k_and_gain():
+    corner = budget.corners()["tt"]
+    items = budget.offset_items(budget.DESIGN, corner, offset_figures(20e-3))
+    assert items["set_mv"] == pytest.approx(20 / (items["k"] * items["gain"]), rel=1e-9)
+    doubled = budget.offset_items(budget.DESIGN, corner, offset_figures(40e-3))
+    assert doubled["offset_mv"] - items["offset_mv"] == pytest.approx(items["set_mv"], rel=1e-9)
+    assert items["latch_mv"] == pytest.approx(30.0)

@@ -190,9 +190,11 @@ make deps test
 CI (.ci/run) runs `make deps test`, then the whole sign-off, and prints
 signoff/pending and the time of every run.
 
-The whole sign-off took 11.4 minutes on 8 cores (86 CPU minutes). The ten
-checkerboard runs take 46 CPU minutes, about 4.8 minutes each, and set the
-wall time together with the 150 offset samples (23 CPU minutes).
+A run of .ci/run in a fresh clone took 13.3 minutes on 8 cores, of which
+the build and tests took 4 s and the sign-off the rest (100 CPU minutes). The
+ten checkerboard runs take 52 CPU minutes, about 5 minutes each, and set the
+wall time together with the 150 offset samples (27 CPU minutes) and the 20
+cycle runs (16 CPU minutes).
 
 ## 7 Files
 
