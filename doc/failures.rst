@@ -89,8 +89,10 @@ Floating write stack node
 
 Write lost at sf_cold
    A write over a latched pair failed at sf_cold with 1.5 um transfer gates
-   and 4 um write stacks, which lost to the latch PMOS. They are now 3 um and
-   6 um, which flip the pair in 0.95 ns.
+   and 4 um write stacks, which lost to the latch PMOS. With 3 um gates and
+   6 um stacks the pair flipped in 0.95 ns. The stacks have since become one
+   3 um device a side of the same strength (see below), and writes now reach
+   the pair before the latch is enabled.
 
 Sequencer and control lines
 ---------------------------
@@ -134,10 +136,14 @@ Lost initial data at -40 C
    capacitor's inner node beside each storage node.
 
 Co-simulation time reversal
-   At 105 C and 1.32 V ngspice took back a time step after the co-simulated
-   sequencer had already run past it, and Icarus reported a time reversal.
-   The column benches cap the time step at 20 ps around the accesses, which
-   removed it at that condition.
+   In the cycle bench at 105 C and 1.32 V and in the checkerboard at tt,
+   ngspice took back a time step after the co-simulated sequencer had already
+   run past it, and Icarus reported a time reversal. d_cosim cuts the step
+   back whenever the sequencer's output comes more than its output delay
+   before the step's end. The sequencer's output delay is now 50 ps, and each
+   column bench puts a breakpoint 20 ps after every clock event, so no step
+   after an event is longer than that delay. A 20 ps maximum time step alone
+   still left reversals in the checkerboard.
 
 Operating point of the column
    The column's operating point failed to converge with its latches, level
