@@ -183,6 +183,13 @@ with its figures from that bench at tt on schematic netlists.
      - Writes without a set phase, CSL opened with SENSE
      - writes 2.30 and 2.28
      - writes 1.81 and 1.72, reads unchanged
+   * - 3
+     - Wordline driver variants on a copy of the wordline bench (tt,
+       fs_hot, sf_cold):
+       output pull-up 0.3 um, loads 0.4 um, cascodes 3 um. None was kept.
+     - VPP 0.60 a pulse at tt
+     - 0.58, 0.62 and 0.56; the 0.3 um pull-up puts the wordline delay at
+       1.12 ns at fs_hot, over its 1 ns row
 
 A run of the energy bench at tt with the column's VDD split by block gave
 the share of each supply for one access. The table gives the range over the
@@ -212,3 +219,13 @@ start of trim to SENSE, 0.3 to 0.4 pJ of the sense core's share. Halving
 their widths with the coupling capacitors was taken through the error budget
 only: it saves about 0.18 pJ, but the trim then needs 6 half ticks at
 ss_cold against the 5 it has, and the access would still be near 1.6 pJ.
+
+Of the wordline driver's 0.60 pJ, the wordline itself (20 fF of wire, the
+cell and the driver's drains) takes about 0.26 pJ at 3.3 V, and the rising
+edge 0.39 pJ in all. The wordline, the bitline restore (about 0.22 pJ) and
+the I/O line recharge (0.07 to 0.12 pJ) take 0.55 to 0.6 pJ between them.
+The level shifter's own switching (about 0.34 pJ), the trim bias (0.3 to
+0.4 pJ) and the control buffers (0.26 to 0.35 pJ) take the rest. The three
+attempts show that resizing does not reach 1.5 pJ. That needs a change of
+architecture, such as a trim bias switched off between trim and sense or a
+level shifter without a full-swing internal node.
