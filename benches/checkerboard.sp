@@ -17,14 +17,8 @@ checkerboard and its inverse over 16 rows through the sequencer
 * ---------------------------------------------------------------------------
 * The clock rises at 1.25 ns and every 2.5 ns after; the first access is
 * taken at 11.25 ns, once the reset synchroniser has let go.
-vclk    clk_a   0  pulse(0 {vdd} 1.25n {t_edge} {t_edge} {t_half-t_edge} {2*t_half})
+.include benches/clock.inc
 
-* co-simulation breakpoints
-* ngspice can take back a step that the co-simulated sequencer has already run
-* past, which Icarus stops on as a time reversal. A breakpoint 20 ps after each
-* clock event keeps that step shorter than the sequencer's 50 ps output delay.
-vbreak  cosim_bp 0 pulse(0 1 {t_half+t_edge/2+30p} 1p 1p {t_half/2} {t_half})
-rbreak  cosim_bp 0 1meg
 vrst    rst_a   0  pwl(0 0 6n 0 {6n+t_edge} {vdd})
 vreq    req_a   0  pwl(0 0 {t_start-t_half} 0 {t_start-t_half+t_edge} {vdd})
 

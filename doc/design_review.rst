@@ -9,8 +9,9 @@ The plan was reviewed before design work by reviewers who had no part in it and
 were given only the specification and the plan. They worked concrete cases by
 hand, and nothing was simulated at that stage. A second reading of the plan and
 the specification added cases C1 and C2. Each finding below has its failing
-case, its severity, the fix taken and the test or run that covers it. A cover
-marked *not built yet* stands in the pending list (signoff/pending).
+case, its severity, the fix taken and the test or run that covers it. The
+figures in the failing cases are the review's hand estimates. A cover marked
+*not built yet* stands in the pending list (signoff/pending).
 
 .. list-table:: Review findings
    :header-rows: 1
@@ -130,6 +131,7 @@ marked *not built yet* stands in the pending list (signoff/pending).
        error budget carries the set pair referred to the input and compares
        the latch's 3 sigma offset with the weakest bitline signal. The latch
        enables a half tick (1.25 ns) after SENSE, and the pair resolves in
-       1.14 ns at ss_cold.
+       1.14 ns at ss_cold (sense bench in the whole sign-off run,
+       schematic).
      - offset bench at every corner; error budget; sense bench prints
        resolve_ns.

@@ -6,33 +6,41 @@ Design failures
 ===============
 
 Each note gives the failure as it was seen in simulation, its cause and the
-fix now in the design. All were met on schematic netlists.
+fix now in the design. All were met on schematic netlists, in `signoff sim
+signoff/ruttrimsense.toml BENCH --corner CORNER` runs of the bench named in
+brackets, or in the error budget (`make budget`) where a note says so. The
+logs of the runs that showed a failure were not kept. A figure for the
+design as it now stands, where a note gives one, is from the whole sign-off
+run given in the README's results section (Results).
 
 Sense core
 ----------
 
 Trim settling at ss_cold
-   The trim settling error at ss_cold was 1.64 mV against the 1 mV limit. The
+   [trim_settle, trim_loop] The trim settling error at ss_cold was 1.64 mV
+   against the 1 mV limit. The
    0.3 um trim switches sat near threshold on both devices at 1.08 V and -40 C,
    so their resistance stretched the trim time constant. They are now 0.8 um,
-   which gives 0.89 mV with a phase margin of 68 degrees or more. The narrow
-   switch is kept as a planted fault.
+   which gives 0.61 mV with a phase margin of 68.5 degrees or more. The
+   narrow switch is kept as a planted fault.
 
 Equalizer too weak at ss_cold
-   The equalizer left 150 mV between BL and BLB at ss_cold, because its gate
+   [a first-cut sense-core bench, not kept] The equalizer left 150 mV between BL and BLB at ss_cold, because its gate
    is only VDD/2 above VBLP. The shorting device is now 16 um and the two
    precharge devices 4 um, which leaves about 32 mV. The trim stores what
    remains, and the error budget carries the common-mode part as a signal loss.
 
 Equalizer charge injection
-   As EQ fell, the channel and overlap charge of the 24 um of equalizer
-   moved both bitlines by about -43 mV at ff_hot. The trim stores the
+   [a first-cut sense-core bench, not kept] As EQ fell, the channel and
+   overlap charge of the 24 um of equalizer moved both bitlines by about
+   -43 mV at ff_hot. The trim stores the
    difference, but the common-mode step moved the charge-sharing start and
    cost signal. Dummy devices with source and drain on each bitline, driven by
    eq_b, now take the charge back and leave under 10 mV.
 
 Offset budget without the untrimmed devices
-   The first offset budget held only the trimmed pair. The set devices and
+   [error budget] The first offset budget held only the trimmed pair. The
+   set devices and
    the restore latch are untrimmed and act on the bitlines, so the budget now
    carries the set pair referred to the input (about 2 mV) and the latch's
    3 sigma offset, which is compared with the weakest bitline signal. The
@@ -40,7 +48,8 @@ Offset budget without the untrimmed devices
    every device.
 
 Metastable bisection trial
-   The offset search stopped on a trial whose bitlines had not restored. The
+   [offset] The offset search stopped on a trial whose bitlines had not
+   restored. The
    trial nearest the flip point is metastable at the end of the access, as is
    expected in a bisection, so search trials are judged by the sign of
    BL - BLB. The directed read still requires a full restore.
@@ -49,87 +58,100 @@ Bitcell
 -------
 
 Wordline coupling against a stored 0
-   The hold bench preset to 90 % of the rail gave 55 mV for a stored 0 at
+   [hold, --at preset=1] The hold bench preset to 90 % of the rail gave
+   55 mV for a stored 0 at
    ff_hot against the 60 mV limit. The budget had taken only the overlap of
    the access device, while once it conducts its whole channel charge lands
    on the bitline and the cell. The access device is now 0.5 um wide instead
    of 0.6 um and the equalizer dummies remove the common-mode step, which
-   gives 62 mV.
+   gives 62.2 mV (the README's hold run with --at preset=1).
 
 Wordline driver
 ---------------
 
 Slow wordline fall
-   The wordline fell in 1.8 ns at tt and sf_cold while its pull-down was
+   [wordline] The wordline fell in 1.8 ns at tt and sf_cold while its
+   pull-down was
    driven from the level-shifter node, which rises only through the weak
    cross-coupled PMOS. The pull-down is now driven from the input side through
    an lv device under an hv cascode.
 
 Two-stage hv buffer
-   A second hv stage behind the level shifter rose in 1.6 to 1.9 ns at
+   [wordline] A second hv stage behind the level shifter rose in 1.6 to
+   1.9 ns at
    sf_cold, because a cascoded NMOS with its gate at VDD gives only about
    40 uA/um there. It was dropped.
 
 Wordline energy
-   The first driver took 1.09 pJ from VPP for each access at tt, most of it
+   [wordline] The first driver took 1.09 pJ from VPP for each access at tt,
+   most of it
    contention in the level shifter and crowbar current in the output stage
    while its pull-up turned off. The level-shifter loads are now 0.3/1.0 um,
    the cascodes 4 um and the output pull-up 0.4 um, which gives 0.60 pJ with
-   the wordline still at 50 % within 0.71 ns at sf_cold.
+   the wordline still at 50 % within 0.70 ns at sf_cold.
 
 Column select
 -------------
 
 Floating write stack node
-   The write driver was two NMOS in series a side, wen over the data bit.
+   [cycle at tt, with a probe copy of its deck] The write driver was two
+   NMOS in series a side, wen over the data bit.
    With wen low, a falling data bit kicked the middle node 0.25 V below
    ground, which put 1.57 V across the wen device at 1.32 V. Each side is now
    one 3 um NMOS whose gate is wen and the data bit combined in the control
    buffers (nor2b and and2 cells), so there is no middle node.
 
 Write lost at sf_cold
+   [a column-select block bench, since removed in favour of checkerboard]
    A write over a latched pair failed at sf_cold with 1.5 um transfer gates
    and 4 um write stacks, which lost to the latch PMOS. With 3 um gates and
    6 um stacks the pair flipped in 0.95 ns. The stacks have since become one
-   3 um device a side of the same strength (see below), and writes now reach
+   3 um device a side of the same strength (see Floating write stack node),
+   and writes now reach
    the pair before the latch is enabled.
 
 Sequencer and control lines
 ---------------------------
 
 Write swung the bitlines twice
-   A write sensed and latched the old data first, and the write driver then
+   [energy] A write sensed and latched the old data first, and the write
+   driver then
    overturned the latch, so both bitlines went rail to rail twice. A write
    over the opposite data took 2.30 pJ at tt. Writes now have no set phase
    and open CSL with SENSE, a half tick before the latch, so the latch is set
    by the new data. See Access energy below for the figures.
 
 SET and CSL on one edge
-   SET falls and CSL rises on the same half tick, so equal buffer paths left
+   [sequencer_cosim] SET falls and CSL rises on the same half tick, so equal
+   buffer paths left
    no gap between them. CSL is now gated by the SET line itself through a
    kit NOR cell, which gives 0.12 to 0.22 ns.
 
 Complement skew
-   Complement pairs built from an inv_1 against a lone inv_1 were 24 ps apart
+   [sequencer_cosim] Complement pairs built from an inv_1 against a lone
+   inv_1 were 24 ps apart
    at tt and 40 ps at ss_cold. An inv_4 first stage brings them within 8 ps.
 
 Benches
 -------
 
 Directed read on one seed
-   The directed read used a fixed seed whose trip mismatch fell below the
+   [directed_read] The directed read used a fixed seed whose trip mismatch
+   fell below the
    20 mV it requires once the inverter sizes moved. The bench now scans seeds
    from 1 upwards for the first sample with at least 20 mV and puts the cell
    on the side that the mismatch works against.
 
 Device stress bound
-   The first lv stress figure was the widest swing of any lv node, taken as
+   [cycle] The first lv stress figure was the widest swing of any lv node,
+   taken as
    if every pair of nodes could meet on one device. That gave 2.2 V. The
    cycle bench now takes the largest voltage between the terminals of each
    lv device.
 
 Lost initial data at -40 C
-   The column's operating point failed at -40 C, and ngspice then starts the
+   [cycle at tt, -40 C] The column's operating point failed at -40 C, and
+   ngspice then starts the
    transient from its own solution and drops the .ic values, so the preset
    cells read back as 0. The column benches now start the transient from
    their initial values (uic) with every supply at 0 V, and set the MIM
@@ -184,16 +206,16 @@ with its figures from that bench at tt on schematic netlists.
      - writes 2.30 and 2.28
      - writes 1.81 and 1.72, reads unchanged
    * - 3
-     - Wordline driver variants on a copy of the wordline bench (tt,
-       fs_hot, sf_cold):
-       output pull-up 0.3 um, loads 0.4 um, cascodes 3 um. None was kept.
+     - Wordline driver variants on a copy of the wordline bench at tt,
+       fs_hot and sf_cold (not kept): output pull-up 0.3 um, loads 0.4 um,
+       cascodes 3 um. None of the variants was kept.
      - VPP 0.60 a pulse at tt
      - 0.58, 0.62 and 0.56; the 0.3 um pull-up puts the wordline delay at
        1.12 ns at fs_hot, over its 1 ns row
 
-A run of the energy bench at tt with the column's VDD split by block gave
-the share of each supply for one access. The table gives the range over the
-four accesses.
+A copy of the energy bench at tt, whose column had its VDD split by block
+(not kept), gave the share of each supply for one access. The table gives
+the range over the four accesses.
 
 .. list-table:: Access energy by supply, tt, schematic
    :header-rows: 1

@@ -2,6 +2,8 @@
 # test_budget.py      error budget arithmetic
 # ---------------------------------------------------------------------------
 
+import statistics
+
 import pytest
 
 from ruttrimsense import budget, spice
@@ -97,14 +99,14 @@ def test_signal_items_use_the_corner_capacitor():
 
 # untrimmed devices
 def test_three_sigma_known_answer():
-    # mean 1 mV, sample sigma 2 mV
+    # mean 1 mV, sample sigma sqrt(2) mV
     values = [-1e-3, 1e-3, 3e-3, 1e-3, 1e-3]
     assert budget.three_sigma(values) == pytest.approx(1e-3 + 3 * 1e-3 * 2 ** 0.5, rel=1e-9)
     assert budget.three_sigma([-v for v in values]) == pytest.approx(budget.three_sigma(values))
 
 
 def test_three_sigma_needs_two_samples():
-    with pytest.raises(Exception):
+    with pytest.raises(statistics.StatisticsError):
         budget.three_sigma([1e-3])
 
 
