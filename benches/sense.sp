@@ -45,7 +45,7 @@ vdin    din_s   0  0
 * ---------------------------------------------------------------------------
 .control
 set num_threads=1
-save v(xcol.wl0) v(xcol.wl1) v(io) v(iob) v(xcol.sense) v(xcol.xcore.xsa.yt) v(xcol.xcore.xsa.yc)
+save v(xcol.wl0) v(xcol.wl1) v(io) v(iob) v(xcol.sense) v(xcol.csl) v(xcol.xcore.xsa.yt) v(xcol.xcore.xsa.yc)
 tran 100p $&stop_cs 0 100p uic
 
 let io_split   = abs(v(io) - v(iob))
@@ -61,12 +61,16 @@ meas tran wl_one     when v(xcol.wl0)=wl_half rise=1 from=$&t_one to=$&end_one
 meas tran io_one     when io_split=v_split    rise=1 from=$&wl_one to=$&end_one
 meas tran sense_one  when v(xcol.sense)=v_half rise=1 from=$&t_one to=$&end_one
 meas tran pair_one   when pair_split=v_split  rise=1 from=$&sense_one to=$&end_one
+meas tran io_csl_one  find v(io)  when v(xcol.csl)=v_half rise=1 from=$&t_one to=$&end_one
+meas tran iob_csl_one find v(iob) when v(xcol.csl)=v_half rise=1 from=$&t_one to=$&end_one
 
 * stored 0
 meas tran wl_zero    when v(xcol.wl1)=wl_half rise=1 from=$&t_zero to=$&end_zero
 meas tran io_zero    when io_split=v_split    rise=1 from=$&wl_zero to=$&end_zero
 meas tran sense_zero when v(xcol.sense)=v_half rise=1 from=$&t_zero to=$&end_zero
 meas tran pair_zero  when pair_split=v_split  rise=1 from=$&sense_zero to=$&end_zero
+meas tran io_csl_zero  find v(io)  when v(xcol.csl)=v_half rise=1 from=$&t_zero to=$&end_zero
+meas tran iob_csl_zero find v(iob) when v(xcol.csl)=v_half rise=1 from=$&t_zero to=$&end_zero
 
 let sense_time_ns = (io_one - wl_one) * 1e9
 echo "sense_time_ns = $&sense_time_ns"
@@ -76,5 +80,11 @@ let resolve_ns = (pair_one - sense_one) * 1e9
 echo "resolve_ns = $&resolve_ns"
 let resolve_ns = (pair_zero - sense_zero) * 1e9
 echo "resolve_ns = $&resolve_ns"
+
+* I/O lines at CSL rise, above VDD by the precharge gates' kick as they turn off
+let io_at_csl_v = max(io_csl_one, iob_csl_one)
+echo "io_at_csl_v = $&io_at_csl_v"
+let io_at_csl_v = max(io_csl_zero, iob_csl_zero)
+echo "io_at_csl_v = $&io_at_csl_v"
 .endc
 .end

@@ -65,49 +65,84 @@ let vpp_power = -v(vpp) * i(vvpp)
 meas tran vpp_joules integ vpp_power from=7n to=25n
 let vpp_energy_pj = vpp_joules * 1e12
 
-* largest voltage between any two terminals of one device
-define spread(x, y) vecmax(abs(x - y))
-let hv = vector(19) * 0
-let hv[0]  = spread(v(vpp), v(xdut.select_b))
-let hv[1]  = spread(v(vpp), v(xdut.select))
-let hv[2]  = spread(v(xdut.select), v(xdut.select_b))
-let hv[3]  = spread(v(xdut.select_b), v(vdd))
-let hv[4]  = spread(v(xdut.select), v(vdd))
-let hv[5]  = spread(v(xdut.select_b), v(xdut.foota))
-let hv[6]  = spread(v(xdut.select), v(xdut.footb))
-let hv[7]  = spread(v(vdd), v(xdut.foota))
-let hv[8]  = spread(v(vdd), v(xdut.footb))
-let hv[9]  = spread(v(wl), v(vpp))
-let hv[10] = spread(v(wl), v(xdut.select_b))
-let hv[11] = spread(v(wl), v(vdd))
-let hv[12] = spread(v(wl), v(xdut.outfoot))
-let hv[13] = spread(v(vdd), v(xdut.outfoot))
-let hv[14] = vecmax(abs(v(xdut.select_b)))
-let hv[15] = vecmax(abs(v(xdut.select)))
-let hv[16] = spread(v(wl), v(bl))
-let hv[17] = spread(v(wl), v(xcell.sn))
-let hv[18] = spread(v(bl), v(xcell.sn))
-let hv_stress_v = vecmax(hv)
+* largest voltage between two terminals of one device
+* Each entry is a device, its terminal pair and the two node voltages.
+set hv_pair = ( "xloada gate-source" "xloada gate-drain" "xloada drain-source"
++  "xloadb gate-source" "xloadb gate-drain" "xloadb drain-source"
++  "xcasa gate-source" "xcasa gate-drain" "xcasa drain-source" "xcasa drain-bulk" "xcasa source-bulk"
++  "xcasb gate-source" "xcasb gate-drain" "xcasb drain-source" "xcasb drain-bulk" "xcasb source-bulk"
++  "xoutp gate-source" "xoutp gate-drain" "xoutp drain-source"
++  "xoutc gate-source" "xoutc gate-drain" "xoutc drain-source" "xoutc drain-bulk" "xoutc source-bulk"
++  "xaccess gate-bulk" "xaccess gate-drain" "xaccess gate-source" "xaccess drain-source" )
+set hv_one = ( "v(xdut.select)" "v(xdut.select)" "v(xdut.select_b)"
++  "v(xdut.select_b)" "v(xdut.select_b)" "v(xdut.select)"
++  "v(vdd)" "v(vdd)" "v(xdut.select_b)" "v(xdut.select_b)" "v(xdut.foota)"
++  "v(vdd)" "v(vdd)" "v(xdut.select)" "v(xdut.select)" "v(xdut.footb)"
++  "v(xdut.select_b)" "v(xdut.select_b)" "v(wl)"
++  "v(vdd)" "v(vdd)" "v(wl)" "v(wl)" "v(xdut.outfoot)"
++  "v(wl)" "v(wl)" "v(wl)" "v(bl)" )
+set hv_two = ( "v(vpp)" "v(xdut.select_b)" "v(vpp)"
++  "v(vpp)" "v(xdut.select)" "v(vpp)"
++  "v(xdut.foota)" "v(xdut.select_b)" "v(xdut.foota)" "0" "0"
++  "v(xdut.footb)" "v(xdut.select)" "v(xdut.footb)" "0" "0"
++  "v(vpp)" "v(wl)" "v(vpp)"
++  "v(xdut.outfoot)" "v(wl)" "v(xdut.outfoot)" "0" "0"
++  "0" "v(bl)" "v(xcell.sn)" "v(xcell.sn)" )
 
-let lv = vector(11) * 0
-let lv[0]  = spread(v(vdd), v(in))
-let lv[1]  = spread(v(vdd), v(xdut.in_b))
-let lv[2]  = spread(v(in), v(xdut.in_b))
-let lv[3]  = vecmax(abs(v(in)))
-let lv[4]  = vecmax(abs(v(xdut.in_b)))
-let lv[5]  = vecmax(abs(v(xdut.foota)))
-let lv[6]  = vecmax(abs(v(xdut.footb)))
-let lv[7]  = vecmax(abs(v(xdut.outfoot)))
-let lv[8]  = spread(v(in), v(xdut.foota))
-let lv[9]  = spread(v(xdut.in_b), v(xdut.footb))
-let lv[10] = spread(v(xdut.in_b), v(xdut.outfoot))
-let lv_stress_v = vecmax(lv)
+set lv_pair = ( "xinvp gate-source" "xinvp gate-drain" "xinvp drain-source"
++  "xinvn gate-source" "xinvn gate-drain" "xinvn drain-source"
++  "xina gate-source" "xina gate-drain" "xina drain-source"
++  "xinb gate-source" "xinb gate-drain" "xinb drain-source"
++  "xoutn gate-source" "xoutn gate-drain" "xoutn drain-source" )
+set lv_one = ( "v(in)" "v(in)" "v(xdut.in_b)"
++  "v(in)" "v(in)" "v(xdut.in_b)"
++  "v(in)" "v(in)" "v(xdut.foota)"
++  "v(xdut.in_b)" "v(xdut.in_b)" "v(xdut.footb)"
++  "v(xdut.in_b)" "v(xdut.in_b)" "v(xdut.outfoot)" )
+set lv_two = ( "v(vdd)" "v(xdut.in_b)" "v(vdd)"
++  "0" "v(xdut.in_b)" "0"
++  "0" "v(xdut.foota)" "0"
++  "0" "v(xdut.footb)" "0"
++  "0" "v(xdut.outfoot)" "0" )
+
+let hv_stress_v = 0
+set hv_device = none
+let entry = 1
+foreach name $hv_pair
+  let across = vecmax(abs($hv_one[$&entry] - $hv_two[$&entry]))
+  if across > hv_stress_v
+    let hv_stress_v = across
+    set hv_device = "$name"
+  end
+  let entry = entry + 1
+end
+
+let lv_stress_v = 0
+set lv_device = none
+let entry = 1
+foreach name $lv_pair
+  let across = vecmax(abs($lv_one[$&entry] - $lv_two[$&entry]))
+  if across > lv_stress_v
+    let lv_stress_v = across
+    set lv_device = "$name"
+  end
+  let entry = entry + 1
+end
+
+* level-shifter nodes beyond the rails
+meas tran select_low min v(xdut.select)
+meas tran select_b_high max v(xdut.select_b)
+let select_under_mv = -select_low * 1e3
+let select_b_over_mv = (select_b_high - rail) * 1e3
 
 echo "wl_delay_ns = $&wl_delay_ns"
 echo "wl_fall_ns = $&wl_fall_ns"
 echo "idle_vpp_na = $&idle_vpp_na"
 echo "hv_stress_v = $&hv_stress_v"
 echo "lv_stress_v = $&lv_stress_v"
+echo "largest hv voltage $&hv_stress_v V on $hv_device"
+echo "largest lv voltage $&lv_stress_v V on $lv_device"
+echo "select below ground by $&select_under_mv mV, select_b above VPP by $&select_b_over_mv mV"
 echo "vpp_energy_pj = $&vpp_energy_pj"
 .endc
 .end
