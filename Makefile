@@ -6,10 +6,11 @@ PYTHON   ?= python3
 IVERILOG ?= iverilog
 VVP      ?= vvp
 YOSYS    ?= yosys
+MAGIC    ?= magic
 
-.PHONY: all deps budget test signoff phases rtl test-rtl synth-rtl
+.PHONY: all deps budget test signoff crossings phases rtl test-rtl synth-rtl layout
 
-TOOLS    := ngspice iverilog vvp yosys signoff patch
+TOOLS    := ngspice iverilog vvp yosys magic signoff patch
 
 # ---------------------------------------------------------------------------
 # top level
@@ -30,6 +31,24 @@ test: rtl
 
 signoff: all
 	signoff run signoff/ruttrimsense.toml
+
+# ---------------------------------------------------------------------------
+# range crossings
+# ---------------------------------------------------------------------------
+# Run by hand, never in CI. The result file is written from whatever the run
+# left, and the target still fails with the run.
+CROSSINGS_JOBS ?= 2
+CROSSINGS_OUT  := build/crossings
+CROSSINGS_LOG  := build/crossings.log
+CROSSINGS_RUN  := signoff run crossings/crossings.toml -j $(CROSSINGS_JOBS) --out $(CROSSINGS_OUT)
+
+crossings: rtl
+	@mkdir -p build
+	$(CROSSINGS_RUN) > $(CROSSINGS_LOG) 2>&1; status=$$?; \
+	    cat $(CROSSINGS_LOG); \
+	    $(PYTHON) crossings/record.py --out $(CROSSINGS_OUT) --log $(CROSSINGS_LOG) \
+	        --command "$(CROSSINGS_RUN)" --status $$status --result crossings/results.md \
+	        && test $$status -eq 0
 
 # ---------------------------------------------------------------------------
 # phase table
@@ -71,3 +90,20 @@ synth-rtl: $(SEQUENCER) rtl/phases.svh
 	$(YOSYS) -q -l $(RTL_BUILD)/sequencer_synth.log \
 	    -p 'read_slang -I rtl $(SEQUENCER); synth -top sequencer; check -assert; stat' \
 	    -p 'select -assert-none t:$$dlatch t:$$_DLATCH_*'
+
+# ---------------------------------------------------------------------------
+# sense core layout
+# ---------------------------------------------------------------------------
+# Magic writes into the folder it starts in, so the script runs from there.
+LAYOUT_BUILD := build/layout
+MAGICRC      := $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
+
+layout: $(LAYOUT_BUILD)/sense_core.gds
+
+$(LAYOUT_BUILD)/sense_core.gds: layout/sense_core.tcl
+	@mkdir -p $(LAYOUT_BUILD)
+	rm -f $@
+	cd $(LAYOUT_BUILD) && $(MAGIC) -dnull -noconsole -rcfile $(MAGICRC) \
+	    ../../layout/sense_core.tcl > sense_core.log 2>&1
+	@test -f $@ || { cat $(LAYOUT_BUILD)/sense_core.log; exit 1; }
+	@grep '^sense_core:' $(LAYOUT_BUILD)/sense_core.log
