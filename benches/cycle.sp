@@ -24,9 +24,9 @@ set num_threads=1
 save v(xcol.wl0) v(xcol.wl1) v(xcol.wl2) v(xcol.wl3) v(xcol.xcell0.sn) v(xcol.xcell1.sn)
 + v(xcol.xcell2.sn) v(xcol.xcell3.sn) v(xcol.xwld0.select) v(xcol.xwld0.select_b) v(io)
 + v(iob) v(vdd) v(xcol.bl) v(xcol.blb) v(xcol.csl) v(xcol.eq) v(xcol.eq_b) v(vblp)
-+ v(xcol.write_zero) v(xcol.write_one) v(xcol.wlb0) v(xcol.xcore.xlat.sink)
-+ v(xcol.xcore.xlat.source) v(xcol.xcore.xsa.foot) v(xcol.xcore.xsa.xc) v(xcol.xcore.xsa.xt)
-+ v(xcol.xcore.xsa.yc) v(xcol.xcore.xsa.yt) v(xcol.xwld0.foota) v(xcol.xwld0.footb)
++ v(xcol.write_zero) v(xcol.write_one) v(xcol.wlb0) v(xcol.xcore.xlat_sink)
++ v(xcol.xcore.xlat_source) v(xcol.xcore.xsa_foot) v(xcol.xcore.xsa_xc) v(xcol.xcore.xsa_xt)
++ v(xcol.xcore.xsa_yc) v(xcol.xcore.xsa_yt) v(xcol.xwld0.foota) v(xcol.xwld0.footb)
 + v(xcol.xwld0.in_b) v(xcol.xwld0.outfoot)
 tran 100p $&stop_cs 0 100p uic
 
@@ -67,36 +67,36 @@ echo "restore_pct = $&restore_pct"
 * largest voltage between two terminals of any one lv device
 define spread(x, y) vecmax(abs(x - y))
 let lv = vector(55) * 0
-let lv[0] = spread(v(xcol.xcore.xsa.xt), 0)
-let lv[1] = spread(v(xcol.xcore.xsa.xt), v(vdd))
-let lv[2] = spread(v(xcol.xcore.xsa.xc), 0)
-let lv[3] = spread(v(xcol.xcore.xsa.xc), v(vdd))
-let lv[4] = spread(v(xcol.xcore.xsa.yt), 0)
-let lv[5] = spread(v(xcol.xcore.xsa.yt), v(vdd))
-let lv[6] = spread(v(xcol.xcore.xsa.yc), 0)
-let lv[7] = spread(v(xcol.xcore.xsa.yc), v(vdd))
-let lv[8] = spread(v(xcol.xcore.xsa.xt), v(xcol.xcore.xsa.yt))
-let lv[9] = spread(v(xcol.xcore.xsa.xc), v(xcol.xcore.xsa.yc))
-let lv[10] = spread(v(xcol.xcore.xsa.xt), v(xcol.xcore.xsa.yc))
-let lv[11] = spread(v(xcol.xcore.xsa.xc), v(xcol.xcore.xsa.yt))
-let lv[12] = spread(v(xcol.bl), v(xcol.xcore.xsa.yt))
-let lv[13] = spread(v(xcol.blb), v(xcol.xcore.xsa.yc))
-let lv[14] = spread(v(xcol.bl), v(xcol.xcore.xsa.foot))
-let lv[15] = spread(v(xcol.blb), v(xcol.xcore.xsa.foot))
-let lv[16] = spread(v(xcol.xcore.xsa.yt), v(xcol.xcore.xsa.foot))
-let lv[17] = spread(v(xcol.xcore.xsa.yc), v(xcol.xcore.xsa.foot))
-let lv[18] = spread(v(xcol.xcore.xsa.foot), 0)
+let lv[0] = spread(v(xcol.xcore.xsa_xt), 0)
+let lv[1] = spread(v(xcol.xcore.xsa_xt), v(vdd))
+let lv[2] = spread(v(xcol.xcore.xsa_xc), 0)
+let lv[3] = spread(v(xcol.xcore.xsa_xc), v(vdd))
+let lv[4] = spread(v(xcol.xcore.xsa_yt), 0)
+let lv[5] = spread(v(xcol.xcore.xsa_yt), v(vdd))
+let lv[6] = spread(v(xcol.xcore.xsa_yc), 0)
+let lv[7] = spread(v(xcol.xcore.xsa_yc), v(vdd))
+let lv[8] = spread(v(xcol.xcore.xsa_xt), v(xcol.xcore.xsa_yt))
+let lv[9] = spread(v(xcol.xcore.xsa_xc), v(xcol.xcore.xsa_yc))
+let lv[10] = spread(v(xcol.xcore.xsa_xt), v(xcol.xcore.xsa_yc))
+let lv[11] = spread(v(xcol.xcore.xsa_xc), v(xcol.xcore.xsa_yt))
+let lv[12] = spread(v(xcol.bl), v(xcol.xcore.xsa_yt))
+let lv[13] = spread(v(xcol.blb), v(xcol.xcore.xsa_yc))
+let lv[14] = spread(v(xcol.bl), v(xcol.xcore.xsa_foot))
+let lv[15] = spread(v(xcol.blb), v(xcol.xcore.xsa_foot))
+let lv[16] = spread(v(xcol.xcore.xsa_yt), v(xcol.xcore.xsa_foot))
+let lv[17] = spread(v(xcol.xcore.xsa_yc), v(xcol.xcore.xsa_foot))
+let lv[18] = spread(v(xcol.xcore.xsa_foot), 0)
 let lv[19] = spread(v(xcol.bl), v(xcol.blb))
 let lv[20] = spread(v(xcol.bl), 0)
 let lv[21] = spread(v(xcol.blb), 0)
 let lv[22] = spread(v(xcol.bl), v(vdd))
 let lv[23] = spread(v(xcol.blb), v(vdd))
-let lv[24] = spread(v(xcol.bl), v(xcol.xcore.xlat.sink))
-let lv[25] = spread(v(xcol.blb), v(xcol.xcore.xlat.sink))
-let lv[26] = spread(v(xcol.xcore.xlat.sink), 0)
-let lv[27] = spread(v(xcol.bl), v(xcol.xcore.xlat.source))
-let lv[28] = spread(v(xcol.blb), v(xcol.xcore.xlat.source))
-let lv[29] = spread(v(xcol.xcore.xlat.source), v(vdd))
+let lv[24] = spread(v(xcol.bl), v(xcol.xcore.xlat_sink))
+let lv[25] = spread(v(xcol.blb), v(xcol.xcore.xlat_sink))
+let lv[26] = spread(v(xcol.xcore.xlat_sink), 0)
+let lv[27] = spread(v(xcol.bl), v(xcol.xcore.xlat_source))
+let lv[28] = spread(v(xcol.blb), v(xcol.xcore.xlat_source))
+let lv[29] = spread(v(xcol.xcore.xlat_source), v(vdd))
 let lv[30] = spread(v(xcol.bl), v(vblp))
 let lv[31] = spread(v(xcol.blb), v(vblp))
 let lv[32] = spread(v(xcol.eq), v(xcol.bl))

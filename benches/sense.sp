@@ -45,11 +45,11 @@ vdin    din_s   0  0
 * ---------------------------------------------------------------------------
 .control
 set num_threads=1
-save v(xcol.wl0) v(xcol.wl1) v(io) v(iob) v(xcol.sense) v(xcol.csl) v(xcol.xcore.xsa.yt) v(xcol.xcore.xsa.yc)
+save v(xcol.wl0) v(xcol.wl1) v(io) v(iob) v(xcol.sense) v(xcol.csl) v(xcol.xcore.xsa_yt) v(xcol.xcore.xsa_yc)
 tran 100p $&stop_cs 0 100p uic
 
 let io_split   = abs(v(io) - v(iob))
-let pair_split = abs(v(xcol.xcore.xsa.yt) - v(xcol.xcore.xsa.yc))
+let pair_split = abs(v(xcol.xcore.xsa_yt) - v(xcol.xcore.xsa_yc))
 let wl_half    = 0.5 * vpp_cs
 let v_half     = 0.5 * vdd_cs
 let v_split    = 0.8 * vdd_cs

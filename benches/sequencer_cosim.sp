@@ -88,21 +88,21 @@ xbuf    eq_in trim_in sense_in set_in lat_en_in csl_in iopre_in wen_in din_in
 
 * Gate loads are estimates at about 1.7 fF per um of lv gate width plus
 * 5 fF of wire each, from the sized column blocks.
-*   eq        equalizer short and precharge NFETs, 24 um
-*   eq_b      injection dummies, 20 um
-*   trim      NMOS of the two feedback switches, trim_b their PMOS
-*   sense     NMOS of the two cross-couple switches, sense_b their PMOS
+*   eq        equalizer short and precharge NFETs, 13 um
+*   eq_b      injection dummies, 11 um
+*   trim      NMOS of the two feedback switches, trim_b their PMOS, 0.9 um
+*   sense     NMOS of the two cross-couple switches, sense_b their PMOS, 1.1 um
 *   set       foot NMOS of 2 um
 *   lat_en    latch NMOS enable of 4 um, lat_en_b the PMOS enable of 8 um
 *   csl       two transfer-gate NMOS of 3 um
 *   iopre_b   I/O precharge and equalize PMOS, 3 um
 *   write_zero and write_one, one 3 um write pull-down each
-ceq       eq        0  46f
-ceqb      eq_b      0  39f
-ctrim     trim      0  8f
-ctrimb    trim_b    0  8f
-csense    sense     0  8f
-csenseb   sense_b   0  8f
+ceq       eq        0  27f
+ceqb      eq_b      0  24f
+ctrim     trim      0  7f
+ctrimb    trim_b    0  7f
+csense    sense     0  7f
+csenseb   sense_b   0  7f
 cset      set       0  8f
 clat      lat_en    0  12f
 clatb     lat_en_b  0  19f
@@ -125,6 +125,8 @@ cwone     write_one  0  10f
 .csparam wl_fall     = {t_wl_fall}
 .csparam sense_rise  = {t_sense_rise}
 .csparam sense_fall  = {t_sense_fall}
+.csparam sense_write_rise = {t_sense_write_rise}
+.csparam sense_write_fall = {t_sense_write_fall}
 .csparam set_rise    = {t_set_rise}
 .csparam set_fall    = {t_set_fall}
 .csparam lat_en_rise = {t_lat_en_rise}
@@ -177,13 +179,19 @@ meas tran r_ready_rise   when v(ready)=vth     rise=1  from=11n  to=33n
 meas tran r_wzero_peak   max v(write_zero)             from=11n  to=33n
 meas tran r_wone_peak    max v(write_one)              from=11n  to=33n
 
+* EQ edge, 10 to 90 %
+let eq_low  = 0.1 * v(vdd)[0]
+let eq_high = 0.9 * v(vdd)[0]
+meas tran r_eq_fall_hi   when v(eq)=eq_high    fall=1  from=11n  to=33n
+meas tran r_eq_fall_lo   when v(eq)=eq_low     fall=1  from=11n  to=33n
+meas tran r_eq_rise_lo   when v(eq)=eq_low     rise=1  from=20n  to=35n
+meas tran r_eq_rise_hi   when v(eq)=eq_high    rise=1  from=20n  to=35n
+
 * write edges
 meas tran w_eq_fall      when v(eq)=vth        fall=1  from=36n  to=58n
 meas tran w_eq_rise      when v(eq)=vth        rise=1  from=45n  to=60n
-meas tran w_trim_rise    when v(trim)=vth      rise=1  from=36n  to=58n
-meas tran w_trim_fall    when v(trim)=vth      fall=1  from=36n  to=58n
-meas tran w_trimb_fall   when v(trim_b)=vth    fall=1  from=36n  to=58n
-meas tran w_trimb_rise   when v(trim_b)=vth    rise=1  from=36n  to=58n
+meas tran w_trim_peak    max v(trim)                   from=36n  to=58n
+meas tran w_trimb_low    min v(trim_b)                 from=36n  to=58n
 meas tran w_wl_rise      when v(wl10_in)=vth   rise=1  from=36n  to=58n
 meas tran w_wl_fall      when v(wl10_in)=vth   fall=1  from=36n  to=58n
 meas tran w_sense_rise   when v(sense)=vth     rise=1  from=36n  to=58n
@@ -209,18 +217,19 @@ meas tran w_wzero_peak   max v(write_zero)             from=36n  to=58n
 * Each row gives the phase table edge and the 50% crossings after the clock
 * edge that starts the access, all in ns. iopre_b is the inverse of iopre,
 * and ready rises two half ticks before the end of the access. A write has
-* no set phase and takes the write CSL edges; its set rows are zero in both
-* vectors so that they add nothing to the delay figure.
+* no trim and no set phase and takes the write SENSE and CSL edges; its trim
+* and set rows are zero in both vectors so that they add nothing to the
+* delay figure.
 compose table_at values eq_fall access trim_rise trim_fall wl_rise wl_fall
 + sense_rise sense_fall set_rise set_fall lat_en_rise lat_en_fall csl_rise csl_fall
 + iopre_fall iopre_rise 0 (access - 2 * half) wen_rise wen_fall
-compose table_w values eq_fall access trim_rise trim_fall wl_rise wl_fall
-+ sense_rise sense_fall 0 0 lat_en_rise lat_en_fall csl_write_rise csl_write_fall
+compose table_w values eq_fall access 0 0 wl_rise wl_fall
++ sense_write_rise sense_write_fall 0 0 lat_en_rise lat_en_fall csl_write_rise csl_write_fall
 + iopre_fall iopre_rise 0 (access - 2 * half) wen_rise wen_fall
 compose read_at values r_eq_fall r_eq_rise r_trim_rise r_trim_fall r_wl_rise r_wl_fall
 + r_sense_rise r_sense_fall r_set_rise r_set_fall r_lat_rise r_lat_fall r_csl_rise r_csl_fall
 + r_iopreb_rise r_iopreb_fall r_ready_fall r_ready_rise read_start read_start
-compose write_at values w_eq_fall w_eq_rise w_trim_rise w_trim_fall w_wl_rise w_wl_fall
+compose write_at values w_eq_fall w_eq_rise write_start write_start w_wl_rise w_wl_fall
 + w_sense_rise w_sense_fall write_start write_start w_lat_rise w_lat_fall w_csl_rise w_csl_fall
 + w_iopreb_rise w_iopreb_fall w_ready_fall w_ready_rise w_wen_rise w_wen_fall
 let table_ns = table_at * 1e9
@@ -249,16 +258,14 @@ foreach edge eq_fall eq_rise trim_rise trim_fall wl_rise wl_fall sense_rise sens
 end
 
 * figures
-* Gaps take the worse access. A switch pair is off once its later line has
-* crossed and on once its earlier one has.
+* The trim and sense gap is the read's, since a write never trims. A switch
+* pair is off once its later line has crossed and on once its earlier one has.
 compose set_csl    values (r_csl_rise - r_set_fall)
-compose trim_off   values r_trim_fall r_trimb_rise w_trim_fall w_trimb_rise
-compose sense_on   values r_sense_rise r_senseb_fall w_sense_rise w_senseb_fall
-compose trim_sense values (vecmin(sense_on[0,1]) - vecmax(trim_off[0,1]))
-+ (vecmin(sense_on[2,3]) - vecmax(trim_off[2,3]))
-compose eq_trim    values (r_trim_fall - r_eq_fall) (w_trim_fall - w_eq_fall)
+compose trim_off   values r_trim_fall r_trimb_rise
+compose sense_on   values r_sense_rise r_senseb_fall
+compose trim_sense values (vecmin(sense_on) - vecmax(trim_off))
+compose eq_trim    values (r_trim_fall - r_eq_fall)
 compose trim_skew  values (r_trim_rise - r_trimb_fall) (r_trim_fall - r_trimb_rise)
-+ (w_trim_rise - w_trimb_fall) (w_trim_fall - w_trimb_rise)
 compose sense_skew values (r_sense_rise - r_senseb_fall) (r_sense_fall - r_senseb_rise)
 + (w_sense_rise - w_senseb_fall) (w_sense_fall - w_senseb_rise)
 compose lat_skew   values (r_lat_rise - r_latb_fall) (r_lat_fall - r_latb_rise)
@@ -276,7 +283,11 @@ compose wen_peaks  values r_wzero_peak r_wone_peak
 let read_wen_peak_mv  = vecmax(wen_peaks) * 1e3
 let write_zero_peak_mv = w_wzero_peak * 1e3
 let write_set_peak_mv = w_set_peak * 1e3
+let write_trim_peak_mv = w_trim_peak * 1e3
+let write_trim_b_low_mv = w_trimb_low * 1e3
 let control_delay_ns  = vecmax(delays)
+compose eq_edges   values (r_eq_fall_lo - r_eq_fall_hi) (r_eq_rise_hi - r_eq_rise_lo)
+let eq_edge_ns        = vecmin(eq_edges) * 1e9
 echo "set_csl_gap_ns = $&set_csl_gap_ns"
 echo "trim_sense_gap_ns = $&trim_sense_gap_ns"
 echo "eq_trim_gap_ns = $&eq_trim_gap_ns"
@@ -286,6 +297,9 @@ echo "skew_lat_en_ps = $&skew_lat_en_ps"
 echo "read_wen_peak_mv = $&read_wen_peak_mv"
 echo "write_zero_peak_mv = $&write_zero_peak_mv"
 echo "write_set_peak_mv = $&write_set_peak_mv"
+echo "write_trim_peak_mv = $&write_trim_peak_mv"
+echo "write_trim_b_low_mv = $&write_trim_b_low_mv"
 echo "control_delay_ns = $&control_delay_ns"
+echo "eq_edge_ns = $&eq_edge_ns"
 .endc
 .end

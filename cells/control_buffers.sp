@@ -6,9 +6,9 @@
 + eq eq_b trim trim_b sense sense_b set lat_en lat_en_b csl iopre_b write_zero write_one vdd vss
 
 * equalize
-* inv_4 pair for 24 um of equalizer gate and its wire, so EQ is down within
+* inv_4 pair for the equalizer gate and its wire, so EQ is down within
 * 0.15 ns and the trim sees the whole tick after it. The lone inv_2 on eq_b
-* carries the 20 um of injection dummies.
+* carries the injection dummies.
 xeq1       eq_n       eq_in      vdd  vss  sg13g2_inv_4
 xeq2       eq         eq_n       vdd  vss  sg13g2_inv_4
 xeqb       eq_b       eq_in      vdd  vss  sg13g2_inv_2

@@ -23,19 +23,24 @@ xfoot  foot  set  vss  vss  sg13_lv_nmos  w=2.0u  l=0.13u
 .subckt sense_half bl in fb out far trim trim_b sense sense_b foot vdd vss
 
 * coupling capacitor, top plate on the input
-xcc   in    bl       cap_cmim      w=6.3u   l=6.3u
+* about 34 fF, scaled with the inverter so that k stays near 0.6
+xcc   in    bl       cap_cmim      w=4.75u  l=4.75u
 
 * inverter
-* long channel for a gain near 30 at the trip point, 110 uS at ss_cold
-xmp   out   in       vdd   vdd  sg13_lv_pmos  w=1.4u  l=0.3u
-xmn   out   in       vss   vss  sg13_lv_nmos  w=0.7u  l=0.3u
+* Long channel for a gain near 28 at the trip point. The widths are 0.57 of
+* the first cut, the smallest scale at which the error budget keeps the
+* offset within 6 mV at the lowest-gain corner (ff_hot); about 9 uA of bias.
+xmp   out   in       vdd   vdd  sg13_lv_pmos  w=0.8u  l=0.3u
+xmn   out   in       vss   vss  sg13_lv_nmos  w=0.4u  l=0.3u
 
 * trim switch
 * sized for settling at ss_cold, where both devices sit near threshold
-xtn   out   trim     fb    vss  sg13_lv_nmos  w=0.8u  l=0.13u
-xtp   out   trim_b   fb    vdd  sg13_lv_pmos  w=0.8u  l=0.13u
+xtn   out   trim     fb    vss  sg13_lv_nmos  w=0.45u  l=0.13u
+xtp   out   trim_b   fb    vdd  sg13_lv_pmos  w=0.45u  l=0.13u
 
 * cross-couple switch
+* Not scaled with the pair, because it holds each input while a write
+* swings the bitlines. At 0.55 um a held input was kicked past its rail.
 xsn   out   sense    far   vss  sg13_lv_nmos  w=1.0u  l=0.13u
 xsp   out   sense_b  far   vdd  sg13_lv_pmos  w=1.0u  l=0.13u
 

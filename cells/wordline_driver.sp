@@ -11,16 +11,18 @@ xinvn    in_b      in        vss      vss  sg13_lv_nmos  w=1.00u   l=0.13u
 * cross-coupled loads
 * Narrow and 1 um long so that the cascoded pull-downs win at sf_cold with a
 * 3.6 V rail, and so that the contention current of each edge stays small.
-xloada   select_b  select    vpp      vpp  sg13_hv_pmos  w=0.30u   l=1.00u
-xloadb   select    select_b  vpp      vpp  sg13_hv_pmos  w=0.30u   l=1.00u
+* 0.25 um also takes gate capacitance off the select nodes.
+xloada   select_b  select    vpp      vpp  sg13_hv_pmos  w=0.25u   l=1.00u
+xloadb   select    select_b  vpp      vpp  sg13_hv_pmos  w=0.25u   l=1.00u
 
 * cascoded pull-downs
 * The input devices are lv because the cascode gates at VDD hold their drains
-* below VDD less one hv threshold. The cascodes carry only VDD of gate drive,
-* so they are four times the input width to hold WL to 50 % within 1 ns at sf_cold.
-xcasa    select_b  vdd       foota    vss  sg13_hv_nmos  w=4.00u   l=0.50u
+* below VDD less one hv threshold. The cascodes carry only VDD of gate drive.
+* Two fingers share one drain, which halves the junction on the select nodes
+* that swing to VPP, and 2.5 um still holds WL to 50 % within 1 ns at fs_hot.
+xcasa    select_b  vdd       foota    vss  sg13_hv_nmos  w=2.50u   l=0.50u  ng=2
 xina     foota     in        vss      vss  sg13_lv_nmos  w=1.50u   l=0.13u
-xcasb    select    vdd       footb    vss  sg13_hv_nmos  w=4.00u   l=0.50u
+xcasb    select    vdd       footb    vss  sg13_hv_nmos  w=2.50u   l=0.50u  ng=2
 xinb     footb     in_b      vss      vss  sg13_lv_nmos  w=1.50u   l=0.13u
 
 * wordline inverter

@@ -54,10 +54,15 @@ module sequencer (
         levels = IDLE;
         if (busy) begin
             levels[EQ]            = in_phase(half, EQ_RISE, EQ_FALL);
-            levels[TRIM]          = in_phase(half, TRIM_RISE, TRIM_FALL);
-            levels[SENSE]         = in_phase(half, SENSE_RISE, SENSE_FALL);
-            // A write has no set phase and opens CSL with SENSE, so the latch
-            // is set by the new data and the bitlines swing once.
+            // A write does not sense. It trims only while EQ moves the
+            // bitlines and then holds the pair cross-coupled, so the pair
+            // draws no bias and its inputs stay driven while the bitlines swing.
+            levels[TRIM]          = write ? in_phase(half, TRIM_WRITE_RISE, TRIM_WRITE_FALL)
+                                          : in_phase(half, TRIM_RISE, TRIM_FALL);
+            levels[SENSE]         = write ? in_phase(half, SENSE_WRITE_RISE, SENSE_WRITE_FALL)
+                                          : in_phase(half, SENSE_RISE, SENSE_FALL);
+            // A write has no set phase and opens CSL before the latch, so the
+            // latch is set by the new data and the bitlines swing once.
             levels[SET]           = !write && in_phase(half, SET_RISE, SET_FALL);
             levels[LAT_EN]        = in_phase(half, LAT_EN_RISE, LAT_EN_FALL);
             levels[CSL]           = write ? in_phase(half, CSL_WRITE_RISE, CSL_WRITE_FALL)

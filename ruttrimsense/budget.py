@@ -16,7 +16,7 @@ import pathlib
 import statistics
 import tomllib
 from concurrent.futures import ThreadPoolExecutor
-from dataclasses import dataclass, asdict
+from dataclasses import dataclass, asdict, replace
 
 from . import phases, spice
 
@@ -54,15 +54,19 @@ class Design:
     inv_lp_um: float = 0.3
     coupling_side_um: float = 6.30    # Cc near 60 fF
     switch_f: float = 3e-15           # TG junctions and the far inverter's cross-couple switch
-    output_f: float = 8e-15           # inverter drains, set NMOS gate, switches
+    output_f: float = 5e-15           # inverter drains and switches, without the set gate
+    set_gate_f: float = 3e-15         # set NMOS gate on each inverter output
     switch_w_um: float = 0.8          # trim TG, each device
     switch_l_um: float = 0.13
+    cross_w_um: float = 1.0           # cross-couple TG, each device
     trim_error_v: float = 0.25e-3     # history term e, each side
     injection_mismatch: float = 0.10  # share of switch channel charge left unmatched
 
     # equalizer and wordline
     eq_short_w_um: float = 16.0       # VDD/2 of gate drive at ss_cold
     eq_precharge_w_um: float = 4.0
+    eq_dummy_w_um: float = 10.0       # injection dummy on each bitline
+    eq_edge_s: float = 0.15e-9        # EQ rise and fall, 10 to 90 %
     set_w_um: float = 1.0             # set device under each half, untrimmed
     set_l_um: float = 0.3
     latch_wn_um: float = 2.0          # restore latch pairs, untrimmed
@@ -77,7 +81,44 @@ class Design:
     hv_vt_v: float = 0.75
 
 
-DESIGN = Design()
+# First-cut column, before the energy closure
+FIRST_CUT = Design()
+
+
+def scaled(design, scale):
+    """The pair's devices and coupling capacitors scaled together.
+
+    Widths follow the scale on a 0.05 um grid and the capacitor side its
+    square root, so gm, Cc and the switch charge keep their ratios and k and
+    the trim time constant stay near their values. The set devices are not
+    scaled, since they pull the bitline and their mismatch is untrimmed.
+    """
+    def width(value):
+        return max(round(value * scale / 0.05) * 0.05, 0.15)
+    wn = width(design.inv_wn_um)
+    ratio = wn / design.inv_wn_um
+    return replace(
+        design,
+        inv_wn_um=round(wn, 2), inv_wp_um=round(width(design.inv_wp_um), 2),
+        coupling_side_um=round(round(design.coupling_side_um * math.sqrt(ratio) / 0.05) * 0.05, 2),
+        switch_w_um=round(width(design.switch_w_um), 2), cross_w_um=round(width(design.cross_w_um), 2),
+        switch_f=design.switch_f * ratio, output_f=design.output_f * ratio,
+    )
+
+
+# Pair scale chosen with `--scales`: the smallest that keeps the offset at the
+# lowest-gain corner within 6 mV.
+PAIR_SCALE = 0.57
+
+DESIGN = replace(
+    scaled(FIRST_CUT, PAIR_SCALE),
+    # equalizer for the common-mode residual alone; the trim stores the split
+    eq_short_w_um=10.0, eq_precharge_w_um=1.5, eq_dummy_w_um=5.5,
+    # the cross-couple switches hold the pair inputs while a write swings the bitlines
+    cross_w_um=FIRST_CUT.cross_w_um,
+)
+
+OFFSET_BUDGET_V = 6e-3                # half the 12 mV limit
 
 
 def corners(path=LIMITS):
@@ -185,7 +226,8 @@ let gm = @n.xnt.nsg13_lv_nmos[gm] + @n.xpt.nsg13_lv_pmos[gm]
 let go = @n.xnt.nsg13_lv_nmos[gds] + @n.xpt.nsg13_lv_pmos[gds]
 let cgs = @n.xnt.nsg13_lv_nmos[cgs] + @n.xpt.nsg13_lv_pmos[cgs]
 let cgd = @n.xnt.nsg13_lv_nmos[cgdol] + @n.xpt.nsg13_lv_pmos[cgdol]
-print trip_t trip_c gm go cgs cgd
+let bias = -i(vdd) / 2
+print trip_t trip_c gm go cgs cgd bias
 .endc
 .end
 """
@@ -253,22 +295,61 @@ def _equalize_deck(design, corner, cbl):
     header = spice.corner_header(corner["process"], corner["temp"], corner["cap"])
     vdd = corner["vdd"]
     t_fall = phases.edges_ns("eq")[1]
+    edge = design.eq_edge_s * 1e9 / 0.8
     return header + f"""
 * bitlines left at the rails by the last restore, lumped (wire estimate)
 cbl  bl  0 {cbl} ic={vdd}
 cblb blb 0 {cbl} ic=0
-veq  eqs 0 pwl(0 0 0.1n {vdd} {t_fall}n {vdd} {t_fall + 0.1}n 0)
+veq  eqs 0 pwl(0 0 {edge}n {vdd} {t_fall}n {vdd} {t_fall + edge}n 0)
+veqb eqbs 0 pwl(0 {vdd} {edge}n 0 {t_fall}n 0 {t_fall + edge}n {vdd})
 req  eqs eq 100
+reqb eqbs eq_b 100
 vblp vblp_s 0 {vdd / 2}
 rblp vblp_s vblp 1k
 xe1  bl  eq vblp 0 sg13_lv_nmos w={design.eq_precharge_w_um}u l={design.eq_l_um}u
 xe2  blb eq vblp 0 sg13_lv_nmos w={design.eq_precharge_w_um}u l={design.eq_l_um}u
 xe3  bl  eq blb  0 sg13_lv_nmos w={design.eq_short_w_um}u l={design.eq_l_um}u
+xd1  bl  eq_b bl  0 sg13_lv_nmos w={design.eq_dummy_w_um}u l={design.eq_l_um}u
+xd2  blb eq_b blb 0 sg13_lv_nmos w={design.eq_dummy_w_um}u l={design.eq_l_um}u
 .control
-tran 10p {t_fall}n uic
+tran 10p {t_fall + edge + 0.5}n uic
 let split = abs(v(bl)[length(v(bl)) - 1] - v(blb)[length(v(blb)) - 1])
 let offset = max(abs(v(bl)[length(v(bl)) - 1] - {vdd / 2}), abs(v(blb)[length(v(blb)) - 1] - {vdd / 2}))
-print split offset
+let vblp_power = -{vdd / 2} * i(vblp)
+let vblp_joules = abs(integ(vblp_power)[length(vblp_power) - 1])
+print split offset vblp_joules
+.endc
+.end
+"""
+
+
+def _wordline_deck(design, corner):
+    """One level shifter and wordline pulse from the cell files, one cell and the wire."""
+    header = spice.corner_header(corner["process"], corner["temp"], corner["cap"])
+    vdd, vpp = corner["vdd"], corner["vpp"]
+    return header + f"""
+.include {ROOT / 'cells' / 'wordline_driver.sp'}
+.include {ROOT / 'cells' / 'bitcell.sp'}
+vdd  vdd 0 {vdd}
+vpp  vpp 0 {vpp}
+vbl  bls 0 {vdd / 2}
+rbl  bls bl 1k
+cbl  bl  0 {design.wire_f_per_um * bitline_length_um(design)}
+vin  src 0 pwl(0 0 2n 0 2.1n {vdd} 12n {vdd} 12.1n 0)
+rin  src in 500
+xdrv in wl vdd vpp 0 wordline_driver
+xcel bl wl 0 bitcell
+cwl  wl 0 {design.wordline_wire_f}
+.ic v(xdrv.select_b)={vpp} v(xdrv.select)=0 v(wl)=0 v(xcel.sn)=0
+.control
+tran 5p 20n uic
+let wordline_power = -v(vpp) * i(vpp)
+let input_power = -v(vdd) * i(vdd)
+meas tran wordline_integral integ wordline_power from=1.5n to=20n
+meas tran input_integral integ input_power from=1.5n to=20n
+let wordline_joules = wordline_integral
+let input_joules = input_integral
+print wordline_joules input_joules
 .endc
 .end
 """
@@ -290,6 +371,7 @@ def device_figures(design, table, folder, samples=30):
             cbl = design.wire_f_per_um * bitline_length_um(design) + design.cells_per_side * 0.3e-15
             jobs[(name, "equalize")] = pool.submit(spice.run, _equalize_deck(design, corner, cbl), folder / name, "equalize")
             jobs[(name, "inverter")] = pool.submit(spice.run, _inverter_deck(design, corner), folder / name, "inverter")
+            jobs[(name, "wordline")] = pool.submit(spice.run, _wordline_deck(design, corner), folder / name, "wordline")
             for seed in range(1, samples + 1):
                 jobs[(name, seed)] = pool.submit(spice.run, _inverter_deck(design, corner, seed),
                                                  folder / name, f"mismatch_{seed}")
@@ -299,7 +381,7 @@ def device_figures(design, table, folder, samples=30):
     figures = {}
     for name in table:
         device, inverter = results[(name, "device")], results[(name, "inverter")]
-        equalize = results[(name, "equalize")]
+        equalize, wordline = results[(name, "equalize")], results[(name, "wordline")]
         diffs = [results[(name, seed)]["trip_t"] - results[(name, seed)]["trip_c"] for seed in range(1, samples + 1)]
         untrimmed = [results[(name, "untrimmed", seed)] for seed in range(1, samples + 1)]
         figures[name] = {
@@ -308,8 +390,10 @@ def device_figures(design, table, folder, samples=30):
             "leak_one_a": abs(device["leak_one"]), "leak_zero_a": abs(device["leak_zero"]),
             "eq_split_v": equalize["split"], "eq_offset_v": equalize["offset"], "drain_f": device["drain_c"],
             "trip_v": inverter["trip_t"], "gm_s": inverter["gm"], "go_s": inverter["go"],
-            "cgs_f": inverter["cgs"], "cgd_f": inverter["cgd"],
+            "cgs_f": inverter["cgs"], "cgd_f": inverter["cgd"], "bias_a": inverter["bias"],
             "trip_mismatch_3sigma_v": three_sigma(diffs),
+            "vblp_j": equalize["vblp_joules"],
+            "wordline_j": wordline["wordline_joules"], "row_input_j": wordline["input_joules"],
         }
     return figures
 
@@ -348,6 +432,11 @@ def signal_items(design, corner, figures):
     }
 
 
+def offset_total_v(systematic_v, random_3sigma_v):
+    """|mean| + 3 sigma: systematic terms add, independent 3-sigma terms add in quadrature."""
+    return abs(systematic_v) + math.sqrt(sum(term ** 2 for term in random_3sigma_v))
+
+
 def offset_items(design, corner, figures):
     cc = mim_f(design.coupling_side_um, corner["cap"])
     gain = figures["gm_s"] / figures["go_s"]
@@ -358,28 +447,33 @@ def offset_items(design, corner, figures):
     injection = design.injection_mismatch * switch_q / cx / k
     history = history_v(design, k)
     ktc = math.sqrt(BOLTZMANN * (corner["temp"] + 273.15) / cx)
-    total = residual + injection + history
     # Untrimmed devices. Both set devices conduct as SENSE closes the pair, so
     # their mismatch acts on the bitlines against a split amplified by k*A.
     # The latch is judged against the weakest bitline signal alone, leaving
     # out the gain of the pair and set before it (conservative).
     set_offset = figures["set_3sigma_v"] / (k * gain)
+    # kT/C is printed beside the total and left out of it, because the offset
+    # row is a transient mismatch figure in which the devices are silent.
+    total = offset_total_v(history, [residual, injection, set_offset])
     r_switch = 1 / (2 * figures["gm_s"])
-    tau = trim_tau_s(cx, design.output_f, figures["gm_s"], figures["go_s"], r_switch)
+    tau = trim_tau_s(cx, design.output_f + design.set_gate_f, figures["gm_s"], figures["go_s"], r_switch)
     return {
         "gain": gain, "k": k, "cc_ff": cc * 1e15,
         "trip_mismatch_mv": 1e3 * figures["trip_mismatch_3sigma_v"],
         "residual_mv": 1e3 * residual, "injection_mv": 1e3 * injection,
         "history_mv": 1e3 * history, "ktc_rms_mv": 1e3 * ktc,
         "set_mv": 1e3 * set_offset, "latch_mv": 1e3 * figures["latch_3sigma_v"],
-        "offset_mv": 1e3 * (total + set_offset),
+        "offset_mv": 1e3 * total,
         "trim_tau_ns": 1e9 * tau,
     }
 
 
 def timing_items(design, corner, offsets):
     tau = offsets["trim_tau_ns"] * 1e-9
-    from_rail = tau * math.log((corner["vdd"] / 2) / design.trim_error_v)
+    # A read after an opposite write enters trim with the input at one rail
+    # and EQ pushing it a further k VDD/2 through Cc.
+    start_v = corner["vdd"] / 2 * (1 + offsets["k"])
+    from_rail = tau * math.log(start_v / design.trim_error_v)
     after_eq = tau * math.log(5e-3 / design.trim_error_v)
     eq_rise, eq_fall = phases.PHASES["eq"]
     trim_rise, trim_fall = phases.PHASES["trim"]
@@ -391,24 +485,78 @@ def timing_items(design, corner, offsets):
     }
 
 
-def energy_items(design, corner, figures):
-    vdd, vpp = corner["vdd"], corner["vpp"]
-    cbl = bitline_f(design, figures, corner["cap"])
-    cs = mim_f(design.mim_side_um, corner["cap"])
-    restore = cbl * vdd * vdd / 2
-    io = design.io_f * vdd * vdd * 0.8
-    wordline = (design.wordline_wire_f + 2e-15 + 12e-15) * vpp * vpp
-    control = 60e-15 * vdd * vdd
-    crowbar = 2 * 40e-6 * vdd * 6.25e-9
-    return {
-        "restore_pj": 1e12 * restore, "io_pj": 1e12 * io, "wordline_pj": 1e12 * wordline,
-        "control_pj": 1e12 * control, "crowbar_pj": 1e12 * crowbar,
-        "energy_pj": 1e12 * (restore + io + wordline + control + crowbar + cs * vdd * vdd / 2),
+# ---------------------------------------------------------------------------
+# energy
+# ---------------------------------------------------------------------------
+GATE_F_PER_UM = 1.7e-15         # lv gate, 0.13 um, with overlaps
+LINE_WIRE_F = 5e-15             # each control line (estimate)
+IO_DEVICE_F = 10e-15            # transfer-gate and precharge drains on each I/O line
+ROW_BUFFER_F = 10e-15           # row-enable buf_1 and its wire
+# Kit buffers' own input and internal capacitance, about a third of the line
+# load they drive (energy bench split by block at tt, first-cut column).
+BUFFER_SHARE = 0.35
+
+
+def control_lines_f(design):
+    """Capacitance of each control line, from the gate widths it drives."""
+    gates = {
+        "eq": design.eq_short_w_um + 2 * design.eq_precharge_w_um,
+        "eq_b": 2 * design.eq_dummy_w_um,
+        "trim": 2 * design.switch_w_um, "trim_b": 2 * design.switch_w_um,
+        "sense": 2 * design.cross_w_um, "sense_b": 2 * design.cross_w_um,
+        "set": 2.0, "lat_en": 4.0, "lat_en_b": 8.0, "csl": 6.0, "iopre_b": 3.0, "write": 3.0,
     }
+    return {name: width * GATE_F_PER_UM + LINE_WIRE_F for name, width in gates.items()}
 
 
-def build(design=DESIGN, folder=ROOT / "build" / "budget", samples=30):
-    table = corners()
+def toggled_lines(write):
+    """Lines that pulse once in an access; a write that does not sense has no set pulse."""
+    lines = ["eq", "eq_b", "sense", "sense_b", "lat_en", "lat_en_b", "csl", "iopre_b"]
+    if write:
+        lines.append("write")
+        if "sense_write" not in phases.PHASES or "trim_write" in phases.PHASES:
+            lines += ["trim", "trim_b"]
+    else:
+        lines += ["trim", "trim_b", "set"]
+    return lines
+
+
+def bias_ns(write):
+    """Time the two inverters sit at their trip points, TRIM rise to SENSE rise."""
+    trim, sense = phases.PHASES["trim"], phases.PHASES["sense"]
+    if write and "sense_write" in phases.PHASES:
+        if "trim_write" not in phases.PHASES:
+            return 0.0
+        trim, sense = phases.PHASES["trim_write"], phases.PHASES["sense_write"]
+    return (sense[0] - trim[0]) * phases.HALF_TICK_NS
+
+
+def energy_items(design, corner, figures, write=False):
+    """Supply energy of one access, item by item as the energy bench splits it."""
+    vdd = corner["vdd"]
+    cbl = bitline_f(design, figures, corner["cap"])
+    cc = mim_f(design.coupling_side_um, corner["cap"])
+    bias = 2 * figures["bias_a"] * vdd * bias_ns(write) * 1e-9
+    # a read drives one input and one output of the pair from mid-rail to VDD
+    regenerate = 0.0 if bias == 0.0 else (cc + figures["cgs_f"] + design.output_f + design.set_gate_f) * vdd * vdd / 2
+    restore = cbl * vdd * vdd / 2
+    lines = control_lines_f(design)
+    control = (1 + BUFFER_SHARE) * sum(lines[name] for name in toggled_lines(write)) * vdd * vdd
+    io = (design.io_f + IO_DEVICE_F) * vdd * vdd
+    wordline = figures["wordline_j"]
+    row = figures["row_input_j"] + ROW_BUFFER_F * vdd * vdd
+    vblp = figures["vblp_j"]
+    items = {
+        "pair_bias_pj": bias, "pair_switching_pj": regenerate, "restore_pj": restore,
+        "control_pj": control, "io_pj": io, "wordline_pj": wordline, "row_pj": row, "vblp_pj": vblp,
+    }
+    items = {name: 1e12 * value for name, value in items.items()}
+    items["energy_pj"] = sum(items.values())
+    return items
+
+
+def build(design=DESIGN, folder=ROOT / "build" / "budget", samples=30, table=None):
+    table = table or corners()
     figures = device_figures(design, table, folder, samples)
     result = {"design": asdict(design), "pitch_um": cell_pitch_um(design),
               "bitline_um": bitline_length_um(design), "corners": {}}
@@ -422,8 +570,43 @@ def build(design=DESIGN, folder=ROOT / "build" / "budget", samples=30):
             "offset": offsets,
             "timing": timing_items(design, corner, offsets),
             "energy": energy_items(design, corner, figures[name]),
+            "energy_write": energy_items(design, corner, figures[name], write=True),
         }
+    result["summary"] = summary(result)
     return result
+
+
+def summary(result):
+    """Offset at the lowest-gain corner against the 6 mV budget, and the worst access."""
+    by_gain = sorted(result["corners"], key=lambda name: result["corners"][name]["offset"]["gain"])
+    lowest = by_gain[0]
+    offset = result["corners"][lowest]["offset"]["offset_mv"]
+    worst = max(result["corners"].values(), key=lambda corner: corner["offset"]["offset_mv"])
+    typical = result["corners"].get("tt", result["corners"][lowest])
+    return {
+        "lowest_gain_corner": lowest,
+        "lowest_gain": result["corners"][lowest]["offset"]["gain"],
+        "offset_at_lowest_gain_mv": offset,
+        "offset_worst_mv": worst["offset"]["offset_mv"],
+        "offset_budget_met": offset <= 1e3 * OFFSET_BUDGET_V,
+        "read_pj": typical["energy"]["energy_pj"],
+        "write_pj": typical["energy_write"]["energy_pj"],
+    }
+
+
+def scale_search(scales, base=FIRST_CUT, folder=ROOT / "build" / "budget" / "scales", samples=30):
+    """Offset at the lowest-gain corner and read energy at tt for each pair scale."""
+    table = corners()
+    rows = []
+    for scale in scales:
+        design = replace(scaled(base, scale), eq_short_w_um=DESIGN.eq_short_w_um,
+                         eq_precharge_w_um=DESIGN.eq_precharge_w_um, eq_dummy_w_um=DESIGN.eq_dummy_w_um,
+                         eq_edge_s=DESIGN.eq_edge_s)
+        result = build(design, pathlib.Path(folder) / f"{scale:.2f}", samples, table)
+        timing = max(corner["timing"]["trim_needed_half_ticks"] for corner in result["corners"].values())
+        rows.append({"scale": scale, "inv_wn_um": design.inv_wn_um, "coupling_side_um": design.coupling_side_um,
+                     "trim_needed_half_ticks": timing, **result["summary"]})
+    return rows
 
 
 def report(result):
@@ -452,13 +635,27 @@ def report(result):
         ("trim time constant", "offset", "trim_tau_ns", "ns"),
         ("trim needed, half ticks", "timing", "trim_needed_half_ticks", ""),
         ("trim after EQ needed", "timing", "trim_after_eq_needed_half_ticks", ""),
-        ("energy per access", "energy", "energy_pj", "pJ"),
+        ("pair bias, read", "energy", "pair_bias_pj", "pJ"),
+        ("pair switching, read", "energy", "pair_switching_pj", "pJ"),
+        ("bitline restore", "energy", "restore_pj", "pJ"),
+        ("control lines, read", "energy", "control_pj", "pJ"),
+        ("control lines, write", "energy_write", "control_pj", "pJ"),
+        ("column select and I/O", "energy", "io_pj", "pJ"),
+        ("wordline, VPP", "energy", "wordline_pj", "pJ"),
+        ("row enable, VDD", "energy", "row_pj", "pJ"),
+        ("VBLP", "energy", "vblp_pj", "pJ"),
+        ("energy per read", "energy", "energy_pj", "pJ"),
+        ("energy per write", "energy_write", "energy_pj", "pJ"),
     ]
     names = list(result["corners"])
     lines.append(f"{'item':<26}" + "".join(f"{name:>10}" for name in names) + "  unit")
     for label, group, key, unit in rows:
         cells = "".join(f"{result['corners'][name][group][key]:>10.3g}" for name in names)
         lines.append(f"{label:<26}{cells}  {unit}")
+    found = result["summary"]
+    lines += ["", f"lowest gain {found['lowest_gain']:.3g} at {found['lowest_gain_corner']}, "
+              f"offset there {found['offset_at_lowest_gain_mv']:.3g} mV against {1e3 * OFFSET_BUDGET_V:.3g} mV: "
+              + ("met" if found["offset_budget_met"] else "MISSED")]
     return "\n".join(lines)
 
 
@@ -466,7 +663,16 @@ def main():
     parser = argparse.ArgumentParser(description="error budget of the ruttrimsense column")
     parser.add_argument("--out", default=str(ROOT / "build" / "budget"))
     parser.add_argument("--samples", type=int, default=30)
+    parser.add_argument("--scales", type=float, nargs="+", help="search the pair scale instead")
     args = parser.parse_args()
+    if args.scales:
+        rows = scale_search(args.scales, folder=pathlib.Path(args.out) / "scales", samples=args.samples)
+        print(f"{'scale':>6}{'Wn um':>7}{'Cc side':>8}{'gain':>7}{'corner':>9}{'offset mV':>10}{'trim':>6}{'read pJ':>8}")
+        for row in rows:
+            print(f"{row['scale']:>6.2f}{row['inv_wn_um']:>7.2f}{row['coupling_side_um']:>8.2f}{row['lowest_gain']:>7.3g}"
+                  f"{row['lowest_gain_corner']:>9}{row['offset_at_lowest_gain_mv']:>10.3g}"
+                  f"{row['trim_needed_half_ticks']:>6}{row['read_pj']:>8.3g}")
+        return
     result = build(folder=args.out, samples=args.samples)
     pathlib.Path(args.out, "budget.json").write_text(json.dumps(result, indent=1))
     print(report(result))

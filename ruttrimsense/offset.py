@@ -28,8 +28,9 @@ ACCESSES = 2
 EDGE_NS = 0.1
 CONTROL_OHMS = 200
 
-TRUE_IN, TRUE_OUT = "xcore.xsa.xt", "xcore.xsa.yt"
-COMP_IN, COMP_OUT = "xcore.xsa.xc", "xcore.xsa.yc"
+# inner nets of the drawn core, as its extraction names them
+TRUE_IN, TRUE_OUT = "xcore.xsa_xt", "xcore.xsa_yt"
+COMP_IN, COMP_OUT = "xcore.xsa_xc", "xcore.xsa_yc"
 
 
 class MeasurementError(RuntimeError):
@@ -119,7 +120,6 @@ def circuit_text(root, header, netlist, cell_on_complement=False):
         "",
         f".include {header}",
         f".include {netlist}",
-        f".include {root / 'cells' / 'sense_core.sp'}",
         ".options method=gear reltol=1e-4",
         ".param previous=0 step=0",
         "",

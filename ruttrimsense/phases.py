@@ -14,18 +14,20 @@ CLOCK_MHZ = 400.0
 HALF_TICK_NS = 1e3 / CLOCK_MHZ / 2.0      # both clock edges step the sequencer
 ACCESS_HALF_TICKS = 16                    # 20 ns row cycle
 
-# phase        rise  fall   (half ticks from the access start)
+# phase          rise  fall   (half ticks from the access start)
 PHASES = {
-    "eq":     (0,    3),    # bitlines to VBLP
-    "trim":   (0,    5),    # EQ falls a full tick earlier so the trim stores its release
-    "wl":     (6,    14),
-    "sense":  (8,    15),   # cross-couple held through restore, opened before the next trim
-    "set":    (8,    9),    # reads only, ends before CSL
-    "lat_en": (9,    16),
-    "csl":    (9,    12),   # reads
-    "csl_write": (8, 12),   # writes open CSL with SENSE, so the latch is set by the new data
-    "iopre":  (13,   7),    # I/O precharge, off from tick 3.5 until CSL has closed
-    "wen":    (8,    12),   # write pull-downs, write accesses only
+    "eq":          (0,    3),    # bitlines to VBLP
+    "trim":        (0,    6),    # reads only; EQ falls three half ticks earlier so the trim stores its release
+    "wl":          (7,    15),
+    "sense":       (9,    15),   # reads; cross-couple held through restore, opened before the next trim
+    "trim_write":  (0,    3),    # writes trim only while EQ moves the bitlines, so no pair input is left held
+    "sense_write": (4,    15),   # then hold the pair as a latch, without bias, through the write
+    "set":         (9,    10),   # reads only, ends before CSL
+    "lat_en":      (10,   16),
+    "csl":         (10,   13),   # reads
+    "csl_write":   (9,    13),   # writes open CSL a half tick before the latch, so it is set by the new data
+    "iopre":       (14,   8),    # I/O precharge, off from half tick 8 until CSL has closed
+    "wen":         (9,    13),   # write pull-downs, write accesses only
 }
 
 

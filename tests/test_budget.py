@@ -6,7 +6,7 @@ import statistics
 
 import pytest
 
-from ruttrimsense import budget, spice
+from ruttrimsense import budget, phases, spice
 
 
 # known signal
@@ -120,5 +120,99 @@ def test_set_pair_referred_through_k_and_gain():
     items = budget.offset_items(budget.DESIGN, corner, offset_figures(20e-3))
     assert items["set_mv"] == pytest.approx(20 / (items["k"] * items["gain"]), rel=1e-9)
     doubled = budget.offset_items(budget.DESIGN, corner, offset_figures(40e-3))
-    assert doubled["offset_mv"] - items["offset_mv"] == pytest.approx(items["set_mv"], rel=1e-9)
+    random = (items["offset_mv"] - items["history_mv"]) ** 2
+    grown = (doubled["offset_mv"] - doubled["history_mv"]) ** 2
+    assert grown - random == pytest.approx(3 * items["set_mv"] ** 2, rel=1e-6)
     assert items["latch_mv"] == pytest.approx(30.0)
+
+
+# offset sum
+def test_offset_total_known_answer():
+    # 1 mV systematic, 3 and 4 mV at 3 sigma: 1 + 5 mV
+    assert budget.offset_total_v(1e-3, [3e-3, 4e-3]) == pytest.approx(6e-3, rel=1e-9)
+    assert budget.offset_total_v(-1e-3, [4e-3, 3e-3]) == pytest.approx(6e-3, rel=1e-9)
+    assert budget.offset_total_v(0.0, [3e-3]) == pytest.approx(3e-3, rel=1e-9)
+
+
+def summary_of(gains_and_offsets):
+    corners = {name: {"offset": {"gain": gain, "offset_mv": offset},
+                      "energy": {"energy_pj": 1.3}, "energy_write": {"energy_pj": 1.1}}
+               for name, (gain, offset) in gains_and_offsets.items()}
+    return budget.summary({"corners": corners})
+
+
+def test_summary_takes_the_lowest_gain_corner_in_either_order():
+    first = summary_of({"tt": (28.0, 4.0), "ff_hot": (22.0, 5.5)})
+    second = summary_of({"ff_hot": (22.0, 5.5), "tt": (28.0, 4.0)})
+    for found in (first, second):
+        assert found["lowest_gain_corner"] == "ff_hot"
+        assert found["offset_at_lowest_gain_mv"] == pytest.approx(5.5)
+        assert found["offset_budget_met"]
+    assert not summary_of({"tt": (28.0, 4.0), "ff_hot": (22.0, 6.5)})["offset_budget_met"]
+
+
+# energy
+def energy_figures():
+    return {"drain_f": 0.3e-15, "bias_a": 10e-6, "cgs_f": 2e-15, "wordline_j": 0.5e-12,
+            "row_input_j": 0.01e-12, "vblp_j": 0.005e-12}
+
+
+def test_pair_bias_known_answer():
+    # two inverters at 10 uA, 1.2 V, from TRIM rise to SENSE rise
+    corner = budget.corners()["tt"]
+    items = budget.energy_items(budget.DESIGN, corner, energy_figures())
+    span_ns = (phases.PHASES["sense"][0] - phases.PHASES["trim"][0]) * phases.HALF_TICK_NS
+    assert items["pair_bias_pj"] == pytest.approx(2 * 10e-6 * 1.2 * span_ns * 1e-9 * 1e12, rel=1e-9)
+    assert items["wordline_pj"] == pytest.approx(0.5)
+    assert items["energy_pj"] == pytest.approx(sum(value for name, value in items.items() if name != "energy_pj"))
+
+
+def test_write_biases_the_pair_only_from_its_trim_to_its_sense():
+    corner = budget.corners()["tt"]
+    read = budget.energy_items(budget.DESIGN, corner, energy_figures())
+    write = budget.energy_items(budget.DESIGN, corner, energy_figures(), write=True)
+    trim, sense = phases.PHASES["trim_write"], phases.PHASES["sense_write"]
+    span = (sense[0] - trim[0]) / (phases.PHASES["sense"][0] - phases.PHASES["trim"][0])
+    assert write["pair_bias_pj"] == pytest.approx(span * read["pair_bias_pj"], rel=1e-9)
+    assert "set" not in budget.toggled_lines(True) and "set" in budget.toggled_lines(False)
+
+
+def test_bias_span_in_ns():
+    assert budget.bias_ns(False) == pytest.approx(9 * 1.25)
+    assert budget.bias_ns(True) == pytest.approx(4 * 1.25)
+
+
+def test_restore_is_half_cbl_vdd_squared():
+    corner = budget.corners()["tt"]
+    figures = energy_figures()
+    cbl = budget.bitline_f(budget.DESIGN, figures)
+    items = budget.energy_items(budget.DESIGN, corner, figures)
+    assert items["restore_pj"] == pytest.approx(1e12 * cbl * 1.2 * 1.2 / 2, rel=1e-9)
+
+
+def test_control_lines_follow_the_gate_widths():
+    small = budget.control_lines_f(budget.DESIGN)["eq"]
+    large = budget.control_lines_f(budget.FIRST_CUT)["eq"]
+    assert large - small == pytest.approx((24.0 - 13.0) * budget.GATE_F_PER_UM, rel=1e-9)
+
+
+def test_missing_simulation_output_fails():
+    corner = budget.corners()["tt"]
+    figures = energy_figures()
+    del figures["bias_a"]
+    with pytest.raises(KeyError):
+        budget.energy_items(budget.DESIGN, corner, figures)
+
+
+def test_garbled_simulation_output_fails():
+    with pytest.raises(ValueError):
+        spice.parse("bias = 1.2.3e-6\n")
+    assert "bias" not in spice.parse("gm = 1e-4\nbias = garbled\n")
+
+
+def test_scaled_pair_keeps_ratios():
+    half = budget.scaled(budget.FIRST_CUT, 0.5)
+    assert half.inv_wn_um == pytest.approx(0.35)
+    assert half.inv_wp_um == pytest.approx(0.70)
+    assert half.coupling_side_um == pytest.approx(6.30 * 0.5 ** 0.5, abs=0.03)
+    assert half.set_w_um == budget.FIRST_CUT.set_w_um

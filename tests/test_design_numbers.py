@@ -30,12 +30,23 @@ def test_sense_inverters_and_coupling_capacitor():
     assert device("offset_trim_sa", "xmp") == {"w": design.inv_wp_um, "l": design.inv_lp_um}
     assert device("offset_trim_sa", "xcc") == {"w": design.coupling_side_um, "l": design.coupling_side_um}
     assert device("offset_trim_sa", "xtn")["w"] == design.switch_w_um
+    assert device("offset_trim_sa", "xtp")["w"] == design.switch_w_um
+    assert device("offset_trim_sa", "xsn")["w"] == design.cross_w_um
+    assert device("offset_trim_sa", "xsp")["w"] == design.cross_w_um
+
+
+def test_pair_is_the_first_cut_scaled():
+    assert budget.DESIGN.inv_wn_um == budget.scaled(budget.FIRST_CUT, budget.PAIR_SCALE).inv_wn_um
+    assert budget.DESIGN.coupling_side_um == budget.scaled(budget.FIRST_CUT, budget.PAIR_SCALE).coupling_side_um
 
 
 def test_equalizer():
     design = budget.DESIGN
     assert device("equalizer", "xshort")["w"] == design.eq_short_w_um
     assert device("equalizer", "xpre")["w"] == design.eq_precharge_w_um
+    assert device("equalizer", "xpreb")["w"] == design.eq_precharge_w_um
+    assert device("equalizer", "xdum")["w"] == design.eq_dummy_w_um
+    assert device("equalizer", "xdumb")["w"] == design.eq_dummy_w_um
 
 
 def test_trim_window_covers_the_slow_corner():

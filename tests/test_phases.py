@@ -27,6 +27,20 @@ def test_trim_and_sense_never_overlap():
     assert not overlap("trim", "sense")
 
 
+def test_write_sense_opens_before_the_next_trim():
+    # a write holds SENSE from its start, and a read may follow it directly
+    rise, fall = phases.PHASES["sense_write"]
+    assert fall < phases.ACCESS_HALF_TICKS
+    assert phases.PHASES["trim_write"][1] < rise
+    assert phases.PHASES["trim_write"][1] >= phases.PHASES["eq"][1]
+    assert phases.PHASES["sense"][1] < phases.ACCESS_HALF_TICKS
+
+
+def test_wordline_after_trim_and_sense_after_wordline():
+    assert phases.PHASES["trim"][1] < phases.PHASES["wl"][0] < phases.PHASES["sense"][0]
+    assert phases.PHASES["wl"][1] < phases.PHASES["lat_en"][1]
+
+
 def test_eq_falls_a_full_tick_before_trim():
     assert phases.PHASES["trim"][1] - phases.PHASES["eq"][1] >= 2
 
@@ -49,4 +63,5 @@ def test_write_csl_before_latch():
 
 
 def test_edges_in_ns():
-    assert phases.edges_ns("wl") == (7.5, 17.5)
+    assert phases.edges_ns("wl") == (8.75, 18.75)
+    assert phases.edges_ns("trim") == (0.0, 7.5)

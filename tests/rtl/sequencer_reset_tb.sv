@@ -71,8 +71,10 @@ module sequencer_reset_tb;
             h = half - start_half[k];
             if (h >= 0 && h < ACCESS_HALF_TICKS) begin
                 e.eq     = high(h, EQ_RISE, EQ_FALL);
-                e.trim   = high(h, TRIM_RISE, TRIM_FALL);
-                e.sense  = high(h, SENSE_RISE, SENSE_FALL);
+                e.trim   = write_of[k] ? high(h, TRIM_WRITE_RISE, TRIM_WRITE_FALL)
+                                       : high(h, TRIM_RISE, TRIM_FALL);
+                e.sense  = write_of[k] ? high(h, SENSE_WRITE_RISE, SENSE_WRITE_FALL)
+                                       : high(h, SENSE_RISE, SENSE_FALL);
                 e.set    = !write_of[k] && high(h, SET_RISE, SET_FALL);
                 e.lat_en = high(h, LAT_EN_RISE, LAT_EN_FALL);
                 e.csl    = write_of[k] ? high(h, CSL_WRITE_RISE, CSL_WRITE_FALL)
