@@ -119,6 +119,9 @@ cwone     write_one  0  10f
 .csparam read_start  = {t_read+t_edge/2}
 .csparam write_start = {t_write+t_edge/2}
 .csparam eq_fall     = {t_eq_fall}
+.csparam eq_write_fall = {t_eq_write_fall}
+.csparam trim_write_rise = {t_trim_write_rise}
+.csparam trim_write_fall = {t_trim_write_fall}
 .csparam trim_rise   = {t_trim_rise}
 .csparam trim_fall   = {t_trim_fall}
 .csparam wl_rise     = {t_wl_rise}
@@ -190,8 +193,12 @@ meas tran r_eq_rise_hi   when v(eq)=eq_high    rise=1  from=20n  to=35n
 * write edges
 meas tran w_eq_fall      when v(eq)=vth        fall=1  from=36n  to=58n
 meas tran w_eq_rise      when v(eq)=vth        rise=1  from=45n  to=60n
-meas tran w_trim_peak    max v(trim)                   from=36n  to=58n
-meas tran w_trimb_low    min v(trim_b)                 from=36n  to=58n
+meas tran w_trim_rise    when v(trim)=vth      rise=1  from=36n  to=58n
+meas tran w_trim_fall    when v(trim)=vth      fall=1  from=36n  to=58n
+meas tran w_trim_end     when v(trim)=vth      rise=2  from=36n  to=58n
+meas tran w_trimb_fall   when v(trim_b)=vth    fall=1  from=36n  to=58n
+meas tran w_trimb_rise   when v(trim_b)=vth    rise=1  from=36n  to=58n
+meas tran w_trimb_end    when v(trim_b)=vth    fall=2  from=36n  to=58n
 meas tran w_wl_rise      when v(wl10_in)=vth   rise=1  from=36n  to=58n
 meas tran w_wl_fall      when v(wl10_in)=vth   fall=1  from=36n  to=58n
 meas tran w_sense_rise   when v(sense)=vth     rise=1  from=36n  to=58n
@@ -217,19 +224,19 @@ meas tran w_wzero_peak   max v(write_zero)             from=36n  to=58n
 * Each row gives the phase table edge and the 50% crossings after the clock
 * edge that starts the access, all in ns. iopre_b is the inverse of iopre,
 * and ready rises two half ticks before the end of the access. A write has
-* no trim and no set phase and takes the write SENSE and CSL edges; its trim
-* and set rows are zero in both vectors so that they add nothing to the
-* delay figure.
+* no set phase and takes the write EQ, TRIM, SENSE and CSL edges; its set
+* rows are zero in both vectors so that they add nothing to the delay
+* figure. Its second trim is checked in the gap figure alone.
 compose table_at values eq_fall access trim_rise trim_fall wl_rise wl_fall
 + sense_rise sense_fall set_rise set_fall lat_en_rise lat_en_fall csl_rise csl_fall
 + iopre_fall iopre_rise 0 (access - 2 * half) wen_rise wen_fall
-compose table_w values eq_fall access 0 0 wl_rise wl_fall
+compose table_w values eq_write_fall access trim_write_rise trim_write_fall wl_rise wl_fall
 + sense_write_rise sense_write_fall 0 0 lat_en_rise lat_en_fall csl_write_rise csl_write_fall
 + iopre_fall iopre_rise 0 (access - 2 * half) wen_rise wen_fall
 compose read_at values r_eq_fall r_eq_rise r_trim_rise r_trim_fall r_wl_rise r_wl_fall
 + r_sense_rise r_sense_fall r_set_rise r_set_fall r_lat_rise r_lat_fall r_csl_rise r_csl_fall
 + r_iopreb_rise r_iopreb_fall r_ready_fall r_ready_rise read_start read_start
-compose write_at values w_eq_fall w_eq_rise write_start write_start w_wl_rise w_wl_fall
+compose write_at values w_eq_fall w_eq_rise w_trim_rise w_trim_fall w_wl_rise w_wl_fall
 + w_sense_rise w_sense_fall write_start write_start w_lat_rise w_lat_fall w_csl_rise w_csl_fall
 + w_iopreb_rise w_iopreb_fall w_ready_fall w_ready_rise w_wen_rise w_wen_fall
 let table_ns = table_at * 1e9
@@ -258,14 +265,21 @@ foreach edge eq_fall eq_rise trim_rise trim_fall wl_rise wl_fall sense_rise sens
 end
 
 * figures
-* The trim and sense gap is the read's, since a write never trims. A switch
-* pair is off once its later line has crossed and on once its earlier one has.
+* A switch pair is off once its later line has crossed and on once its
+* earlier one has. A write gives two gaps, SENSE after its first trim and
+* its last trim after SENSE.
 compose set_csl    values (r_csl_rise - r_set_fall)
 compose trim_off   values r_trim_fall r_trimb_rise
 compose sense_on   values r_sense_rise r_senseb_fall
+compose w_trim_off values w_trim_fall w_trimb_rise
+compose w_sense_on values w_sense_rise w_senseb_fall
+compose w_sense_off values w_sense_fall w_senseb_rise
+compose w_trim_on  values w_trim_end w_trimb_end
 compose trim_sense values (vecmin(sense_on) - vecmax(trim_off))
++ (vecmin(w_sense_on) - vecmax(w_trim_off)) (vecmin(w_trim_on) - vecmax(w_sense_off))
 compose eq_trim    values (r_trim_fall - r_eq_fall)
 compose trim_skew  values (r_trim_rise - r_trimb_fall) (r_trim_fall - r_trimb_rise)
++ (w_trim_rise - w_trimb_fall) (w_trim_fall - w_trimb_rise)
 compose sense_skew values (r_sense_rise - r_senseb_fall) (r_sense_fall - r_senseb_rise)
 + (w_sense_rise - w_senseb_fall) (w_sense_fall - w_senseb_rise)
 compose lat_skew   values (r_lat_rise - r_latb_fall) (r_lat_fall - r_latb_rise)
@@ -283,8 +297,6 @@ compose wen_peaks  values r_wzero_peak r_wone_peak
 let read_wen_peak_mv  = vecmax(wen_peaks) * 1e3
 let write_zero_peak_mv = w_wzero_peak * 1e3
 let write_set_peak_mv = w_set_peak * 1e3
-let write_trim_peak_mv = w_trim_peak * 1e3
-let write_trim_b_low_mv = w_trimb_low * 1e3
 let control_delay_ns  = vecmax(delays)
 compose eq_edges   values (r_eq_fall_lo - r_eq_fall_hi) (r_eq_rise_hi - r_eq_rise_lo)
 let eq_edge_ns        = vecmin(eq_edges) * 1e9
@@ -297,8 +309,6 @@ echo "skew_lat_en_ps = $&skew_lat_en_ps"
 echo "read_wen_peak_mv = $&read_wen_peak_mv"
 echo "write_zero_peak_mv = $&write_zero_peak_mv"
 echo "write_set_peak_mv = $&write_set_peak_mv"
-echo "write_trim_peak_mv = $&write_trim_peak_mv"
-echo "write_trim_b_low_mv = $&write_trim_b_low_mv"
 echo "control_delay_ns = $&control_delay_ns"
 echo "eq_edge_ns = $&eq_edge_ns"
 .endc

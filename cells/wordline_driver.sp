@@ -9,11 +9,12 @@ xinvp    in_b      in        vdd      vdd  sg13_lv_pmos  w=2.00u   l=0.13u
 xinvn    in_b      in        vss      vss  sg13_lv_nmos  w=1.00u   l=0.13u
 
 * cross-coupled loads
-* Narrow and 1 um long so that the cascoded pull-downs win at sf_cold with a
-* 3.6 V rail, and so that the contention current of each edge stays small.
-* 0.25 um also takes gate capacitance off the select nodes.
-xloada   select_b  select    vpp      vpp  sg13_hv_pmos  w=0.25u   l=1.00u
-xloadb   select    select_b  vpp      vpp  sg13_hv_pmos  w=0.25u   l=1.00u
+* Narrow so that the cascoded pull-downs win at sf_cold with a 3.6 V rail.
+* 0.15 by 0.6 um has a third of the gate of 0.25 by 1.0 um at the same
+* strength, so a falling select node kicks the other one less far below
+* ground through the load's gate, and each edge draws less from VPP.
+xloada   select_b  select    vpp      vpp  sg13_hv_pmos  w=0.15u   l=0.60u
+xloadb   select    select_b  vpp      vpp  sg13_hv_pmos  w=0.15u   l=0.60u
 
 * cascoded pull-downs
 * The input devices are lv because the cascode gates at VDD hold their drains

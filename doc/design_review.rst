@@ -135,3 +135,140 @@ figures in the failing cases are the review's hand estimates. A cover marked
        schematic).
      - offset bench at every corner; error budget; sense bench prints
        resolve_ns.
+
+Findings from running the first column
+--------------------------------------
+
+Reading and running the first landed column gave four more findings. Each
+is listed with the run that now covers it.
+
+.. list-table:: Findings from the first column
+   :header-rows: 1
+   :widths: 5 8 35 30 22
+
+   * - Id
+     - Severity
+     - Failing case
+     - Fix
+     - Covered by
+   * - L1
+     - major
+     - The logic bench listed a cell, so signoff asked its command to read
+       the netlist and took no figure from the reset test. logic_reset stood
+       in the pending list under a reason that was not true.
+     - The logic bench lists no cell, and logic_reset is a row like any
+       other.
+     - `signoff sim signoff/ruttrimsense.toml logic` prints logic_reset met
+       at 0 outputs, and the whole sign-off run holds it.
+   * - L2
+     - major
+     - access_energy was 1.81 pJ at tt against 1.5 pJ.
+     - The energy closure below (E1 to E4, with the review findings G1 and
+       G2 applied).
+     - energy bench at tt, four accesses, each printed with its share by
+       supply.
+   * - L3
+     - minor
+     - The wordline bench printed 3.73 V of hv stress at VPP 3.6 V without
+       naming a device.
+     - The bench names the device and terminal pair of its largest hv and
+       lv voltage and prints how far each level-shifter node goes beyond
+       its rail. The cause is an undershoot of the released select node,
+       kicked below ground by the other select node's fall through the load
+       PMOS gate and by the input edge through the lv pull-down's overlap.
+       Loads of 0.15 by 0.6 um in place of 0.25 by 1.0 um cut the kick.
+       About 0.13 V below ground remains (see Design failures).
+     - wordline bench at every corner, 1.08 and 1.32 V, VPP 3.0 and 3.6 V.
+   * - L4
+     - minor
+     - The I/O lines are kicked above VDD when the precharge turns off, so
+       the 80 % sense-time threshold is reached from above the rail.
+     - The measurement is kept as specified, and the sense bench prints the
+       I/O level at CSL rise (io_at_csl_v) for the model.
+     - sense bench at ss_cold, 1.120 V at 1.08 V on the schematic.
+
+Energy closure and layout
+-------------------------
+
+The energy closure (Section 4 of the plan, changes E1 to E4) and the drawn
+core were read once more before design work (F1 to F4). The change of
+architecture that was then built, a write that trims while EQ moves the
+bitlines and holds the pair as a latch without bias, was given with the
+specification alone to a reviewer who had no part in it. The reviewer
+worked cases by hand and with small decks of their own sizes and loads, and
+showed G1 to G3. The figures in the failing cases are the reviewers'.
+
+.. list-table:: Findings on the energy closure and the layout
+   :header-rows: 1
+   :widths: 5 8 35 30 22
+
+   * - Id
+     - Severity
+     - Failing case
+     - Fix
+     - Covered by
+   * - F1
+     - major
+     - E1 and E2 both booked the pair's bias on writes, and reads gain
+       nothing from E1.
+     - The error budget books each energy item once, item by item as the
+       energy bench splits them.
+     - energy bench at tt, four accesses; `make budget` beside it in the
+       README.
+   * - F2
+     - major
+     - Halving the pair raises the trip mismatch, and where the inverter
+       gain is lowest the offset after trim nears 12 mV.
+     - The budget takes A and k at every corner from operating-point runs.
+       The pair stops at 0.57 of the first cut, where the lowest-gain
+       corner (ff_hot) still totals 6 mV.
+     - offset bench at every corner, 30 samples, with A and k printed a
+       sample.
+   * - F3
+     - minor
+     - A half tick of latch delay adds 1.25 ns to the sense time.
+     - No latch delay was added. The wordline still rises three half ticks
+       before the latch.
+     - sense bench at ss_cold on the extracted core.
+   * - F4
+     - minor
+     - With the pair held through a write, a fast EQ edge steps a held
+       input past its rail.
+     - A write trims while EQ moves the bitlines, so no input is held
+       during EQ. A slowed EQ edge was tried and dropped (see Design
+       failures).
+     - cycle bench, write after an opposite write at 1.32 V, held by
+       lv_stress. trim_settle enters trim from that state.
+   * - G1
+     - major
+     - A write leaves the pair latched in a state set by its own offset.
+       When that state is opposite to the written data, the next EQ step
+       drives a pair input about 0.2 V past its rail, up to 1.56 V at fs,
+       105 C, 1.32 V.
+     - A write releases SENSE at half tick 14 and trims again in its last
+       half tick, while the latch still holds the bitlines, so every access
+       starts with the inputs at their trip points.
+     - cycle bench at every corner, 1.08 and 1.32 V, -40 and 105 C
+       (lv_stress). The sequencer reset test checks the new TRIM edges.
+   * - G2
+     - major
+     - When SENSE closes at half tick 4 the bitlines already float, and
+       the latching pair splits them through its coupling capacitors by
+       up to 0.28 V, which the write must then reverse.
+     - A write holds EQ until half tick 5, after SENSE has closed.
+     - checkerboard at every corner (every write over opposite data).
+   * - G3
+     - major
+     - In a read after a write that left the pair opposite, the trim starts
+       about 1 V from its trip point and the settling error rises by 1.5 to
+       1.7 times.
+     - G1 removes the case. trim_settle still enters trim from it.
+     - trim_settle at every corner (trim_startup).
+   * - G4
+     - open
+     - The wordline now falls one half tick before EQ rises, where it had
+       two, and at ff_hot it reaches 50 % 1.15 ns after its edge. A cell
+       holding 0 may still conduct a little as its bitline rises to VBLP.
+     - None yet.
+     - checkerboard and hold read every stored 0 back correctly. The cell
+       disturbance across that edge is not measured.

@@ -54,6 +54,50 @@ Metastable bisection trial
    expected in a bisection, so search trials are judged by the sign of
    BL - BLB. The directed read still requires a full restore.
 
+Trim settling after the smaller equalizer
+   [trim_settle at ss_cold] With the equalizer's short device cut to 6 um,
+   the bitline split was still 38 mV and moving at EQ fall, and the trim
+   ended 1.01 mV from its trip point against the 1 mV limit. The short
+   device is now 10 um. With EQ slowed to a 0.6 to 1.3 ns edge (see Held
+   pair input past its rail) the error was 1.016 mV, because the slow fall
+   ate into the trim window after EQ. EQ is again driven by kit inverters
+   with a 0.15 ns edge, which gives 0.95 mV.
+
+Held pair input past its rail
+   [cycle at 1.32 V] A write that held the pair as a latch from its first
+   half tick (change E1 as planned) started the next write with each pair
+   input a rail away from its bitline, and the EQ step drove the inputs to
+   1.56 V and -0.21 V. lv_stress reached 1.68 V at fs_hot, 105 C, 1.32 V,
+   against its 1.5 V row. A slower EQ edge (0.6 to 1.3 ns, through a kit
+   high-ohmic resistor) gave 1.57 V at best. A write now trims while EQ
+   moves the bitlines. That gave 1.52 V at ss_cold, 105 C, 1.32 V, from the
+   write's own bitline swing against an input held at the rail by the
+   scaled 0.55 um cross-couple switches. The cross-couple switches are
+   back at 1.0 um (1.485 V), and a write also trims in its last half tick
+   (review finding G1), so the next access starts at the trip points.
+
+Bitline signal at ss_cold after narrowing the equalizer
+   [hold, crossings] With a 6 um short device and 1.5 um precharge devices,
+   the read of a 0 after a read of a 1 gave 44 to 56 mV at ss, -40 C and
+   1.08 V against the 60 mV limit, because the equalizer left 60 to 66 mV
+   of the previous split at EQ fall. The 10 um short device with the fast
+   EQ edge gives 102.7 mV at ss_cold and 86.7 mV at the crossing of ss
+   devices with bcs capacitors (schematic). The case is kept as the
+   project row bitline_signal_cold.
+
+Offset budget summed at 3 sigma
+   [error budget] The budget added every offset term at 3 sigma and gave
+   6.6 to 7.7 mV for the first-cut pair, over its own 6 mV, while the
+   offset bench measured 2.3 to 2.8 mV. It now adds the history term to
+   the quadrature sum of the independent 3-sigma terms (residual,
+   injection, set pair).
+
+Planted trim-switch fault no longer caught
+   [trim_settle with the narrow_trim_switch patch] Once the trim switches
+   were scaled to 0.45 um with the pair, the planted slip to 0.3 um gave
+   0.60 mV at ss_cold, so trim_startup no longer fails on it. The fault
+   stays in as a listed miss.
+
 Bitcell
 -------
 
@@ -89,6 +133,17 @@ Wordline energy
    while its pull-up turned off. The level-shifter loads are now 0.3/1.0 um,
    the cascodes 4 um and the output pull-up 0.4 um, which gives 0.60 pJ with
    the wordline still at 50 % within 0.70 ns at sf_cold.
+
+Level-shifter node below ground
+   [wordline at every corner] The largest hv voltage, 3.73 V at VPP 3.6 V,
+   is across the gate and source of a cross-coupled load. The select node
+   whose pull-down has just released is kicked below ground by the other
+   select node's fall through the load PMOS gate and by the input edge
+   through the lv pull-down's overlap. Smaller cascodes and loads for
+   energy made it worse (190 mV below ground, 3.79 V). Loads of 0.15 by
+   0.6 um, with a third of the gate of 0.25 by 1.0 um at the same
+   strength, bring it to 0.13 V below ground and 3.75 V. The rest is left,
+   since a clamp on the select nodes would slow the wordline.
 
 Column select
 -------------

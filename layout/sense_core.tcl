@@ -15,8 +15,8 @@ set sizes {
     inv_p        { 0.8   0.3 }
     trim_n       { 0.45  0.13}
     trim_p       { 0.45  0.13}
-    cross_n      { 0.55  0.13}
-    cross_p      { 0.55  0.13}
+    cross_n      { 1.0   0.13}
+    cross_p      { 1.0   0.13}
     set          { 1.0   0.3 }
     set_foot     { 2.0   0.13}
     coupling     { 4.75  4.75}
@@ -32,7 +32,10 @@ set sizes {
 set core_width     14.9
 set finger_max     5.0
 set device_gap     0.35
+set split_gap      0.65
+set source_jog     0.45
 set track_pitch    0.5
+set pair_space     0.5
 set wire           0.26
 set via            0.2
 set row_margin     0.45
@@ -53,6 +56,8 @@ set inner_labels {
     sink    xlat/sink
     source  xlat/source
 }
+
+set pair_nets {xt xc yt yc}
 
 set ports {bl blb eq eq_b vblp trim trim_b sense sense_b set lat_en lat_en_b vdd vss}
 
@@ -90,16 +95,16 @@ proc fingers {width} {
 # ---------------------------------------------------------------------------
 # device generator cells
 # ---------------------------------------------------------------------------
-# One generator cell for each distinct size, with its box and the centres of
-# its D, S and G contacts in its own coordinates.
-proc device_cell {kind width length} {
-    set key "$kind $width $length"
+# One generator cell for each distinct size and gate side, with its box and
+# the centres of its D, S and G contacts in its own coordinates.
+proc device_cell {kind width length {flip 0}} {
+    set key "$kind $width $length $flip"
     if {[dict exists $::device_cells $key]} {
         return [dict get $::device_cells $key]
     }
     set generator [dict get {n sg13g2::sg13_lv_nmos p sg13g2::sg13_lv_pmos} $kind]
-    set name [magic::gencell_makecell $generator w $width l $length nf 1 topc 0 botc 1 \
-        gate_to_polycont $::gate_to_contact]
+    set name [magic::gencell_makecell $generator w $width l $length nf 1 \
+        topc $flip botc [expr {!$flip}] gate_to_polycont $::gate_to_contact]
     pushstack $name
     box values 0 0 0 0
     select top cell
@@ -132,7 +137,24 @@ proc device_units {kind size drain gate source} {
 proc row {name kind units} {
     set body [dict get {n vss p vdd} $kind]
     set units [list [list tap $kind $body] {*}$units [list tap $kind $body]]
-    lappend ::rows [dict create name $name kind $kind units $units]
+    lappend ::rows [dict create name $name kind $kind units $units \
+        flip [expr {$name in $::flipped_rows}] split [expr {$name in $::split_rows}]]
+}
+
+proc flipped {index} {
+    return [dict get [lindex $::rows $index] flip]
+}
+
+# Sides of the D, S and G stubs. In a split row the source leaves on the
+# gate side, so that a switch's two ends never run side by side.
+proc sides {index} {
+    lassign [expr {[flipped $index] ? {down up} : {up down}}] contacts gates
+    set source [expr {[dict get [lindex $::rows $index] split] ? $gates : $contacts}]
+    return [list $contacts $source $gates]
+}
+
+proc gap_of {index} {
+    return [expr {[dict get [lindex $::rows $index] split] ? $::split_gap : $::device_gap}]
 }
 
 # Common-centroid pair: A B B A between dummies, the row's other device split
@@ -157,13 +179,13 @@ proc pair {name kind size a b {outer {}}} {
     row $name $kind [list {*}$left $dummy $unit_a $unit_b $unit_b $unit_a $dummy {*}$right]
 }
 
-proc unit_extent {unit} {
+proc unit_extent {unit {flip 0}} {
     if {[lindex $unit 0] eq "tap"} {
         set half [expr {$::tap_side / 2.0}]
         return [list [expr {-$half}] $half [expr {-$half}] $half]
     }
     lassign $unit kind width length
-    set cell [device_cell $kind $width $length]
+    set cell [device_cell $kind $width $length $flip]
     lassign [dict get $cell box] x1 y1 x2 y2
     lassign [dict get $cell D] dx dy
     lassign [dict get $cell S] sx
@@ -175,23 +197,25 @@ proc unit_extent {unit} {
 # ---------------------------------------------------------------------------
 proc place_row {index centre} {
     set row [lindex $::rows $index]
-    set length [expr {-$::device_gap}]
+    set flip [flipped $index]
+    set gap [gap_of $index]
+    set length [expr {-$gap}]
     foreach unit [dict get $row units] {
-        lassign [unit_extent $unit] x1 x2
-        set length [expr {$length + $x2 - $x1 + $::device_gap}]
+        lassign [unit_extent $unit $flip] x1 x2
+        set length [expr {$length + $x2 - $x1 + $gap}]
     }
     if {$length > $::core_width - 2 * $::edge_margin} {
         error "row [dict get $row name] is $length um long"
     }
     set cursor [expr {($::core_width - $length) / 2.0}]
     foreach unit [dict get $row units] {
-        lassign [unit_extent $unit] x1 x2
+        lassign [unit_extent $unit $flip] x1 x2
         if {[lindex $unit 0] eq "tap"} {
             draw_tap [expr {$cursor - $x1}] $centre {*}[lrange $unit 1 2] $index
         } else {
             draw_device [expr {$cursor - $x1}] $centre $unit $index
         }
-        set cursor [expr {$cursor + $x2 - $x1 + $::device_gap}]
+        set cursor [expr {$cursor + $x2 - $x1 + $gap}]
     }
     if {[dict get $row kind] eq "p"} {
         lassign [dict get $::row_extents $index] bottom top
@@ -202,22 +226,35 @@ proc place_row {index centre} {
 
 proc draw_device {x centre unit row} {
     lassign $unit kind width length drain gate source
-    set cell [device_cell $kind $width $length]
+    set flip [flipped $row]
+    set cell [device_cell $kind $width $length $flip]
     lassign [dict get $cell D] dx dy
     set origin_y [expr {$centre - $dy}]
     box values 0 0 0 0
     getcell [dict get $cell name] child 0 0 parent [snap $x]um [snap $origin_y]um
-    foreach {terminal net side} [list D $drain up S $source up G $gate down] {
+    lassign [sides $row] drain_side source_side gate_side
+    foreach {terminal net side} [list D $drain $drain_side S $source $source_side G $gate $gate_side] {
         lassign [dict get $cell $terminal] tx ty
-        terminal $net [expr {$x + $tx}] [expr {$origin_y + $ty}] $side $row
+        set tx [expr {$x + $tx}]
+        set ty [expr {$origin_y + $ty}]
+
+        # source stub moved clear of the gate contact
+        if {$terminal eq "S" && $source_side eq $gate_side} {
+            set half_wire [expr {$::wire / 2.0}]
+            rect metal2 [expr {$tx - 0.1}] [expr {$ty - $half_wire}] \
+                [expr {$tx + $::source_jog + $half_wire}] [expr {$ty + $half_wire}]
+            set tx [expr {$tx + $::source_jog}]
+        }
+        terminal $net $tx $ty $side $row
     }
 
-    # Metal1 minimum area on the contacts of narrow devices
+    # Metal1 minimum area on the contacts of narrow devices, away from the gate contact
+    lassign [expr {$flip ? {0.27 0.13} : {0.13 0.27}}] below above
     foreach terminal {D S} {
         lassign [dict get $cell $terminal] tx ty
         set cx [expr {$x + $tx}]
         set cy [expr {$origin_y + $ty}]
-        rect metal1 [expr {$cx - 0.13}] [expr {$cy - 0.13}] [expr {$cx + 0.13}] [expr {$cy + 0.27}]
+        rect metal1 [expr {$cx - 0.13}] [expr {$cy - $below}] [expr {$cx + 0.13}] [expr {$cy + $above}]
     }
 }
 
@@ -228,7 +265,7 @@ proc draw_tap {x y kind net row} {
     square metal1     $x $y 0.4
     square via1       $x $y $::via
     rect metal2 [expr {$x - $::wire / 2.0}] [expr {$y - 0.15}] [expr {$x + $::wire / 2.0}] [expr {$y + 0.15}]
-    terminal $net $x $y up $row
+    terminal $net $x $y [expr {[flipped $row] ? "down" : "up"}] $row
 }
 
 proc terminal {net x y side row} {
@@ -239,51 +276,53 @@ proc terminal {net x y side row} {
 # ---------------------------------------------------------------------------
 # channels
 # ---------------------------------------------------------------------------
-# The true half's nets take the first tracks of each side and the
-# complement's the last, to keep the coupling between the halves low.
+# The inputs take the outer tracks of a channel and the outputs the inner
+# ones, with the other nets between them, because an input beside its own
+# output is multiplied by the inverter gain. In a channel with only inputs
+# or only outputs the other nets go between the two halves instead.
 proc track_order {nets} {
     set nets [lsort -unique $nets]
-    set first {}
-    set last {}
-    foreach net {bl xt yt} {
-        if {$net in $nets} {
-            lappend first $net
-        }
-    }
-    foreach net {yc xc blb} {
-        if {$net in $nets} {
-            lappend last $net
-        }
-    }
     set middle [lsearch -all -inline -not -regexp $nets {^(bl|blb|xt|xc|yt|yc)$}]
-    return [list {*}$first {*}$middle {*}$last]
+    set inputs  [expr {"xt" in $nets || "xc" in $nets}]
+    set outputs [expr {"yt" in $nets || "yc" in $nets}]
+    if {$inputs && $outputs} {
+        set order [list bl xt xc {*}$middle yt yc blb]
+    } elseif {$outputs} {
+        set order [list bl yt {*}$middle yc blb]
+    } else {
+        set order [list bl xt {*}$middle xc blb]
+    }
+    return [lmap net $order {expr {$net in $nets ? $net : [continue]}}]
 }
 
-# Channel k lies under row k. It holds one metal3 track for each net on the
-# drains and sources of row k-1, then one for each net on the gates of row k.
+# Channel k lies under row k. It holds one metal3 track for each net with a
+# stub up from row k-1, then one for each net with a stub down from row k.
 # A net on both sides gets two tracks, so that no stub from below crosses
 # one from above.
 proc channel_nets {} {
     set count [llength $::rows]
     set channels [lrepeat [expr {$count + 1}] {}]
     for {set index 0} {$index < $count} {incr index} {
-        set drains {}
-        set gates {}
+        set up {}
+        set down {}
+        lassign [sides $index] drain_side source_side gate_side
         foreach unit [dict get [lindex $::rows $index] units] {
             if {[lindex $unit 0] eq "tap"} {
-                lappend drains [lindex $unit 2]
+                lappend $drain_side [lindex $unit 2]
             } else {
                 lassign $unit kind width length drain gate source
-                lappend drains $drain $source
-                lappend gates $gate
+                foreach {net side} [list $drain $drain_side $source $source_side $gate $gate_side] {
+                    lappend $side $net
+                }
             }
         }
-        lset channels $index [list {*}[lindex $channels $index] down [lreverse [track_order $gates]]]
-        lset channels [expr {$index + 1}] [list up [track_order $drains]]
+        lset channels $index [list {*}[lindex $channels $index] down [lreverse [track_order $down]]]
+        lset channels [expr {$index + 1}] [list up [track_order $up]]
     }
     return $channels
 }
 
+# A pair net is spaced one more pitch from any other net in its channel.
 proc floorplan {} {
     set channels [channel_nets]
     set y $::edge_margin
@@ -292,10 +331,15 @@ proc floorplan {} {
         if {$index > 0} {
             set y [expr {$y + $::row_margin}]
         }
+        set previous {}
         foreach {side nets} [lindex $channels $index] {
             foreach net $nets {
+                if {$previous ne "" && ($net in $::pair_nets || $previous in $::pair_nets)} {
+                    set y [expr {$y + $::pair_space}]
+                }
                 dict set ::tracks "$index $side" $net [snap $y]
                 set y [expr {$y + $::track_pitch}]
+                set previous $net
             }
         }
         if {$index == $count} {
@@ -304,7 +348,7 @@ proc floorplan {} {
         set bottom 0
         set top 0
         foreach unit [dict get [lindex $::rows $index] units] {
-            lassign [unit_extent $unit] x1 x2 y1 y2
+            lassign [unit_extent $unit [flipped $index]] x1 x2 y1 y2
             set bottom [expr {min($bottom, $y1)}]
             set top    [expr {max($top, $y2)}]
         }
@@ -399,6 +443,8 @@ proc capacitor {centre_x centre_y top bottom} {
 # sense core
 # ---------------------------------------------------------------------------
 set rows {}
+set flipped_rows {inverter_n switch_p set_pair}   ;# gate contact on top
+set split_rows   {switch_n switch_p}              ;# source stub on the gate side
 set device_cells [dict create]
 set terminals [dict create]
 set tracks [dict create]
@@ -421,7 +467,6 @@ row  equalizer n [list \
     {*}[device_units n eq_dummy blb eq_b blb]]
 pair latch_n n latch_n {bl blb sink} {blb bl sink} {latch_foot sink lat_en vss}
 pair latch_p p latch_p {bl blb source} {blb bl source} {latch_head source lat_en_b vdd}
-pair set_pair n set {bl yt foot} {blb yc foot} {set_foot foot set vss}
 row  switch_n n [list \
     {*}[device_units n trim_n  yt trim  xt] \
     {*}[device_units n cross_n yt sense xc] \
@@ -434,20 +479,19 @@ row  switch_p p [list \
     {*}[device_units p cross_p yt sense_b xc] \
     {*}[device_units p cross_p yc sense_b xt] \
     {*}[device_units p trim_p  yc trim_b  xc]]
+pair set_pair n set {bl yt foot} {blb yc foot} {set_foot foot set vss}
 
 set core_height [floorplan]
 
 # trunk columns
-# Supplies run between the two halves' nets, and the capacitor nets beside
-# the plates. Each net may have more than one column.
+# Only nets with tracks in more than one channel, or on a plate, have one.
+# The pair's trunks lie outside the pair rows, so that none runs over a stub
+# of another pair net. Inputs and bitlines are on the right, where the
+# plates reach, and outputs on the left.
 set trunks {
-    vss       {0.6 3.0}    yt        1.2          vdd       {1.8 10.8}
-    yc        2.4          foot      3.6          sink      4.2
-    source    4.8          vblp      5.4          eq        6.0
-    eq_b      6.6          trim      7.2          trim_b    7.8
-    sense     8.4          sense_b   9.0          blb       9.6
-    xc       10.2          xt       11.4          bl       12.0
-    set      12.6          lat_en   13.2          lat_en_b 13.8
+    vss       0.6          vdd       1.2          yt        2.0
+    yc        3.8          bl       10.2          xt       11.4
+    xc       12.6          blb      13.8
 }
 
 for {set index 0} {$index < [llength $rows]} {incr index} {
@@ -457,7 +501,7 @@ for {set index 0} {$index < [llength $rows]} {incr index} {
 # capacitors over the pair, true half below
 set cap_x [expr {0.4 + [lindex [size_of coupling] 0] / 2.0 + 0.6}]
 set cap_pitch [expr {[lindex [size_of coupling] 1] + 1.2 + 0.6}]
-set cap_y [expr {[lindex [dict get $row_extents 4] 0] + $cap_pitch / 2.0}]
+set cap_y [expr {[lindex [dict get $row_extents 3] 0] + $cap_pitch / 2.0}]
 capacitor $cap_x $cap_y xt bl
 capacitor $cap_x [expr {$cap_y + $cap_pitch}] xc blb
 

@@ -53,11 +53,14 @@ module sequencer (
         logic [WIDTH-1:0] levels;
         levels = IDLE;
         if (busy) begin
-            levels[EQ]            = in_phase(half, EQ_RISE, EQ_FALL);
-            // A write does not sense. It trims only while EQ moves the
-            // bitlines and then holds the pair cross-coupled, so the pair
-            // draws no bias and its inputs stay driven while the bitlines swing.
+            levels[EQ]            = write ? in_phase(half, EQ_WRITE_RISE, EQ_WRITE_FALL)
+                                          : in_phase(half, EQ_RISE, EQ_FALL);
+            // A write does not sense. It trims while EQ moves the bitlines,
+            // holds the pair cross-coupled while the bitlines swing, so the
+            // pair draws no bias, and trims again in its last half tick, so
+            // that no pair input starts the next access a rail away.
             levels[TRIM]          = write ? in_phase(half, TRIM_WRITE_RISE, TRIM_WRITE_FALL)
+                                            || in_phase(half, TRIM_WRITE_END_RISE, TRIM_WRITE_END_FALL)
                                           : in_phase(half, TRIM_RISE, TRIM_FALL);
             levels[SENSE]         = write ? in_phase(half, SENSE_WRITE_RISE, SENSE_WRITE_FALL)
                                           : in_phase(half, SENSE_RISE, SENSE_FALL);
