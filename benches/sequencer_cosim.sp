@@ -195,10 +195,8 @@ meas tran w_eq_fall      when v(eq)=vth        fall=1  from=36n  to=58n
 meas tran w_eq_rise      when v(eq)=vth        rise=1  from=45n  to=60n
 meas tran w_trim_rise    when v(trim)=vth      rise=1  from=36n  to=58n
 meas tran w_trim_fall    when v(trim)=vth      fall=1  from=36n  to=58n
-meas tran w_trim_end     when v(trim)=vth      rise=2  from=36n  to=58n
 meas tran w_trimb_fall   when v(trim_b)=vth    fall=1  from=36n  to=58n
 meas tran w_trimb_rise   when v(trim_b)=vth    rise=1  from=36n  to=58n
-meas tran w_trimb_end    when v(trim_b)=vth    fall=2  from=36n  to=58n
 meas tran w_wl_rise      when v(wl10_in)=vth   rise=1  from=36n  to=58n
 meas tran w_wl_fall      when v(wl10_in)=vth   fall=1  from=36n  to=58n
 meas tran w_sense_rise   when v(sense)=vth     rise=1  from=36n  to=58n
@@ -266,17 +264,14 @@ end
 
 * figures
 * A switch pair is off once its later line has crossed and on once its
-* earlier one has. A write gives two gaps, SENSE after its first trim and
-* its last trim after SENSE.
+* earlier one has. A write trims after its SENSE.
 compose set_csl    values (r_csl_rise - r_set_fall)
 compose trim_off   values r_trim_fall r_trimb_rise
 compose sense_on   values r_sense_rise r_senseb_fall
-compose w_trim_off values w_trim_fall w_trimb_rise
-compose w_sense_on values w_sense_rise w_senseb_fall
 compose w_sense_off values w_sense_fall w_senseb_rise
-compose w_trim_on  values w_trim_end w_trimb_end
+compose w_trim_on  values w_trim_rise w_trimb_fall
 compose trim_sense values (vecmin(sense_on) - vecmax(trim_off))
-+ (vecmin(w_sense_on) - vecmax(w_trim_off)) (vecmin(w_trim_on) - vecmax(w_sense_off))
++ (vecmin(w_trim_on) - vecmax(w_sense_off))
 compose eq_trim    values (r_trim_fall - r_eq_fall)
 compose trim_skew  values (r_trim_rise - r_trimb_fall) (r_trim_fall - r_trimb_rise)
 + (w_trim_rise - w_trimb_fall) (w_trim_fall - w_trimb_rise)

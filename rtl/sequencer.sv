@@ -55,12 +55,11 @@ module sequencer (
         if (busy) begin
             levels[EQ]            = write ? in_phase(half, EQ_WRITE_RISE, EQ_WRITE_FALL)
                                           : in_phase(half, EQ_RISE, EQ_FALL);
-            // A write does not sense. It trims while EQ moves the bitlines,
-            // holds the pair cross-coupled while the bitlines swing, so the
-            // pair draws no bias, and trims again in its last half tick, so
-            // that no pair input starts the next access a rail away.
+            // A write does not sense. It holds the pair cross-coupled, so the
+            // pair draws no bias and its inputs stay driven while the bitlines
+            // swing, and trims in its last half tick, so that no pair input
+            // starts the next access a rail away from its bitline.
             levels[TRIM]          = write ? in_phase(half, TRIM_WRITE_RISE, TRIM_WRITE_FALL)
-                                            || in_phase(half, TRIM_WRITE_END_RISE, TRIM_WRITE_END_FALL)
                                           : in_phase(half, TRIM_RISE, TRIM_FALL);
             levels[SENSE]         = write ? in_phase(half, SENSE_WRITE_RISE, SENSE_WRITE_FALL)
                                           : in_phase(half, SENSE_RISE, SENSE_FALL);

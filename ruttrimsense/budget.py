@@ -114,8 +114,9 @@ DESIGN = replace(
     scaled(FIRST_CUT, PAIR_SCALE),
     # equalizer for the common-mode residual alone; the trim stores the split
     eq_short_w_um=10.0, eq_precharge_w_um=1.5, eq_dummy_w_um=5.5,
-    # the cross-couple switches hold the pair inputs while a write swings the bitlines
-    cross_w_um=FIRST_CUT.cross_w_um,
+    # the cross-couple switches hold the pair inputs while a write swings the
+    # bitlines, and the trim switches keep the trim settled on the drawn core
+    cross_w_um=FIRST_CUT.cross_w_um, switch_w_um=FIRST_CUT.switch_w_um,
 )
 
 OFFSET_BUDGET_V = 6e-3                # half the 12 mV limit
@@ -522,13 +523,15 @@ def toggled_lines(write):
 
 
 def bias_ns(write):
-    """Time the two inverters sit at their trip points, TRIM rise to SENSE rise."""
-    trim, sense = phases.PHASES["trim"], phases.PHASES["sense"]
-    if write and "sense_write" in phases.PHASES:
-        if "trim_write" not in phases.PHASES:
-            return 0.0
-        trim, sense = phases.PHASES["trim_write"], phases.PHASES["sense_write"]
-    return (sense[0] - trim[0]) * phases.HALF_TICK_NS
+    """Time the two inverters sit at their trip points.
+
+    A read biases them from TRIM rise to SENSE rise, a write only through its
+    closing trim.
+    """
+    if write:
+        rise, fall = phases.PHASES["trim_write"]
+        return (fall - rise) * phases.HALF_TICK_NS
+    return (phases.PHASES["sense"][0] - phases.PHASES["trim"][0]) * phases.HALF_TICK_NS
 
 
 def energy_items(design, corner, figures, write=False):

@@ -114,7 +114,6 @@ def circuit_text(root, header, netlist, cell_on_complement=False):
     core's blb port, as for a cell on the complement bitline.
     """
     ports = "blb bl" if cell_on_complement else "bl blb"
-    root = pathlib.Path(root)
     return "\n".join([
         "sense core offset by bisection on the bitline step",
         "",
@@ -291,7 +290,8 @@ def replay_search(search_trials, low=SEARCH_LOW_MV, high=SEARCH_HIGH_MV, count=S
 
     def reads_one(step):
         logged_step, bl_end, blb_end = pending.pop(0)
-        if abs(logged_step - step) > 1e-6 * max(1.0, abs(step)):
+        # ngspice logs each step to six significant digits
+        if abs(logged_step - step) > 1e-5 * max(1.0, abs(step)):
             raise MeasurementError(f"search trial at {logged_step} mV, bisection expected {step} mV")
         return bl_end > blb_end
 

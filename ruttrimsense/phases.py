@@ -21,9 +21,8 @@ PHASES = {
     "trim":        (0,    6),    # reads only; EQ falls three half ticks earlier so the trim stores its release
     "wl":          (7,    15),
     "sense":       (9,    15),   # reads; cross-couple held through restore, opened before the next trim
-    "trim_write":  (0,    3),    # writes trim only while EQ moves the bitlines, so no pair input is left held
-    "sense_write": (4,    14),   # then hold the pair as a latch, without bias, through the write
-    "trim_write_end": (15, 16),  # and trim again at the end, so the next EQ step starts from the trip points
+    "sense_write": (0,    14),   # writes hold the pair as a latch, without bias, and never sense
+    "trim_write":  (15,   16),   # then trim, so the next EQ step starts from the trip points
     "set":         (9,    10),   # reads only, ends before CSL
     "lat_en":      (10,   16),
     "csl":         (10,   13),   # reads

@@ -167,19 +167,19 @@ def test_pair_bias_known_answer():
     assert items["energy_pj"] == pytest.approx(sum(value for name, value in items.items() if name != "energy_pj"))
 
 
-def test_write_biases_the_pair_only_from_its_trim_to_its_sense():
+def test_write_biases_the_pair_only_through_its_closing_trim():
     corner = budget.corners()["tt"]
     read = budget.energy_items(budget.DESIGN, corner, energy_figures())
     write = budget.energy_items(budget.DESIGN, corner, energy_figures(), write=True)
-    trim, sense = phases.PHASES["trim_write"], phases.PHASES["sense_write"]
-    span = (sense[0] - trim[0]) / (phases.PHASES["sense"][0] - phases.PHASES["trim"][0])
+    rise, fall = phases.PHASES["trim_write"]
+    span = (fall - rise) / (phases.PHASES["sense"][0] - phases.PHASES["trim"][0])
     assert write["pair_bias_pj"] == pytest.approx(span * read["pair_bias_pj"], rel=1e-9)
     assert "set" not in budget.toggled_lines(True) and "set" in budget.toggled_lines(False)
 
 
 def test_bias_span_in_ns():
     assert budget.bias_ns(False) == pytest.approx(9 * 1.25)
-    assert budget.bias_ns(True) == pytest.approx(4 * 1.25)
+    assert budget.bias_ns(True) == pytest.approx(1 * 1.25)
 
 
 def test_restore_is_half_cbl_vdd_squared():

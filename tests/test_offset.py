@@ -76,6 +76,12 @@ def test_figures_from_a_synthetic_log():
     assert figures["history_mv"] == pytest.approx(0.5, rel=1e-6)
 
 
+def test_steps_logged_to_six_digits_replay():
+    # 31.40625 mV is logged as 31.4062
+    figures = offset.figures(synthetic_log(threshold_mv=31.4, k=0.6, gain=25.0))
+    assert figures["offset_after_mv"] == pytest.approx(31.4, abs=0.2)
+
+
 def test_history_sign_follows_the_previous_read():
     assert offset.figures(synthetic_log(history_shift=-0.002))["history_mv"] == pytest.approx(-2.0)
 

@@ -27,17 +27,17 @@ def test_trim_and_sense_never_overlap():
     assert not overlap("trim", "sense")
 
 
-def test_write_sense_between_its_trims():
-    # a write trims, holds SENSE, then trims again, and a read may follow it directly
+def test_write_trims_after_its_sense():
+    # a write holds SENSE, then trims in its last half tick, and a read may follow it directly
     rise, fall = phases.PHASES["sense_write"]
-    assert phases.PHASES["trim_write"][1] < rise
-    assert fall < phases.PHASES["trim_write_end"][0]
-    assert phases.PHASES["trim_write_end"][1] == phases.ACCESS_HALF_TICKS
+    assert rise == 0
+    assert fall < phases.PHASES["trim_write"][0]
+    assert phases.PHASES["trim_write"][1] == phases.ACCESS_HALF_TICKS
     assert phases.PHASES["sense"][1] < phases.ACCESS_HALF_TICKS
 
 
 def test_write_eq_held_until_the_pair_has_latched():
-    assert phases.PHASES["eq_write"][1] > phases.PHASES["sense_write"][0]
+    assert phases.PHASES["eq_write"][1] > phases.PHASES["sense_write"][0] + 2
     assert phases.PHASES["eq_write"][1] < phases.PHASES["wl"][0]
 
 

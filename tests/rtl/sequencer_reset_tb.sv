@@ -73,7 +73,6 @@ module sequencer_reset_tb;
                 e.eq     = write_of[k] ? high(h, EQ_WRITE_RISE, EQ_WRITE_FALL)
                                        : high(h, EQ_RISE, EQ_FALL);
                 e.trim   = write_of[k] ? high(h, TRIM_WRITE_RISE, TRIM_WRITE_FALL)
-                                         || high(h, TRIM_WRITE_END_RISE, TRIM_WRITE_END_FALL)
                                        : high(h, TRIM_RISE, TRIM_FALL);
                 e.sense  = write_of[k] ? high(h, SENSE_WRITE_RISE, SENSE_WRITE_FALL)
                                        : high(h, SENSE_RISE, SENSE_FALL);
