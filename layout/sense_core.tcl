@@ -8,9 +8,9 @@
 # Pairs are drawn as two units of half width each (ABBA), so their widths
 # must be multiples of 0.01 um.
 set sizes {
-    eq_short     {10.0   0.13}
-    eq_pre       { 1.5   0.13}
-    eq_dummy     { 5.5   0.13}
+    eq_short     {16.0   0.13}
+    eq_pre       { 2.0   0.13}
+    eq_dummy     { 9.0   0.13}
     inv_n        { 0.4   0.3 }
     inv_p        { 0.8   0.3 }
     trim_n       { 0.8   0.13}
@@ -30,7 +30,7 @@ set sizes {
 # floorplan (um)
 # ---------------------------------------------------------------------------
 set core_width     14.9
-set finger_max     5.0
+set finger_max     8.0
 set device_gap     0.35
 set split_gap      0.65
 set source_jog     0.45

@@ -113,7 +113,7 @@ PAIR_SCALE = 0.57
 DESIGN = replace(
     scaled(FIRST_CUT, PAIR_SCALE),
     # equalizer for the common-mode residual alone; the trim stores the split
-    eq_short_w_um=10.0, eq_precharge_w_um=1.5, eq_dummy_w_um=5.5,
+    eq_short_w_um=16.0, eq_precharge_w_um=2.0, eq_dummy_w_um=9.0,
     # the cross-couple switches hold the pair inputs while a write swings the
     # bitlines, and the trim switches keep the trim settled on the drawn core
     cross_w_um=FIRST_CUT.cross_w_um, switch_w_um=FIRST_CUT.switch_w_um,
