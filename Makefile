@@ -29,7 +29,9 @@ budget:
 test: rtl
 	$(PYTHON) -m pytest -q tests
 
-signoff: all
+# the drawn core first, since the column benches simulate its extraction
+signoff: all layout
+	signoff run signoff/sense_core.toml
 	signoff run signoff/ruttrimsense.toml
 
 # ---------------------------------------------------------------------------

@@ -190,11 +190,11 @@ is listed with the run that now covers it.
 Energy closure and layout
 -------------------------
 
-The energy closure (Section 4 of the plan, changes E1 to E4) and the drawn
-core were read once more before design work (F1 to F4). The change of
-architecture that was then built, a write that trims while EQ moves the
-bitlines and holds the pair as a latch without bias, was given with the
-specification alone to a reviewer who had no part in it. The reviewer
+The energy closure (changes E1 to E4 of the plan) and the drawn core were
+read once more before design work (F1 to F4). The change of architecture
+that was then built, a write that trims while EQ moves the bitlines and then
+holds the pair as a latch without bias, was given with the specification
+alone to a reviewer who had no part in it. The reviewer
 worked cases by hand and with small decks of their own sizes and loads, and
 showed G1 to G3. The figures in the failing cases are the reviewers'.
 
@@ -245,9 +245,11 @@ showed G1 to G3. The figures in the failing cases are the reviewers'.
        When that state is opposite to the written data, the next EQ step
        drives a pair input about 0.2 V past its rail, up to 1.56 V at fs,
        105 C, 1.32 V.
-     - A write releases SENSE at half tick 14 and trims again in its last
-       half tick, while the latch still holds the bitlines, so every access
-       starts with the inputs at their trip points.
+     - A write releases SENSE at half tick 14 and trims in its last half
+       tick, while the latch still holds the bitlines, so every access
+       starts with the inputs at their trip points. With that, a write no
+       longer needs a trim at its start and holds the pair from half tick 0,
+       which also ends its regeneration from the trip points with no signal.
      - cycle bench at every corner, 1.08 and 1.32 V, -40 and 105 C
        (lv_stress). The sequencer reset test checks the new TRIM edges.
    * - G2
@@ -255,7 +257,8 @@ showed G1 to G3. The figures in the failing cases are the reviewers'.
      - When SENSE closes at half tick 4 the bitlines already float, and
        the latching pair splits them through its coupling capacitors by
        up to 0.28 V, which the write must then reverse.
-     - A write holds EQ until half tick 5, after SENSE has closed.
+     - A write holds EQ until half tick 5, so the pair latches while the
+       bitlines are still equalized.
      - checkerboard at every corner (every write over opposite data).
    * - G3
      - major

@@ -55,13 +55,14 @@ Metastable bisection trial
    BL - BLB. The directed read still requires a full restore.
 
 Trim settling after the smaller equalizer
-   [trim_settle at ss_cold] With the equalizer's short device cut to 6 um,
-   the bitline split was still 38 mV and moving at EQ fall, and the trim
-   ended 1.01 mV from its trip point against the 1 mV limit. The short
-   device is now 10 um. With EQ slowed to a 0.6 to 1.3 ns edge (see Held
-   pair input past its rail) the error was 1.016 mV, because the slow fall
-   ate into the trim window after EQ. EQ is again driven by kit inverters
-   with a 0.15 ns edge, which gives 0.95 mV.
+   [trim_settle at ss_cold, schematic] With the equalizer's short device cut
+   to 6 um, the bitline split was still 38 mV and moving at EQ fall, and the
+   trim ended 1.01 mV from its trip point against the 1 mV limit. With a
+   10 um short device and EQ slowed to a 0.6 to 1.3 ns edge (see Held pair
+   input past its rail) the error was 1.016 mV, because the slow fall ate
+   into the trim window after EQ. EQ is again driven by kit inverters with a
+   0.15 ns edge (0.95 mV), and the trim switches are back at their first-cut
+   0.8 um (0.37 mV).
 
 Held pair input past its rail
    [cycle at 1.32 V] A write that held the pair as a latch from its first
@@ -74,7 +75,9 @@ Held pair input past its rail
    write's own bitline swing against an input held at the rail by the
    scaled 0.55 um cross-couple switches. The cross-couple switches are
    back at 1.0 um (1.485 V), and a write also trims in its last half tick
-   (review finding G1), so the next access starts at the trip points.
+   (review finding G1), so the next access starts at the trip points. A
+   write now holds the pair from its first half tick and trims only at its
+   end, so it no longer regenerates from the trip points with no signal.
 
 Bitline signal at ss_cold after narrowing the equalizer
    [hold, crossings] With a 6 um short device and 1.5 um precharge devices,
@@ -95,8 +98,73 @@ Offset budget summed at 3 sigma
 Planted trim-switch fault no longer caught
    [trim_settle with the narrow_trim_switch patch] Once the trim switches
    were scaled to 0.45 um with the pair, the planted slip to 0.3 um gave
-   0.60 mV at ss_cold, so trim_startup no longer fails on it. The fault
-   stays in as a listed miss.
+   0.60 mV at ss_cold, so trim_startup no longer failed on it. With the
+   drawn core in the column, the patch no longer reaches the simulated
+   netlist at all, and trim_startup fails without it (see Trim settling on
+   the drawn core). The fault stays in as a listed miss. A second circuit
+   fault, the level-shifter cascodes at half width, fails wordline_delay.
+
+Trim settling on the drawn core
+   [trim_settle and offset at ss_cold, extracted] On the extracted core the
+   trim ends 6 to 7 mV from its trip point at ss_cold (0.37 mV on the
+   schematic), and the offset after trim of three samples is 11 to 19 mV.
+   The inverters are 0.57 of the first cut, and the drawn pair nets carry
+   12 fF of wiring each. At -40 C and 1.08 V the trim loop, whose switches
+   sit near threshold, then settles with a time constant of a few ns, and
+   the long-trim reference in the same deck is still moving 2.5 ns after
+   the real trim ends. The pair also resolves in 2.5 to 3.1 ns in the
+   column's sense bench, after the restore latch is enabled. Not fixed.
+   The trim needs a faster loop (less wiring on the pair nets, or less
+   scaling of the inverters, which costs energy) or a longer trim.
+
+Pair slow on the first drawn core
+   [sense at ss_cold, extracted] The first layout put 21 to 24 fF of wiring
+   on the pair outputs and 1.9 to 3.6 fF between each inverter's input and
+   output, which the inverter gain multiplies. The pair resolved in 3.2 to
+   3.7 ns against 1.26 ns on the schematic. Inputs and outputs now run in
+   separate channels, with the trunks outside the pair rows, which gives
+   0.7 to 0.8 fF between them and 12 fF on each pair net.
+
+Split left by the equalizer on the drawn core
+   [sense_core_read at ss_cold, extracted] With a 10 um short device the
+   drawn core's second read began with 35 mV of the first read's split, and
+   a -15 mV step was read as 1, because the untrimmed latch decided before
+   the slow pair. Wider precharge devices made it worse (82 mV), since they
+   lift the low bitline faster than they lower the high one. A 16 um short
+   device with 2 um precharge devices leaves 5 mV.
+
+
+
+Sense core layout
+-----------------
+
+These notes come from `signoff extract signoff/sense_core.toml` and
+`signoff run signoff/sense_core.toml` while the layout script was written.
+
+Shorted bitlines in the first LVS
+   A net on the drains of one row and the gates of the next was given one
+   shared track, so stubs from below and above crossed in Metal2 and shorted
+   BL to BLB and XT to XC. Each side of a channel now has its own tracks,
+   joined by the net's trunk.
+
+Coupling between the halves
+   The two halves' tracks and trunks ran side by side (BL to BLB 14.9 fF,
+   YT to YC 9.9 fF). The true half's nets take the first tracks of a channel
+   and the complement's the last, with other nets between them.
+
+Gate contacts of narrow devices
+   The kit's Magic MOS generator places the gate contact too close to the
+   drain and source contacts of narrow short devices (M1.d, M1.b, M2.b). The
+   gate contact is moved out and Metal1 patches bring the contacts to
+   minimum area.
+
+Tap and top-plate vias
+   Tap vias lacked Metal2 end enclosure (M2.c1) and the TopVia1 sat off
+   centre in its TopMetal1 (TV1.d). Both are drawn centred with end caps.
+
+Metal2 notch in the equalizer row
+   A 16 um short device in four 4 um fingers left a 0.2 um Metal2 notch
+   (M2.b) beside the equalizer row. The device now has two 8 um fingers.
 
 Bitcell
 -------
@@ -238,10 +306,11 @@ Print step as time-step limit
 Access energy
 -------------
 
-The access energy limit (1.5 pJ at tt) is not met. The energy bench runs a
-read of a 1, a read of a 0, and writes of a 1 and a 0 over the opposite data,
-and integrates every column supply over each access. Each attempt is recorded
-with its figures from that bench at tt on schematic netlists.
+The energy bench runs a read of a 1, a read of a 0, and writes of a 1 and
+a 0 over the opposite data, and integrates every column supply over each
+access. Each attempt is recorded with its figures from that bench at tt.
+Attempts 1 to 4 are on schematic netlists, and attempt 5 on the column with
+the extracted sense core.
 
 .. list-table:: Access energy attempts
    :header-rows: 1
@@ -267,12 +336,28 @@ with its figures from that bench at tt on schematic netlists.
      - VPP 0.60 a pulse at tt
      - 0.58, 0.62 and 0.56; the 0.3 um pull-up puts the wordline delay at
        1.12 ns at fs_hot, over its 1 ns row
+   * - 4
+     - Pair and coupling capacitors at 0.57 of the first cut, equalizer
+       24 um of gate in place of 44 um, level-shifter cascodes 2.5 um in
+       two fingers and loads 0.25 um, writes that hold the pair from their
+       start, EQ slowed through a kit high-ohmic resistor
+     - 1.61, 1.70, 1.81, 1.72
+     - 1.32, 1.39, 1.27, 1.07, every access under the limit. Not kept,
+       because lv_stress reached 1.68 V (see Held pair input past its rail)
+   * - 5
+     - As 4, with EQ from kit inverters again, a write that holds the pair
+       from its start and trims at its end, EQ held to half tick 5 in a
+       write, cross-couple and trim switches at their first-cut 1.0 and
+       0.8 um, loads 0.15 by 0.6 um, and a 16 um equalizer short device
+     - 1.61, 1.70, 1.81, 1.72
+     - 1.39, 1.48, 1.34, 1.27 (extracted sense core), every access under
+       the limit, the 1.35 pJ aim missed by reads
 
-A copy of the energy bench at tt, whose column had its VDD split by block
-(not kept), gave the share of each supply for one access. The table gives
-the range over the four accesses.
+Before attempt 4, a copy of the energy bench at tt, whose column had its
+VDD split by block (not kept), gave the share of each supply for one
+access. The table gives the range over the four accesses.
 
-.. list-table:: Access energy by supply, tt, schematic
+.. list-table:: Access energy by supply before attempt 4, tt, schematic
    :header-rows: 1
    :widths: 40 20
 
@@ -302,7 +387,7 @@ cell and the driver's drains) takes about 0.26 pJ at 3.3 V, and the rising
 edge 0.39 pJ in all. The wordline, the bitline restore (about 0.22 pJ) and
 the I/O line recharge (0.07 to 0.12 pJ) take 0.55 to 0.6 pJ between them.
 The level shifter's own switching (about 0.34 pJ), the trim bias (0.3 to
-0.4 pJ) and the control buffers (0.26 to 0.35 pJ) take the rest. The three
-attempts show that resizing does not reach 1.5 pJ. That needs a change of
-architecture, such as a trim bias switched off between trim and sense or a
-level shifter without a full-swing internal node.
+0.4 pJ) and the control buffers (0.26 to 0.35 pJ) take the rest. The first
+three attempts showed that resizing alone does not reach 1.5 pJ, which led
+to the change of architecture of attempts 4 and 5: a write that does not
+sense, so the pair draws its bias only in reads.

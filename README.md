@@ -10,10 +10,11 @@ I/O lines for reads and writes. Wordlines come from hv level shifters on a
 3.0 to 3.6 V rail. A SystemVerilog sequencer steps every phase on both edges
 of a 400 MHz clock and reaches the column through kit standard cells.
 
-This first landing is the whole column as schematic netlists on the kit's
-devices. No block is drawn yet, and the real-number model and the sequencer's
-own flow are not built. Every figure below comes from a schematic netlist
-with junction areas and estimated wire loads.
+The sense core (equalizer, sense amplifier and restore latch) is drawn by a
+Magic script from the kit's device generators, signed off on its own, and
+simulated in the column from its extracted netlist. Every other block is a
+schematic netlist with junction areas and estimated wire loads. The
+real-number model and the sequencer's own flow are not built yet.
 
 ## 1 Block diagram
 
@@ -74,19 +75,23 @@ The sequencer (rtl/sequencer.sv) has these ports.
 
 One access is 16 half ticks of 1.25 ns (20 ns). The phase table in
 ruttrimsense/phases.py sets every edge and generates rtl/phases.svh and
-benches/phases.inc.
+benches/phases.inc. A read trims the pair and senses. A write never senses:
+it holds the pair cross-coupled from its start, so the pair draws no bias
+and its inputs stay driven while the bitlines swing, and it trims in its
+last half tick, so that the next access starts with both inputs at their
+trip points. The table gives each phase's high interval.
 
-| Phase | High from, to (half ticks) | Action |
-|---|---|---|
-| eq | 0, 3 | bitlines to VBLP |
-| trim | 0, 5 | each inverter closed on itself; EQ falls a full tick before TRIM |
-| wl | 6, 14 | charge sharing, then restore |
-| sense | 8, 15 | pair cross-coupled through restore |
-| set | 8, 9 | foot on, the set NMOS pull the losing bitline; off before CSL |
-| lat_en | 9, 16 | restore latch on |
-| csl | 9, 12 | I/O lines read or written; gated by the SET line in the buffers |
-| iopre | 13, 8 | I/O precharge, off from half tick 8 until CSL has closed |
-| wen | 8, 12 | write pull-downs, write accesses only |
+| Phase | Read (half ticks) | Write (half ticks) | Action |
+|---|---|---|---|
+| eq | 0 to 3 | 0 to 5 | bitlines to VBLP; a write holds EQ until the pair has latched |
+| trim | 0 to 6 | 15 to 16 | each inverter closed on itself |
+| wl | 7 to 15 | 7 to 15 | charge sharing, then restore |
+| sense | 9 to 15 | 0 to 14 | pair cross-coupled |
+| set | 9 to 10 | none | foot on, the set NMOS pull the losing bitline; off before CSL |
+| lat_en | 10 to 16 | 10 to 16 | restore latch on |
+| csl | 10 to 13 | 9 to 13 | I/O lines read, or written before the latch is on |
+| iopre | off 8 to 14 | off 8 to 14 | I/O precharge, off until CSL has closed |
+| wen | none | 9 to 13 | write pull-downs |
 
 An offset is positive when a stored 1 needs more signal than a stored 0, that
 is, when the true inverter trips above the complement one.
@@ -94,116 +99,194 @@ is, when the true inverter trips above the complement one.
 ## 4 Results
 
 The tables give each row with the worst figure over its corners and
-conditions. Every figure comes from one whole `signoff run
-signoff/ruttrimsense.toml` of this tree on schematic netlists (report in
-build/signoff/ruttrimsense/report.json), from the bench and corner named.
-Rows still unmet are listed in signoff/pending with their reason.
+conditions, from one whole `signoff run signoff/ruttrimsense.toml` of this
+tree (report in build/signoff/ruttrimsense/report.json, written by CI). The
+netlist column says whether the sense core was simulated from its extracted
+layout or the bench uses schematic blocks alone. Rows still unmet are listed
+in signoff/pending with their reason.
 
 Specification rows:
 
-| Row | Limit | Worst figure | At | Bench |
-|---|---|---|---|---|
-| checkerboard_typical | 16 bits, both patterns | 16 and 16 | tt | checkerboard |
-| checkerboard | 16 bits, both patterns, every corner | 16 in all 10 runs | every corner | checkerboard |
-| offset_after_trim | within 12 mV, \|mean\| + 3 sigma of 30 samples | 2.82 mV | ss_cold | offset |
-| offset_before_trim (stretch) | printed only | 24.0 mV | fs_hot | offset |
-| offset_sigma_stretch (stretch) | at most 2.0 mV sigma | 0.87 mV | fs_hot | offset |
-| bitline_signal | at least 60 mV | 82.9 mV (stored 0) | ff_hot | hold |
-| sense_time | at most 6 ns | 3.46 ns | ss_cold | sense |
-| row_cycle | at most 25 ns | 20.0 ns | all 20 conditions | cycle |
-| restore_level | at least 90 % | 98.7 % | ss_cold, 105 C, 1.08 V | cycle |
-| access_energy | at most 1.5 pJ | 1.81 pJ, unmet | tt | energy |
-| trim_stability | at least 60 degrees | 68.5 degrees | ss_cold | trim_loop |
-| trim_startup | at most 1 mV | 0.61 mV | ss_cold | trim_settle |
-| retention_1ms (stretch) | 2 bits | 2 bits | ff_hot | retention |
-| model_agreement | within 15 % | not built yet | | |
-| logic_bench | 0 failures | not built yet | | |
-| logic_reset | 0 outputs | 0 in make test, not taken by signoff | | logic |
-| flow_setup, flow_hold, flow_routing | 0 ns slack, 0 violations | not built yet | | |
+| Row | Limit | Worst figure | At | Bench | Netlist |
+|---|---|---|---|---|---|
+| checkerboard_typical | 16 bits, both patterns | 16 and 16 | tt | checkerboard | extracted core |
+| checkerboard | 16 bits, both patterns, every corner | 16 in all 10 runs | every corner | checkerboard | extracted core |
+| offset_after_trim | within 12 mV, \|mean\| + 3 sigma of 30 samples | 23.3 mV, unmet (6.9 mV or less at the other corners) | ss_cold | offset | extracted core |
+| offset_before_trim (stretch) | printed only | 33.5 mV | ss_cold | offset | extracted core |
+| offset_sigma_stretch (stretch) | at most 2.0 mV sigma | 2.79 mV, unmet | ss_cold | offset | extracted core |
+| bitline_signal | at least 60 mV | 74.1 mV (stored 0) | ff_hot | hold | extracted core |
+| sense_time | at most 6 ns | 5.14 ns | ss_cold | sense | extracted core |
+| row_cycle | at most 25 ns | 20.0 ns | all 20 conditions | cycle | extracted core |
+| restore_level | at least 90 % | 97.0 % | sf_cold, 105 C, 1.08 V | cycle | extracted core |
+| access_energy | at most 1.5 pJ | 1.48 pJ (read of a 0) | tt | energy | extracted core |
+| trim_stability | at least 60 degrees | 66.0 degrees | ss_cold | trim_loop | schematic (the deck breaks the loop in the sense amplifier's own netlist) |
+| trim_startup | at most 1 mV | 7.05 mV, unmet | ss_cold | trim_settle | extracted core |
+| retention_1ms (stretch) | 2 bits | 2 bits | ff_hot | retention | schematic |
+| logic_reset | 0 outputs | 0 | | logic (Icarus) | RTL |
+| model_agreement | within 15 % | not built yet | | | |
+| logic_bench | 0 failures | not built yet | | | |
+| flow_setup, flow_hold, flow_routing | 0 ns slack, 0 violations | not built yet | | | |
 
 The project adds these rows of its own:
 
-| Row | Limit | Worst figure | At | Bench |
+| Row | Limit | Worst figure | At | Bench | Netlist |
+|---|---|---|---|---|---|
+| lv_stress | at most 1.5 V on any lv device | 1.487 V | sf_cold, 105 C, 1.32 V | cycle | extracted core |
+| directed_read | reads 1 | 1 (trip mismatch 23.0 mV against the 1) | tt | directed_read | extracted core |
+| set_csl_gap | at least 0 ns | 0.124 ns | fs_hot | sequencer_cosim | schematic |
+| trim_sense_gap | at least 0 ns | 1.24 ns | ss_cold | sequencer_cosim | schematic |
+| wordline_delay | at most 1 ns | 0.907 ns | fs_hot, 1.08 V, VPP 3.0 V | wordline | schematic |
+| bitline_signal_cold | at least 60 mV | 89.5 mV (stored 0) | ss_cold | hold | extracted core |
+| model_resolve | within 15 % | not built yet | | | |
+
+The offset and trim rows miss at ss_cold on the extracted core. There the
+trim loop, whose inverters are 0.57 of the first cut and whose nets carry
+about 12 fF of drawn wiring each, has not settled when the trim ends, and
+the pair resolves after the restore latch is enabled (sense bench,
+resolve_ns 2.5 to 3.1 ns at ss_cold, extracted). On the schematic the same
+trim settles to 0.37 mV (`signoff sim signoff/ruttrimsense.toml
+trim_settle --corner ss_cold` on the schematic copy of the deck). Design
+failures, Trim settling on the drawn core, gives the analysis.
+
+The largest hv device voltage is 3.75 V, across the gate and drain of a cross-coupled load of the level shifter (wordline bench, VPP 3.6 V), which
+is 14 % over the hv devices' 3.3 V rating. The select node whose pull-down has
+just released is kicked about 0.13 V below ground as the other one falls. VPP
+itself is 9 % over the rating at 3.6 V. Every hv device is at L 0.5 um or
+more and the NMOS pull-downs are cascoded with their gates at VDD. The sense
+bench prints the I/O line level at CSL rise, 1.120 V at ss_cold (1.08 V), where
+the I/O precharge gates have kicked the floating lines above VDD.
+
+## 5 Access energy
+
+The energy bench integrates VDD, VPP and VBLP over each of four accesses at
+tt on the column with the extracted sense core. The table gives each access
+by supply, from the whole sign-off run.
+
+| Access | Total (pJ) | VDD (pJ) | VPP (pJ) | VBLP (pJ) |
 |---|---|---|---|---|
-| lv_stress | at most 1.5 V on any lv device | 1.44 V | ss_cold, -40 C, 1.32 V | cycle |
-| directed_read | reads 1 | 1 (trip mismatch 20.5 mV against the 1) | tt | directed_read |
-| set_csl_gap | at least 0 ns | 0.124 ns | fs_hot | sequencer_cosim |
-| trim_sense_gap | at least 0 ns | 3.74 ns | fs_hot | sequencer_cosim |
-| wordline_delay | at most 1 ns | 0.886 ns | fs_hot | wordline |
-| model_resolve | within 15 % | not built yet | | |
+| read 1 | 1.39 | 0.945 | 0.445 | 0.002 |
+| read 0 | 1.48 | 1.020 | 0.448 | 0.010 |
+| write 1 over 0 | 1.34 | 0.893 | 0.443 | 0.003 |
+| write 0 over 1 | 1.27 | 0.815 | 0.448 | 0.004 |
 
-The hold bench writes its cells through the column. Run once more with the
-cells preset to 90 % of their rails (`signoff sim signoff/ruttrimsense.toml
-hold --corner ff_hot --at preset=1`), it gave 62.2 mV for a stored 0 and
-83.6 mV for a stored 1. At ss_cold the pair resolves (sense bench, resolve_ns)
-in 1.14 ns, within the 1.25 ns before the latch is enabled.
+The error budget (`make budget`) books the same items at tt on the
+schematic, so it leaves out the drawn core's wiring, which adds about
+0.08 pJ to a read on the energy bench. Its items are
+the pair's bias from TRIM to SENSE, the pair's switching, the bitline
+restore, the control lines and their kit buffers, column select and I/O
+recharge, the wordline and level shifter from VPP, and VBLP.
 
-The largest hv device voltage is 3.73 V at ff_hot (wordline bench, VPP
-3.6 V), 13 % over the hv devices' 3.3 V rating. Every hv device is at L 0.5 um
-or more and the NMOS pull-downs are cascoded with their gates at VDD. The
-bench prints the largest voltage between two terminals of any hv device of
-the driver and cell, without naming the device.
+| Item | Read (pJ) | Write (pJ) |
+|---|---|---|
+| pair bias (read: TRIM to SENSE; write: closing trim) | 0.239 | 0.030 |
+| pair switching | 0.031 | |
+| bitline restore | 0.211 | 0.211 |
+| control lines and kit buffers | 0.332 | 0.336 |
+| column select and I/O recharge | 0.086 | 0.086 |
+| wordline and level shifter, VPP | 0.442 | 0.442 |
+| row enable, VDD | 0.026 | 0.026 |
+| VBLP | 0.009 | 0.009 |
+| total | 1.38 | 1.17 |
 
-## 5 Error budget against simulation
+The closure took four changes, each recorded with its figures in Design
+failures, Access energy: the pair and its coupling capacitors at 0.57 of the
+first cut (E2), a smaller equalizer (E3, since widened again for the drawn
+core), lighter level-shifter loads and cascodes (E4), and writes that hold
+the pair instead of sensing (E1, in the form the review findings G1 and G2
+left).
+
+## 6 Sense core layout
+
+The sense core is drawn by layout/sense_core.tcl (`make layout`, written to
+build/layout/sense_core.gds) from the kit's Magic device generators. The
+inverter pair, the set pair and the latch NMOS and PMOS pairs are
+common-centroid (ABBA) rows with dummies, and the two coupling capacitors
+are one matched pair above the devices with their top plates on the
+inverter inputs. Inputs and outputs of the pair run in separate channels.
+
+| Figure | Value |
+|---|---|
+| Width | 14.9 um, the column pitch (two cells of 6.85 um MIM and 0.6 um space) |
+| Height | 67.21 um |
+| Area | 1001 um2 (signoff, sense_core.area_um2) |
+
+`signoff run signoff/sense_core.toml` checks it on its own: DRC with the
+kit's KLayout deck, LVS with Magic and netgen, capacitance extraction, and a
+read of a +15 mV and a -15 mV bitline step on lumped bitlines at tt, ss_cold
+and ff_hot (2 bits at each, extracted). Its planted fault swaps the plates
+of one coupling capacitor and is caught by LVS.
+
+## 7 Crossings
+
+Each block's shortest bench was run once, outside CI, at the crossings of
+the specification's ranges: ss and sf at -40 C and 1.08 V, ff and fs at
+105 C and 1.08 V, each at VPP 3.0 and 3.6 V, and ss devices with bcs
+passives and ff devices with wcs passives. `make crossings` runs
+crossings/crossings.toml and writes crossings/results.md with every figure,
+failures too. The last run (`make crossings CROSSINGS_JOBS=8`, 3.5 minutes on 8 cores) missed one row,
+trim_startup at the slow and cold crossings, which is the same miss as at
+ss_cold and stands in the pending list under that row.
+
+| Row | Worst figure | At |
+|---|---|---|
+| wordline_delay | 0.907 ns | fs, 105 C, 1.08 V, VPP 3.0 V |
+| trim_stability | 63.9 degrees | ss devices with bcs passives, -40 C |
+| trim_startup | 7.41 mV, unmet | ss devices with bcs passives, -40 C (extracted core) |
+| sense_time | 5.53 ns | ss devices with bcs passives, -40 C |
+| bitline_signal | 70.9 mV | fs, 105 C, 1.08 V, VPP 3.6 V |
+| row_cycle | 20.0 ns | every crossing |
+| restore_level | 98.6 % | fs, 105 C, 1.08 V, VPP 3.6 V |
+| lv_stress | 1.21 V | ss devices with bcs passives, -40 C, 1.08 V |
+| set_csl_gap, trim_sense_gap | 0.135 ns, 1.24 ns | ff and fs, 105 C, 1.08 V, VPP 3.0 V |
+
+The equalizer split found at slow and cold is kept as the project row
+bitline_signal_cold, and the wordline delay now runs at both core supplies
+and both VPP ends at every corner.
+
+## 8 Error budget against simulation
 
 The error budget (`make budget`, ruttrimsense/budget.py) takes each item at
-the corner worst for it from short ngspice runs of the kit's devices. The
-table sets its typical-corner figures beside schematic runs at tt. The offset,
-trim and energy figures come from the whole sign-off run above, and the
-signal figures from `signoff sim signoff/ruttrimsense.toml hold --corner tt`,
-once as written and once with `--at preset=1`.
+the corner worst for it from short ngspice runs of the kit's devices. It now
+takes the inverter gain A and the coupling ratio k at every corner, checks
+the 6 mV offset budget at the corner with the lowest gain (ff_hot), and adds
+the independent 3-sigma offset terms in quadrature. Its offset at ff_hot is
+6.12 mV for the scaled pair with the first-cut 0.8 um trim switches, over
+its own 6 mV (the 12 mV limit is the specification's), because the wider
+switches inject more charge. Its trim time constant at ss_cold is 0.76 ns.
+Its figures are for the schematic and do not carry the drawn core's wiring,
+which is what sets the offset and trim misses at ss_cold.
 
-| Item | Budget, tt | Simulation, tt | Run |
-|---|---|---|---|
-| Signal of a stored 1, cell at 90 % | 91.2 mV | 96.9 mV | hold, preset=1 |
-| Signal of a stored 0, cell at 90 % | 82.5 mV | 80.1 mV | hold, preset=1 |
-| Signal of a written 1 and 0 | | 116.6 and 104.8 mV | hold |
-| Inverter gain A | 27.8 | 27.7 | offset, mean of 30 samples |
-| Coupling ratio k | 0.614 | 0.600 | offset, mean of 30 samples |
-| Trip mismatch, \|mean\| + 3 sigma | 22.8 mV | 23.5 mV | offset, 30 samples |
-| Offset after trim, \|mean\| + 3 sigma | 6.64 mV | 2.31 mV | offset, 30 samples |
-| Trim settling | 2 half ticks needed, 5 given | 0.017 mV left | trim_settle |
-| Energy per access | 1.38 pJ | 1.61 to 1.81 pJ | energy |
-
-The budget's offset is an upper bound, since it adds its terms at 3 sigma
-each. Its energy takes the control lines as 60 fF and leaves out the control
-buffers' own switching, which the energy bench includes. The budget's signal at ff_hot
-is 76.1 mV for a 1 and 65.5 mV for a 0, against 83.6 and 62.2 mV from the
-preset hold run there.
-
-## 6 Building and sign-off
+## 9 Building and sign-off
 
 The project needs ngspice 45 with the kit's OSDI models, Icarus Verilog 13,
-Yosys, GNU make, Python 3.11 with pytest, the IHP SG13G2 kit under
-$PDK_ROOT, and `signoff`, the project's sign-off tool. Only the last line
-SIGNOFF PASS of `signoff run` is signed off; SIGNOFF OPEN means that every
-failing item is on the pending list (signoff/pending), which CI prints.
+Yosys, Magic, Netgen, KLayout, GNU make, Python 3.11 with pytest, the IHP
+SG13G2 kit under $PDK_ROOT, and `signoff`, the project's sign-off tool.
+Only the last line SIGNOFF PASS of `signoff run` is signed off; SIGNOFF OPEN
+means that every failing item is on the pending list (signoff/pending),
+which CI prints.
 
 Two commands set up a fresh machine. The first runs the main job (sequencer,
-error budget and the whole sign-off), the second passes the tests:
+error budget, layout and the whole sign-off), the second passes the tests:
 
 ```
 make deps signoff
 make deps test
 ```
 
-CI (.ci/run) runs `make deps test`, then the whole sign-off, and prints
-signoff/pending and the time of every run.
+CI (.ci/run) runs `make deps test` and `make layout`, then `signoff run` on
+signoff/sense_core.toml and signoff/ruttrimsense.toml, and prints
+signoff/pending, the time of every run and the total.
 
-A run of .ci/run in a fresh clone took 13.3 minutes on 8 cores, of which
-the build and tests took 4 s and the sign-off the rest (100 CPU minutes). The
-ten checkerboard runs take 52 CPU minutes, about 5 minutes each, and set the
-wall time together with the 150 offset samples (27 CPU minutes) and the 20
-cycle runs (16 CPU minutes).
-
-## 7 Files
+## 10 Files
 
 | Path | Contents |
 |---|---|
 | cells/ | one SPICE subcircuit a block |
+| layout/ | Magic script of the sense core |
 | benches/ | ngspice decks and Python command benches |
 | rtl/ | sequencer and its generated phase table |
 | ruttrimsense/ | phase table, error budget, offset measurement |
+| crossings/ | crossing configuration, its recorder and the last results |
 | tests/ | unit tests, the sequencer's reset test and planted faults |
-| signoff/ | sign-off configuration, locked limits and pending list |
+| signoff/ | sign-off configurations, locked limits and pending list |
 | doc/ | design review table and design failures |
