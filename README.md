@@ -277,6 +277,12 @@ CI (.ci/run) runs `make deps test` and `make layout`, then `signoff run` on
 signoff/sense_core.toml and signoff/ruttrimsense.toml, and prints
 signoff/pending, the time of every run and the total.
 
+A run of .ci/run in a fresh clone with an empty HOME took 880 s (14.7
+minutes) on 8 cores, against the 30-minute aim. The build, tests, layout and
+the sense core's own sign-off took 11 s. The column's sign-off used about
+106 CPU minutes, most of it in the ten checkerboard runs (44 CPU minutes)
+and the 150 offset samples (42 CPU minutes).
+
 ## 10 Files
 
 | Path | Contents |
