@@ -26,10 +26,6 @@ STEP_MV = 15.0
 LEAST_MISMATCH_MV = 20.0
 
 
-def deck(root, header, netlist, control):
-    return offset.circuit_text(root, header, netlist) + control
-
-
 def header_file(folder, seed):
     text = pathlib.Path(os.environ["SIGNOFF_HEADER"]).read_text()
     path = pathlib.Path(folder) / f"header_seed{seed}.spice"
@@ -37,9 +33,9 @@ def header_file(folder, seed):
     return path
 
 
-def trip_mismatch_mv(settings, root, seed):
+def trip_mismatch_mv(settings, seed):
     header = header_file(settings["SIGNOFF_DIR"], seed)
-    text = deck(root, header, settings["SIGNOFF_NETLIST"], offset.trip_control_text())
+    text = offset.circuit_text(header, settings["SIGNOFF_NETLIST"]) + offset.trip_control_text()
     log = offset.run_ngspice(text, settings["SIGNOFF_DIR"], "scan")
     _, values = offset.parse_trials(log)[0]
     return offset.trip_difference_mv(values["xt0"], values["xc0"])
@@ -48,9 +44,8 @@ def trip_mismatch_mv(settings, root, seed):
 def scan(first, last):
     """Seeds in a range whose trip points differ by the least mismatch or more."""
     settings = offset.environment()
-    root = pathlib.Path.cwd()
     for seed in range(first, last + 1):
-        mismatch = trip_mismatch_mv(settings, root, seed)
+        mismatch = trip_mismatch_mv(settings, seed)
         if abs(mismatch) >= LEAST_MISMATCH_MV:
             yield seed, mismatch
 
@@ -63,7 +58,7 @@ def read():
     settings = offset.environment()
     header = header_file(settings["SIGNOFF_DIR"], seed)
     on_complement = mismatch < 0
-    text = offset.circuit_text(pathlib.Path.cwd(), header, settings["SIGNOFF_NETLIST"], cell_on_complement=on_complement)
+    text = offset.circuit_text(header, settings["SIGNOFF_NETLIST"], cell_on_complement=on_complement)
     text += offset.read_control_text(STEP_MV)
     log = offset.run_ngspice(text, settings["SIGNOFF_DIR"], "directed_read")
     figures = offset.read_figures(log, float(settings["SIGNOFF_VDD"]), cell_on_complement=on_complement)

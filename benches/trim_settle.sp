@@ -55,9 +55,9 @@ rstep    step_s    step  1k
 * ---------------------------------------------------------------------------
 * three cores with lumped bitlines
 * ---------------------------------------------------------------------------
-* one, zero: real sequence after a read of 1 and of 0; write: after a write
-* of 0 over a pair that still holds a 1, each input a rail away from its
-* bitline; long: reference
+* one, zero: real sequence after a read of 1 and of 0; write: each input a
+* rail away from its bitline, which a write no longer leaves since it trims
+* at its end, kept as the hardest entry; long: reference
 xcbl_one    bl_one    0  cap_cmim  w=13.2u  l=13.2u
 xcblb_one   blb_one   0  cap_cmim  w=13.2u  l=13.2u
 xcinj_one   step      bl_one   cap_cmim  w=4.83u  l=4.83u

@@ -107,7 +107,7 @@ def injection_source():
             f"{last:.4f}n {{previous}} {last + EDGE_NS:.4f}n {{previous+step}})")
 
 
-def circuit_text(root, header, netlist, cell_on_complement=False):
+def circuit_text(header, netlist, cell_on_complement=False):
     """Sense core with lumped bitlines, supplies, controls and the step injection.
 
     The step goes on bench node bl. With cell_on_complement it reaches the
@@ -227,8 +227,8 @@ def control_text():
     return "\n".join(lines) + "\n"
 
 
-def deck_text(root, header, netlist):
-    return circuit_text(root, header, netlist) + control_text()
+def deck_text(header, netlist):
+    return circuit_text(header, netlist) + control_text()
 
 
 # ---------------------------------------------------------------------------
@@ -367,7 +367,7 @@ def environment():
 
 def main():
     settings = environment()
-    deck = deck_text(pathlib.Path.cwd(), settings["SIGNOFF_HEADER"], settings["SIGNOFF_NETLIST"])
+    deck = deck_text(settings["SIGNOFF_HEADER"], settings["SIGNOFF_NETLIST"])
     log = run_ngspice(deck, settings["SIGNOFF_DIR"], "offset")
     for name, value in figures(log).items():
         print(f"{name} = {value:.4f}")
