@@ -16,14 +16,14 @@ xeqb       eq_b       eq_in      vdd  vss  sg13g2_inv_2
 * trim switches
 * A complement pair is two inverters against one. The first of the two is
 * inv_4 and the lone one inv_1, so the one-stage path is as slow as the
-* two-stage one and the 50% crossings stay within 8 ps from tt to ss_cold.
-* inv_2 and inv_1 give 30 to 60 ps edges into a switch pair (about 8 fF).
+* two-stage one. Into the 2 um switch pairs (about 13 fF a line) the 50%
+* crossings stay within 9 ps from tt to ss_cold in the sequencer bench.
 xtrim1     trim_n     trim_in    vdd  vss  sg13g2_inv_4
 xtrim2     trim       trim_n     vdd  vss  sg13g2_inv_2
 xtrimb     trim_b     trim_in    vdd  vss  sg13g2_inv_1
 
 * cross-couple switches
-* same loads and sizes as the trim switches
+* same kit cells as the trim switches, into the 1 um switch pairs
 xsense1    sense_n    sense_in   vdd  vss  sg13g2_inv_4
 xsense2    sense      sense_n    vdd  vss  sg13g2_inv_2
 xsenseb    sense_b    sense_in   vdd  vss  sg13g2_inv_1

@@ -34,10 +34,11 @@ xmp   out   in       vdd   vdd  sg13_lv_pmos  w=0.8u  l=0.3u
 xmn   out   in       vss   vss  sg13_lv_nmos  w=0.4u  l=0.3u
 
 * trim switch
-* Sized for settling at ss_cold, where both devices sit near threshold. Not
-* scaled with the pair, because the drawn core's wiring slows the trim.
-xtn   out   trim     fb    vss  sg13_lv_nmos  w=0.8u  l=0.13u
-xtp   out   trim_b   fb    vdd  sg13_lv_pmos  w=0.8u  l=0.13u
+* Sized for settling at ss_cold, where both devices sit near threshold at
+* the trip point. On the drawn core 0.8 um left the trim 7 mV short of its
+* trip point, and 3.2 um or more settled worse again.
+xtn   out   trim     fb    vss  sg13_lv_nmos  w=2.0u  l=0.13u
+xtp   out   trim_b   fb    vdd  sg13_lv_pmos  w=2.0u  l=0.13u
 
 * cross-couple switch
 * Not scaled with the pair, because it holds each input while a write

@@ -99,23 +99,47 @@ Planted trim-switch fault no longer caught
    [trim_settle with the narrow_trim_switch patch] Once the trim switches
    were scaled to 0.45 um with the pair, the planted slip to 0.3 um gave
    0.60 mV at ss_cold, so trim_startup no longer failed on it. With the
-   drawn core in the column, the patch no longer reaches the simulated
-   netlist at all, and trim_startup fails without it (see Trim settling on
-   the drawn core). The fault stays in as a listed miss. A second circuit
-   fault, the level-shifter cascodes at half width, fails wordline_delay.
+   drawn core in the column, a patch to the schematic alone no longer
+   reached the simulated netlist. The patch now sets the switches back to
+   0.8 um in both the schematic and the layout script, and the fault's
+   build redraws the core, so the extracted netlist carries the slip.
 
 Trim settling on the drawn core
    [trim_settle and offset at ss_cold, extracted] On the extracted core the
-   trim ends 6 to 7 mV from its trip point at ss_cold (0.37 mV on the
-   schematic), and the offset after trim of three samples is 11 to 19 mV.
-   The inverters are 0.57 of the first cut, and the drawn pair nets carry
-   12 fF of wiring each. At -40 C and 1.08 V the trim loop, whose switches
-   sit near threshold, then settles with a time constant of a few ns, and
-   the long-trim reference in the same deck is still moving 2.5 ns after
-   the real trim ends. The pair also resolves in 2.5 to 3.1 ns in the
-   column's sense bench, after the restore latch is enabled. Not fixed.
-   The trim needs a faster loop (less wiring on the pair nets, or less
-   scaling of the inverters, which costs energy) or a longer trim.
+   trim ended 7.05 mV from its trip point at ss_cold (0.37 mV on the
+   schematic), and the offset after trim was 23.3 mV (30 samples, mean
+   near 16 mV). Three attempts were made, each run with `signoff sim
+   signoff/ruttrimsense.toml offset trim_settle --corner ss_cold`.
+
+   1. A routing pass that separates the pair's inputs from its outputs
+      (see Pair slow on the first drawn core). It left 12 fF of wiring on
+      each pair net, and the figures above are for this layout.
+   2. Trim switches of 2.0 um in place of 0.8 um. At ss_cold both switch
+      devices sit near threshold at the trip point, so the switch, not the
+      inverter, set the trim time constant. trim_startup fell to 0.31 mV,
+      and the pair's own history in the stored trip points from 15.7 mV to
+      under 2.3 mV. The offset was still 13.8 mV, a mean near 7.6 mV and a
+      sigma of 2.1 mV. Trial runs on a copy of the extracted netlist
+      showed the rest of the mean to follow the previous read: 6.6 mV
+      after a read of 0 and -1.2 mV after a read of 1 with nominal
+      devices. The equalizer left 7 to 12 mV of the previous split at EQ fall.
+      The trim stores that split at the pair's inputs, but the restore
+      latch, which is untrimmed, sees it on the bitlines, and at ss_cold
+      the pair has moved the bitlines too little by the time the latch is
+      enabled. In trial runs 3.2 and 4.0 um switches settled worse (1.0 and
+      1.4 mV). The 2.0 um switches raise the read of a 0 on the energy
+      bench from 1.48 to 1.496 pJ at tt.
+   3. EQ held for one more half tick (0 to 4 in place of 0 to 3), which
+      costs no energy. A wider short device did as well in trial runs but
+      adds about 20 fJ, which the access energy no longer has. The offset
+      is now 10.4 mV at ss_cold and trim_startup 0.85 mV, with two half
+      ticks of trim after EQ.
+
+   The error budget carries neither the drawn wiring nor the split that
+   the latch sees, so it does not predict this case. About 1.7 mV of the
+   remaining mean at ss_cold is the set line's coupling, whose track lies
+   next to the true output's track only (0.42 fF against 0.09 fF in the
+   extraction), as a trial run with the two couplings made equal showed.
 
 Pair slow on the first drawn core
    [sense at ss_cold, extracted] The first layout put 21 to 24 fF of wiring

@@ -13,8 +13,8 @@ set sizes {
     eq_dummy     { 9.0   0.13}
     inv_n        { 0.4   0.3 }
     inv_p        { 0.8   0.3 }
-    trim_n       { 0.8   0.13}
-    trim_p       { 0.8   0.13}
+    trim_n       { 2.0   0.13}
+    trim_p       { 2.0   0.13}
     cross_n      { 1.0   0.13}
     cross_p      { 1.0   0.13}
     set          { 1.0   0.3 }

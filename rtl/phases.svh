@@ -5,7 +5,7 @@
 
 localparam int ACCESS_HALF_TICKS = 16;
 localparam int EQ_RISE =   0;
-localparam int EQ_FALL =   3;
+localparam int EQ_FALL =   4;
 localparam int EQ_WRITE_RISE =   0;
 localparam int EQ_WRITE_FALL =   5;
 localparam int TRIM_RISE =   0;

@@ -115,8 +115,8 @@ DESIGN = replace(
     # equalizer for the common-mode residual alone; the trim stores the split
     eq_short_w_um=16.0, eq_precharge_w_um=2.0, eq_dummy_w_um=9.0,
     # the cross-couple switches hold the pair inputs while a write swings the
-    # bitlines, and the trim switches keep the trim settled on the drawn core
-    cross_w_um=FIRST_CUT.cross_w_um, switch_w_um=FIRST_CUT.switch_w_um,
+    # bitlines, and the trim switches settle the trim on the drawn core
+    cross_w_um=FIRST_CUT.cross_w_um, switch_w_um=2.0,
 )
 
 OFFSET_BUDGET_V = 6e-3                # half the 12 mV limit

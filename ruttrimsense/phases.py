@@ -16,9 +16,9 @@ ACCESS_HALF_TICKS = 16                    # 20 ns row cycle
 
 # phase          rise  fall   (half ticks from the access start)
 PHASES = {
-    "eq":          (0,    3),    # bitlines to VBLP
+    "eq":          (0,    4),    # bitlines to VBLP; the untrimmed latch sees what split is left
     "eq_write":    (0,    5),    # writes hold EQ until the pair has latched, so its swing stays off the bitlines
-    "trim":        (0,    6),    # reads only; EQ falls three half ticks earlier so the trim stores its release
+    "trim":        (0,    6),    # reads only; EQ falls two half ticks earlier so the trim stores its release
     "wl":          (7,    15),
     "sense":       (9,    15),   # reads; cross-couple held through restore, opened before the next trim
     "sense_write": (0,    14),   # writes hold the pair as a latch, without bias, and never sense
