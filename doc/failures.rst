@@ -376,6 +376,12 @@ the extracted sense core.
      - 1.61, 1.70, 1.81, 1.72
      - 1.39, 1.48, 1.34, 1.27 (extracted sense core), every access under
        the limit, the 1.35 pJ aim missed by reads
+   * - after 5
+     - Trim switches at 2.0 um for the drawn core's trim at ss_cold (see
+       Trim settling on the drawn core), not an energy change
+     - 1.39, 1.48, 1.34, 1.27
+     - 1.41, 1.496, 1.34, 1.28 (extracted sense core, CI run), 4 fJ
+       under the limit on the read of a 0
 
 Before attempt 4, a copy of the energy bench at tt, whose column had its
 VDD split by block (not kept), gave the share of each supply for one

@@ -83,7 +83,7 @@ trip points. The table gives each phase's high interval.
 
 | Phase | Read (half ticks) | Write (half ticks) | Action |
 |---|---|---|---|
-| eq | 0 to 3 | 0 to 5 | bitlines to VBLP; a write holds EQ until the pair has latched |
+| eq | 0 to 4 | 0 to 5 | bitlines to VBLP; a write holds EQ until the pair has latched |
 | trim | 0 to 6 | 15 to 16 | each inverter closed on itself |
 | wl | 7 to 15 | 7 to 15 | charge sharing, then restore |
 | sense | 9 to 15 | 0 to 14 | pair cross-coupled |
@@ -111,16 +111,16 @@ Specification rows:
 |---|---|---|---|---|---|
 | checkerboard_typical | 16 bits, both patterns | 16 and 16 | tt | checkerboard | extracted core |
 | checkerboard | 16 bits, both patterns, every corner | 16 in all 10 runs | every corner | checkerboard | extracted core |
-| offset_after_trim | within 12 mV, \|mean\| + 3 sigma of 30 samples | 23.3 mV, unmet (6.9 mV or less at the other corners) | ss_cold | offset | extracted core |
-| offset_before_trim (stretch) | printed only | 33.5 mV | ss_cold | offset | extracted core |
-| offset_sigma_stretch (stretch) | at most 2.0 mV sigma | 2.79 mV, unmet | ss_cold | offset | extracted core |
-| bitline_signal | at least 60 mV | 74.1 mV (stored 0) | ff_hot | hold | extracted core |
-| sense_time | at most 6 ns | 5.14 ns | ss_cold | sense | extracted core |
+| offset_after_trim | within 12 mV, \|mean\| + 3 sigma of 30 samples | 10.4 mV (7.9 mV or less at the other corners) | ss_cold | offset | extracted core |
+| offset_before_trim (stretch) | printed only | 26.1 mV | fs_hot | offset | extracted core |
+| offset_sigma_stretch (stretch) | at most 2.0 mV sigma | 2.14 mV, unmet | fs_hot | offset | extracted core |
+| bitline_signal | at least 60 mV | 73.8 mV (stored 0) | ff_hot | hold | extracted core |
+| sense_time | at most 6 ns | 5.02 ns | ss_cold | sense | extracted core |
 | row_cycle | at most 25 ns | 20.0 ns | all 20 conditions | cycle | extracted core |
 | restore_level | at least 90 % | 97.0 % | sf_cold, 105 C, 1.08 V | cycle | extracted core |
-| access_energy | at most 1.5 pJ | 1.48 pJ (read of a 0) | tt | energy | extracted core |
-| trim_stability | at least 60 degrees | 66.0 degrees | ss_cold | trim_loop | schematic (the deck breaks the loop in the sense amplifier's own netlist) |
-| trim_startup | at most 1 mV | 7.05 mV, unmet | ss_cold | trim_settle | extracted core |
+| access_energy | at most 1.5 pJ | 1.496 pJ (read of a 0) | tt | energy | extracted core |
+| trim_stability | at least 60 degrees | 78.1 degrees | ss_cold | trim_loop | schematic (the deck breaks the loop in the sense amplifier's own netlist) |
+| trim_startup | at most 1 mV | 0.85 mV | ss_cold | trim_settle | extracted core |
 | retention_1ms (stretch) | 2 bits | 2 bits | ff_hot | retention | schematic |
 | logic_reset | 0 outputs | 0 | | logic (Icarus) | RTL |
 | model_agreement | within 15 % | not built yet | | | |
@@ -131,22 +131,22 @@ The project adds these rows of its own:
 
 | Row | Limit | Worst figure | At | Bench | Netlist |
 |---|---|---|---|---|---|
-| lv_stress | at most 1.5 V on any lv device | 1.487 V | sf_cold, 105 C, 1.32 V | cycle | extracted core |
-| directed_read | reads 1 | 1 (trip mismatch 23.0 mV against the 1) | tt | directed_read | extracted core |
+| lv_stress | at most 1.5 V on any lv device | 1.482 V | sf_cold, 105 C, 1.32 V | cycle | extracted core |
+| directed_read | reads 1 | 1 (trip mismatch 21.6 mV against the 1) | tt | directed_read | extracted core |
 | set_csl_gap | at least 0 ns | 0.124 ns | fs_hot | sequencer_cosim | schematic |
 | trim_sense_gap | at least 0 ns | 1.24 ns | ss_cold | sequencer_cosim | schematic |
 | wordline_delay | at most 1 ns | 0.907 ns | fs_hot, 1.08 V, VPP 3.0 V | wordline | schematic |
-| bitline_signal_cold | at least 60 mV | 89.5 mV (stored 0) | ss_cold | hold | extracted core |
+| bitline_signal_cold | at least 60 mV | 94.2 mV | sf_cold | hold | extracted core |
 | model_resolve | within 15 % | not built yet | | | |
 
-The offset and trim rows miss at ss_cold on the extracted core. There the
-trim loop, whose inverters are 0.57 of the first cut and whose nets carry
-about 12 fF of drawn wiring each, has not settled when the trim ends, and
+The offset after trim comes closest to its limit at ss_cold on the
+extracted core (10.4 mV, a mean near 4.6 mV and a sigma of 1.9 mV). There
 the pair resolves after the restore latch is enabled (sense bench,
-resolve_ns 2.5 to 3.1 ns at ss_cold, extracted). On the schematic the same
-trim settles to 0.37 mV (`signoff sim signoff/ruttrimsense.toml
-trim_settle --corner ss_cold` on the schematic copy of the deck). Design
-failures, Trim settling on the drawn core, gives the analysis.
+resolve_ns 2.97 and 3.09 ns at ss_cold, extracted), so the untrimmed latch
+also sees what split the equalizer leaves from the previous read. The trim
+switches are 2.0 um and EQ is held to half tick 4 for this case. Design
+failures, Trim settling on the drawn core, gives the attempts and their
+figures.
 
 The largest hv device voltage is 3.75 V, across the gate and drain of a cross-coupled load of the level shifter (wordline bench, VPP 3.6 V), which
 is 14 % over the hv devices' 3.3 V rating. The select node whose pull-down has
@@ -164,10 +164,10 @@ by supply, from the whole sign-off run.
 
 | Access | Total (pJ) | VDD (pJ) | VPP (pJ) | VBLP (pJ) |
 |---|---|---|---|---|
-| read 1 | 1.39 | 0.945 | 0.445 | 0.002 |
-| read 0 | 1.48 | 1.020 | 0.448 | 0.010 |
-| write 1 over 0 | 1.34 | 0.893 | 0.443 | 0.003 |
-| write 0 over 1 | 1.27 | 0.815 | 0.448 | 0.004 |
+| read 1 | 1.41 | 0.960 | 0.445 | 0.002 |
+| read 0 | 1.50 | 1.037 | 0.448 | 0.010 |
+| write 1 over 0 | 1.34 | 0.899 | 0.443 | 0.003 |
+| write 0 over 1 | 1.28 | 0.828 | 0.448 | 0.005 |
 
 The error budget (`make budget`) books the same items at tt on the
 schematic, so it leaves out the drawn core's wiring, which adds about
@@ -181,19 +181,21 @@ recharge, the wordline and level shifter from VPP, and VBLP.
 | pair bias (read: TRIM to SENSE; write: closing trim) | 0.239 | 0.030 |
 | pair switching | 0.031 | |
 | bitline restore | 0.211 | 0.211 |
-| control lines and kit buffers | 0.332 | 0.336 |
+| control lines and kit buffers | 0.348 | 0.351 |
 | column select and I/O recharge | 0.086 | 0.086 |
 | wordline and level shifter, VPP | 0.442 | 0.442 |
 | row enable, VDD | 0.026 | 0.026 |
 | VBLP | 0.009 | 0.009 |
-| total | 1.38 | 1.17 |
+| total | 1.39 | 1.18 |
 
 The closure took four changes, each recorded with its figures in Design
 failures, Access energy: the pair and its coupling capacitors at 0.57 of the
 first cut (E2), a smaller equalizer (E3, since widened again for the drawn
 core), lighter level-shifter loads and cascodes (E4), and writes that hold
 the pair instead of sensing (E1, in the form the review findings G1 and G2
-left).
+left). The 2.0 um trim switches that the drawn core needs at ss_cold (Design
+failures, Trim settling on the drawn core) then took most of what was left
+under the limit.
 
 ## 6 Sense core layout
 
@@ -207,8 +209,8 @@ inverter inputs. Inputs and outputs of the pair run in separate channels.
 | Figure | Value |
 |---|---|
 | Width | 14.9 um, the column pitch (two cells of 6.85 um MIM and 0.6 um space) |
-| Height | 67.21 um |
-| Area | 1001 um2 (signoff, sense_core.area_um2) |
+| Height | 69.21 um |
+| Area | 1031 um2 (signoff, sense_core.area_um2) |
 
 `signoff run signoff/sense_core.toml` checks it on its own: DRC with the
 kit's KLayout deck, LVS with Magic and netgen, capacitance extraction, and a
@@ -223,17 +225,16 @@ the specification's ranges: ss and sf at -40 C and 1.08 V, ff and fs at
 105 C and 1.08 V, each at VPP 3.0 and 3.6 V, and ss devices with bcs
 passives and ff devices with wcs passives. `make crossings` runs
 crossings/crossings.toml and writes crossings/results.md with every figure,
-failures too. The last run (`make crossings CROSSINGS_JOBS=8`, 3.5 minutes on 8 cores) missed one row,
-trim_startup at the slow and cold crossings, which is the same miss as at
-ss_cold and stands in the pending list under that row.
+failures too. The last run (`make crossings CROSSINGS_JOBS=8`, 3.5 minutes
+on 8 cores, on the design as it now stands) met every row.
 
 | Row | Worst figure | At |
 |---|---|---|
 | wordline_delay | 0.907 ns | fs, 105 C, 1.08 V, VPP 3.0 V |
-| trim_stability | 63.9 degrees | ss devices with bcs passives, -40 C |
-| trim_startup | 7.41 mV, unmet | ss devices with bcs passives, -40 C (extracted core) |
-| sense_time | 5.53 ns | ss devices with bcs passives, -40 C |
-| bitline_signal | 70.9 mV | fs, 105 C, 1.08 V, VPP 3.6 V |
+| trim_stability | 76.8 degrees | ss devices with bcs passives, -40 C |
+| trim_startup | 0.85 mV | ss, -40 C, 1.08 V, VPP 3.0 V (extracted core) |
+| sense_time | 5.39 ns | fs, 105 C, 1.08 V, VPP 3.0 V |
+| bitline_signal | 70.3 mV | fs, 105 C, 1.08 V, VPP 3.6 V |
 | row_cycle | 20.0 ns | every crossing |
 | restore_level | 98.6 % | fs, 105 C, 1.08 V, VPP 3.6 V |
 | lv_stress | 1.21 V | ss devices with bcs passives, -40 C, 1.08 V |
@@ -250,11 +251,13 @@ the corner worst for it from short ngspice runs of the kit's devices. It now
 takes the inverter gain A and the coupling ratio k at every corner, checks
 the 6 mV offset budget at the corner with the lowest gain (ff_hot), and adds
 the independent 3-sigma offset terms in quadrature. Its offset at ff_hot is
-6.12 mV for the scaled pair with the first-cut 0.8 um trim switches, over
-its own 6 mV (the 12 mV limit is the specification's), because the wider
-switches inject more charge. Its trim time constant at ss_cold is 0.76 ns.
-Its figures are for the schematic and do not carry the drawn core's wiring,
-which is what sets the offset and trim misses at ss_cold.
+8.1 mV for the scaled pair with 2.0 um trim switches, over its own 6 mV
+(the 12 mV limit is the specification's), because the wider switches inject
+more charge. The offset bench gives 7.9 mV there. Its trim time constant at
+ss_cold is 0.76 ns. Its figures are for the schematic. They carry neither
+the drawn core's wiring nor the equalizer's leftover split that the
+untrimmed latch sees, which together set the offset at ss_cold (Design
+failures, Trim settling on the drawn core).
 
 ## 9 Building and sign-off
 
@@ -277,11 +280,18 @@ CI (.ci/run) runs `make deps test` and `make layout`, then `signoff run` on
 signoff/sense_core.toml and signoff/ruttrimsense.toml, and prints
 signoff/pending, the time of every run and the total.
 
-A run of .ci/run in a fresh clone with an empty HOME took 880 s (14.7
+A run of .ci/run in a fresh clone with an empty HOME took 855 s (14.3
 minutes) on 8 cores, against the 30-minute aim. The build, tests, layout and
-the sense core's own sign-off took 11 s. The column's sign-off used about
-106 CPU minutes, most of it in the ten checkerboard runs (44 CPU minutes)
-and the 150 offset samples (42 CPU minutes).
+the sense core's own sign-off took 9 s. The column's sign-off used about
+104 CPU minutes, most of it in the ten checkerboard runs (43 CPU minutes)
+and the 150 offset samples (42 CPU minutes). Its planted faults took 63 s.
+
+Three planted faults are caught in that run. The trim switches drawn and
+entered at a stale 0.8 um (narrow_trim_switch, which redraws the core) fail
+trim_startup, the level shifter's cascodes at half width
+(half_width_cascodes) fail wordline_delay, and one coupling capacitor with
+its plates swapped (swapped_coupling_plates, in signoff/sense_core.toml)
+fails LVS.
 
 ## 10 Files
 
