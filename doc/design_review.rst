@@ -221,7 +221,9 @@ showed G1 to G3. The figures in the failing cases are the reviewers'.
        gain is lowest the offset after trim nears 12 mV.
      - The budget takes A and k at every corner from operating-point runs.
        The pair stops at 0.57 of the first cut, where the lowest-gain
-       corner (ff_hot) still totals 6 mV.
+       corner (ff_hot) totalled 6 mV. The 2.0 um trim switches that the
+       drawn core later needed raise the budget there to 8.1 mV, against
+       7.9 mV on the offset bench (extracted core).
      - offset bench at every corner, 30 samples, with A and k printed a
        sample.
    * - F3
