@@ -223,7 +223,7 @@ showed G1 to G3. The figures in the failing cases are the reviewers'.
        The pair stops at 0.57 of the first cut, where the lowest-gain
        corner (ff_hot) totalled 6 mV. The 2.0 um trim switches that the
        drawn core later needed raise the budget there to 8.1 mV, against
-       7.9 mV on the offset bench (extracted core).
+       7.9 mV on the offset bench (extracted core, the CI run of the README).
      - offset bench at every corner, 30 samples, with A and k printed a
        sample.
    * - F3
