@@ -8,7 +8,8 @@ VVP      ?= vvp
 YOSYS    ?= yosys
 MAGIC    ?= magic
 
-.PHONY: all deps budget test signoff crossings phases rtl test-rtl synth-rtl layout
+.PHONY: all deps budget test signoff crossings phases rtl test-rtl synth-rtl model-rtl flow layout \
+        model-params ber plots
 
 TOOLS    := ngspice iverilog vvp yosys magic signoff patch
 
@@ -70,6 +71,10 @@ RTL_BUILD  := build/rtl
 SEQUENCER  := rtl/sequencer.sv
 RTL_FLAGS  := -g2012 -Wall -Wno-timescale -I rtl
 
+# The column model reads its parameters at run time (+model_params=PATH).
+MODEL        := model/column_model.sv
+MODEL_PARAMS ?= model/params/tt.txt
+
 rtl: $(RTL_BUILD)/sequencer.vvp
 
 $(RTL_BUILD)/sequencer.vvp: $(SEQUENCER) rtl/phases.svh
@@ -80,18 +85,48 @@ $(RTL_BUILD)/sequencer_reset_tb.vvp: $(SEQUENCER) rtl/phases.svh tests/rtl/seque
 	@mkdir -p $(RTL_BUILD)
 	$(IVERILOG) $(RTL_FLAGS) -s sequencer_reset_tb -o $@ $(SEQUENCER) tests/rtl/sequencer_reset_tb.sv
 
-test-rtl: $(RTL_BUILD)/sequencer_reset_tb.vvp
-	$(VVP) -n $< > $(RTL_BUILD)/sequencer_reset.log; status=$$?; \
-	    cat $(RTL_BUILD)/sequencer_reset.log; test $$status -eq 0
-	@! grep -q '^FAIL' $(RTL_BUILD)/sequencer_reset.log
+$(RTL_BUILD)/sequencer_bench_tb.vvp: $(SEQUENCER) rtl/phases.svh $(MODEL) tests/rtl/sequencer_bench_tb.sv
+	@mkdir -p $(RTL_BUILD)
+	$(IVERILOG) $(RTL_FLAGS) -s sequencer_bench_tb -o $@ $(SEQUENCER) $(MODEL) tests/rtl/sequencer_bench_tb.sv
+
+# Both tests run and print their figures before either can fail the target.
+test-rtl: $(RTL_BUILD)/sequencer_reset_tb.vvp $(RTL_BUILD)/sequencer_bench_tb.vvp
+	$(VVP) -n $(RTL_BUILD)/sequencer_reset_tb.vvp > $(RTL_BUILD)/sequencer_reset.log; reset=$$?; \
+	    $(VVP) -n $(RTL_BUILD)/sequencer_bench_tb.vvp +model_params=$(MODEL_PARAMS) \
+	        > $(RTL_BUILD)/sequencer_bench.log; bench=$$?; \
+	    cat $(RTL_BUILD)/sequencer_reset.log $(RTL_BUILD)/sequencer_bench.log; \
+	    test $$reset -eq 0 && test $$bench -eq 0
+	@! grep -q '^FAIL' $(RTL_BUILD)/sequencer_reset.log $(RTL_BUILD)/sequencer_bench.log
 	@grep -q '^[0-9]* passed, 0 failed$$' $(RTL_BUILD)/sequencer_reset.log
 	@grep -q '^reset_unknown_outputs = 0$$' $(RTL_BUILD)/sequencer_reset.log
+	@grep -q '^bench_failures = 0$$' $(RTL_BUILD)/sequencer_bench.log
 
 synth-rtl: $(SEQUENCER) rtl/phases.svh
 	@mkdir -p $(RTL_BUILD)
 	$(YOSYS) -q -l $(RTL_BUILD)/sequencer_synth.log \
 	    -p 'read_slang -I rtl $(SEQUENCER); synth -top sequencer; check -assert; stat' \
 	    -p 'select -assert-none t:$$dlatch t:$$_DLATCH_*'
+
+# ---------------------------------------------------------------------------
+# column model
+# ---------------------------------------------------------------------------
+model-rtl: $(RTL_BUILD)/model_sense_tb.vvp $(RTL_BUILD)/model_ber_tb.vvp
+
+$(RTL_BUILD)/model_sense_tb.vvp: $(SEQUENCER) rtl/phases.svh $(MODEL) model/sense_tb.sv
+	@mkdir -p $(RTL_BUILD)
+	$(IVERILOG) $(RTL_FLAGS) -s sense_tb -o $@ $(SEQUENCER) $(MODEL) model/sense_tb.sv
+
+$(RTL_BUILD)/model_ber_tb.vvp: $(SEQUENCER) rtl/phases.svh $(MODEL) model/ber_tb.sv
+	@mkdir -p $(RTL_BUILD)
+	$(IVERILOG) $(RTL_FLAGS) -s ber_tb -o $@ $(SEQUENCER) $(MODEL) model/ber_tb.sv
+
+# ---------------------------------------------------------------------------
+# sequencer flow
+# ---------------------------------------------------------------------------
+# The kit's stock OpenROAD flow, run afresh in build/flow from synthesis to
+# the routed design. It prints the slack and routing figures.
+flow: rtl/phases.svh
+	bash flow/run.sh
 
 # ---------------------------------------------------------------------------
 # sense core layout
@@ -109,3 +144,40 @@ $(LAYOUT_BUILD)/sense_core.gds: layout/sense_core.tcl
 	    ../../layout/sense_core.tcl > sense_core.log 2>&1
 	@test -f $@ || { cat $(LAYOUT_BUILD)/sense_core.log; exit 1; }
 	@grep '^sense_core:' $(LAYOUT_BUILD)/sense_core.log
+
+# ---------------------------------------------------------------------------
+# model parameters and bit-error rate
+# ---------------------------------------------------------------------------
+# Run by hand, never in CI. model-params simulates the model bench and the
+# offset bench (mismatch samples) at each corner and writes model/params/,
+# which is committed; ber runs the long random pattern on the model at the
+# corner with the least read margin and records model/ber_results.md, a
+# failed run too.
+MODEL_CORNERS ?= tt ss_cold ff_hot sf_cold fs_hot
+MODEL_JOBS    ?= 4
+MODEL_SAMPLES ?= 30
+MODEL_BUILD   := build/model
+BER_ACCESSES  ?= 1000000
+
+model-params: rtl
+	@for corner in $(MODEL_CORNERS); do \
+	    signoff sim signoff/ruttrimsense.toml model --corner $$corner \
+	        --out $(MODEL_BUILD)/$$corner/model || exit 1; \
+	    signoff sim signoff/ruttrimsense.toml offset --corner $$corner --samples $(MODEL_SAMPLES) \
+	        -j $(MODEL_JOBS) --out $(MODEL_BUILD)/$$corner/offset || exit 1; \
+	    $(PYTHON) -m ruttrimsense.model_params --corner $$corner --model-run $(MODEL_BUILD)/$$corner/model \
+	        --offset-run $(MODEL_BUILD)/$$corner/offset --out model/params/$$corner.txt || exit 1; \
+	done
+
+ber: $(RTL_BUILD)/model_ber_tb.vvp
+	$(PYTHON) -m ruttrimsense.ber --binary $(RTL_BUILD)/model_ber_tb.vvp --params model/params \
+	    --accesses $(BER_ACCESSES) --result model/ber_results.md
+
+# ---------------------------------------------------------------------------
+# datasheet plots
+# ---------------------------------------------------------------------------
+# The offset and read plots need a whole sign-off run of the column.
+PLOTS_RUN ?= build/signoff/ruttrimsense
+
+plots: layout
+	$(PYTHON) doc/plots/make_plots.py --run $(PLOTS_RUN)

@@ -274,10 +274,61 @@ SET and CSL on one edge
    no gap between them. CSL is now gated by the SET line itself through a
    kit NOR cell, which gives 0.12 to 0.22 ns.
 
+Sequencer setup at the slow corner
+   [flow] The routed sequencer missed setup at the slow corner with the 5 %
+   derate. Three attempts on the flow's settings came short. With the
+   stock synthesis the slack was -0.75 ns, because ABC's speed script merged
+   the row decode of the two clock edges, which are equal as functions, and
+   so pulled the request and start logic into the half-period paths. Area
+   mapping without Yosys's own ABC pass kept them apart (-0.38 ns), and
+   clock-tree buffers of drive 8 and 16 with a 0.2 ns setup margin gave
+   -0.17 ns. The path left ran from the tick register through the phase
+   decode and the output XOR into a falling-edge register, 1.21 ns against
+   the 1.06 ns that the half period leaves. The sequencer now decodes the
+   odd half tick's levels a full period ahead into a rising-edge register,
+   so that each half-period path is one XOR. Its outputs are unchanged (the
+   reset test and the sequencer bench pass as before), and setup is met with
+   0.06 ns of slack.
+
 Complement skew
    [sequencer_cosim] Complement pairs built from an inv_1 against a lone
    inv_1 were 24 ps apart
    at tt and 40 ps at ss_cold. An inv_4 first stage brings them within 8 ps.
+
+Column model
+------------
+
+These notes come from `signoff sim signoff/ruttrimsense.toml model` runs at
+one corner and from copies of their decks.
+
+Schematic pair without its wire
+   [sense with --schematic, and the extracted sense run] The schematic sense
+   core resolved in 1.30 ns at ss_cold where the extracted one takes 2.97 ns,
+   and its sense time was 3.7 ns against 4.9 ns. The pair's nodes carry 13 to
+   15 fF of wire each in the drawn core, and the schematic has none since it
+   lost its estimated wire loads when the core was drawn. The model's block
+   runs therefore add the extracted capacitance of every net of the core,
+   grounded, inside the schematic blocks. On a copy of the column deck this
+   brought the schematic to 3 to 5 % below the extraction on both figures.
+
+Resolve fit from injected steps
+   [copies of the model bench's resolve deck at ss_cold] The first resolve
+   run stepped the bitline through a MIM capacitor at the wordline tick. Its
+   fit, taken at the sense bench's splits, gave resolve times 9 to 18 %
+   below the extracted column, because a step reaches the pair
+   about 0.5 ns before charge sharing from a cell does, so the open-loop
+   inverters amplify it for longer before SENSE. The resolve run now reads
+   two cells preset at VDD and 0.2 VDD through the wordline, which gives
+   splits either side of the sense bench's. The model then agreed with the
+   column within 7 % at every corner (Results gives the CI figures).
+
+Weak 0 at ff_hot
+   [model at ff_hot] A cell preset at 0.25 VDD gave a split of -35 mV, and
+   the I/O lines never split by 80 % of VDD. The latch had not yet parted
+   the bitlines when CSL rose, so the high I/O line shared its charge with
+   a bitline near VDD/2 and stayed at 0.854 V. The resolve run now presets
+   0.2 VDD (about -50 mV). A read at the restore floor keeps a split of
+   70 mV or more, where the I/O lines part fully.
 
 Benches
 -------

@@ -135,18 +135,25 @@ module sequencer (
     // ------------------------------------------------------------------
     // Each output is the XOR of a rising-edge and a falling-edge register.
     // Only one of the two changes at a clock edge, so the XOR cannot glitch.
-    logic [WIDTH-1:0] rising_q, falling_q, even_half, odd_half, levels;
+    // The odd half tick's levels are decoded a full period ahead and held in
+    // odd_q, so that the half-period paths into either bank are one XOR.
+    logic [WIDTH-1:0] rising_q, falling_q, odd_q, even_half, odd_half, levels;
 
     assign even_half = controls(busy_d, 2 * int'(tick_d), write_d, address_d);
-    assign odd_half  = controls(busy_q, 2 * int'(tick_q) + 1, write_q, address_q);
+    assign odd_half  = controls(busy_d, 2 * int'(tick_d) + 1, write_d, address_d);
 
     always_ff @(posedge clk or negedge rst_n)
-        if (!rst_n) rising_q <= IDLE;
-        else        rising_q <= even_half ^ falling_q;
+        if (!rst_n) begin
+            rising_q <= IDLE;
+            odd_q    <= IDLE;
+        end else begin
+            rising_q <= even_half ^ falling_q;
+            odd_q    <= odd_half;
+        end
 
     always_ff @(negedge clk or negedge rst_n)
         if (!rst_n) falling_q <= '0;
-        else        falling_q <= odd_half ^ rising_q;
+        else        falling_q <= odd_q ^ rising_q;
 
     assign levels = rising_q ^ falling_q;
 

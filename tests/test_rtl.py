@@ -1,8 +1,9 @@
 # ---------------------------------------------------------------------------
-# test_rtl.py      sequencer reset test and its planted fault
+# test_rtl.py      sequencer tests and their planted fault
 # ---------------------------------------------------------------------------
 
 import pathlib
+import re
 import shutil
 import subprocess
 
@@ -10,7 +11,7 @@ import pytest
 
 ROOT = pathlib.Path(__file__).resolve().parent.parent
 FAULTS = [ROOT / "tests" / "faults" / "set_into_csl.patch"]
-COPIED = ["Makefile", "rtl", "ruttrimsense", "tests/rtl", "tests/faults"]
+COPIED = ["Makefile", "rtl", "ruttrimsense", "model", "tests/rtl", "tests/faults"]
 
 
 def run_make(root, target):
@@ -33,6 +34,19 @@ def test_reset_test_passes():
     assert " 0 failed" in result.stdout
 
 
+def bench_failures(output):
+    found = re.findall(r"^bench_failures = (\d+)$", output, re.MULTILINE)
+    assert len(found) == 1, output
+    return int(found[0])
+
+
+def test_sequencer_bench_passes():
+    result = run_make(ROOT, "test-rtl")
+    assert result.returncode == 0, result.stdout + result.stderr
+    assert bench_failures(result.stdout) == 0
+    assert "FAIL" not in result.stdout
+
+
 def test_sequencer_builds_for_cosim():
     result = run_make(ROOT, "rtl")
     assert result.returncode == 0, result.stdout + result.stderr
@@ -51,3 +65,4 @@ def test_planted_fault_is_caught(patch, tmp_path):
     assert result.returncode != 0
     assert "FAIL" in result.stdout
     assert "SET and CSL high together" in result.stdout
+    assert bench_failures(result.stdout) > 0

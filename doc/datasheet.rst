@@ -1,0 +1,514 @@
+.. ---------------------------------------------------------------------------
+.. datasheet.rst      column datasheet with the origin of each figure
+.. ---------------------------------------------------------------------------
+
+Ruttrimsense datasheet
+======================
+
+1 Description
+-------------
+
+Ruttrimsense is one embedded-DRAM column in IHP SG13G2. A folded bitline pair
+(BL, BLB) carries 128 1T1C cells a side, each an hv access device and a MIM
+store, and BLB is the reference while a BL cell is read. The pair is read by
+an offset-trimming sense amplifier. During trim each of its two inverters is
+closed on itself, so that its input settles at its own trip point, and a
+coupling capacitor from the bitline stores that level with the device
+mismatch in it. In sense the inverters are cross-coupled and regenerate, and
+a short set phase hands the decision to a restore latch on the bitlines,
+which writes the cell back. Two NMOS transfer gates connect the bitlines to
+a pair of precharged I/O lines for reads and writes. The wordlines are driven
+by hv level shifters from a 3.0 to 3.6 V rail. A SystemVerilog sequencer
+steps every phase on both edges of a 400 MHz clock and reaches the column
+through kit standard cells.
+
+The sense core (equalizer, sense amplifier and restore latch) is drawn and
+is simulated in the column from its extracted netlist. Every other block is
+a schematic netlist with junction areas and estimated wire loads. In the
+testbenches 16 BL cells are transistors, and the other cell positions on
+both bitlines are matched drain and wire loads.
+
+The block diagram shows the column and its sequencer.
+
+::
+
+              VPP                                   VDD   VBLP
+               |                                     |     |
+   row[3:0] +--------+   wl_in   +-----------------+ |     |
+   req, we  |        |---------->| wordline_driver |-+--- WL0..WL15
+   clk ---->|  seq-  |   x16     |  (hv shifter)   |      |
+   rst_n    | uencer |           +-----------------+      v
+            |  (SV)  |                              +-----------+
+            |        |  eq trim sense set lat_en    | 16 bitcell|   + bitline_load
+            |        |--> control_buffers --------->|  on BL    |     (112 BL, 128 BLB)
+            |        |  csl iopre wen               +-----------+
+            +--------+        |                       BL |  | BLB
+                              |             +-------------------------+
+                              |             | sense_core              |
+                              +------------>|  equalizer              |
+                                            |  offset_trim_sa (pair,  |
+                                            |    Cc, trim, set foot)  |
+                                            |  restore_latch          |
+                                            +-------------------------+
+                                                   BL |  | BLB
+                                            +-------------------------+
+                       din ---------------->| column_select           |--> io, iob
+                                            |  (gates, I/O precharge, |
+                                            |   write pull-downs)     |
+                                            +-------------------------+
+
+2 Pins
+------
+
+The column subcircuit (cells/column.sp) has the pins below. Every input is
+a logic level between VSS and VDD.
+
+===================================  ========  ======================================
+Pin                                  Type      Description
+===================================  ========  ======================================
+io, iob                              inout     I/O line pair, precharged to VDD
+                                               between accesses (50 fF each in the
+                                               testbenches)
+din_in                               in        write data, held while wen_in is high
+eq_in, trim_in, sense_in, set_in     in        sequencer phase outputs
+lat_en_in, csl_in, iopre_in, wen_in  in        sequencer phase outputs
+wl_in0 to wl_in15                    in        one-hot row enables
+vdd                                  supply    core, 1.08 to 1.32 V
+vpp                                  supply    wordline rail, 3.0 to 3.6 V
+vblp                                 supply    bitline precharge, VDD/2
+vss                                  supply    ground and MIM plate
+===================================  ========  ======================================
+
+The sequencer (rtl/sequencer.sv) has the pins below.
+
+===================================  ========  ======================================
+Pin                                  Type      Description
+===================================  ========  ======================================
+clk                                  in        400 MHz, both edges step the phase
+                                               counter
+rst_n                                in        reset, asserted asynchronously and
+                                               released on a rising edge
+req, we, row[3:0]                    in        access request, write and row
+                                               address, sampled at the access start
+eq, trim, sense, set                 out       phase levels, buffered by kit cells
+lat_en, csl, iopre, wen              out       phase levels, buffered by kit cells
+wl_en[15:0]                          out       one-hot wordline enables
+ready                                out       high in the last two half ticks of an
+                                               access and while idle
+===================================  ========  ======================================
+
+3 Operation
+-----------
+
+One access takes 16 half ticks of 1.25 ns (20 ns). The phase table
+(ruttrimsense/phases.py) sets every edge of both access types and generates
+the sequencer's and the testbenches' copies. Figure 1 is drawn from it.
+
+.. figure:: plots/timing.png
+   :width: 100%
+
+   Figure 1. One read followed by one write, drawn from the phase table by
+   doc/plots/make_plots.py.
+
+A read starts with EQ, which pulls both bitlines to VBLP while the inverters
+trim. EQ falls two half ticks before TRIM, so the trim also stores the
+release of the equalizer. The wordline then shares the cell's charge with
+BL, and the open-loop inverters pre-amplify the signal. SENSE closes the
+cross-couple, and SET pulls the losing bitline for one half tick and ends
+before CSL rises. LAT_EN enables the restore latch, which drives the
+bitlines to the rails and restores the cell, and CSL passes the result to
+the I/O lines. The I/O precharge is off from half tick 8 until CSL has
+closed.
+
+A write never senses. The pair is held cross-coupled from the access start,
+so it draws no bias current and its inputs stay driven while the bitlines
+swing. EQ is held one half tick longer, so that the pair latches while the
+bitlines are still equalized. CSL and WEN open a half tick before the latch,
+so the latch is set by the new data, and the pair trims in the last half
+tick of the write, so that the next access starts with both inputs at their
+trip points.
+
+The table gives the interval in which each phase is high, in half ticks
+from the access start.
+
+=======  ============  ============  ========================================
+Phase    Read          Write         Action
+=======  ============  ============  ========================================
+eq       0 to 4        0 to 5        bitlines to VBLP
+trim     0 to 6        15 to 16      each inverter closed on itself
+wl       7 to 15       7 to 15       charge sharing, then restore
+sense    9 to 15       0 to 14       inverters cross-coupled
+set      9 to 10       never         set NMOS pull the losing bitline
+lat_en   10 to 16      10 to 16      restore latch on
+csl      10 to 13      9 to 13       I/O lines connected to the bitlines
+iopre    off 8 to 14   off 8 to 14   I/O lines precharged to VDD
+wen      never         9 to 13       write pull-downs
+=======  ============  ============  ========================================
+
+Figure 2 shows a read of a stored 1 and a read of a stored 0 on the sense
+testbench at ss_cold (ss, 1.08 V, -40 C, VPP 3.0 V), with the extracted core
+and schematic blocks elsewhere. It was made by rerunning the deck of the
+development run ``signoff sim signoff/ruttrimsense.toml sense --corner
+ss_cold`` on the design of commit be289ec, which gave the same sense time
+as the CI run, 5.02 ns.
+
+.. figure:: plots/read.png
+   :width: 100%
+
+   Figure 2. Wordlines, pair outputs (YT, YC), bitlines and I/O lines of the
+   sense testbench at ss_cold. Rows 0 and 1 hold 90 % and 10 % of VDD.
+
+4 Characteristics
+-----------------
+
+Every figure in this section comes from the whole sign-off run that CI made
+on commit be289ec (``signoff run signoff/ruttrimsense.toml``), unless it is
+marked not yet measured. Each row's figure is the worst over its corners and
+conditions, and the netlist column says whether the sense core was simulated
+from its extracted layout or the testbench uses schematic blocks alone.
+Stretch rows gate nothing. The corners are tt (1.2 V, 27 C, VPP 3.3 V),
+ss_cold and sf_cold (1.08 V, -40 C), ff_hot (1.08 V, 105 C) and fs_hot
+(1.32 V, 105 C), with VPP at 3.0 V for ss and fs and 3.6 V for ff and sf.
+
+4.1 Specification rows
+~~~~~~~~~~~~~~~~~~~~~~
+
+The table lists every row of the specification with its limit.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 20 22 22 18 18
+
+   * - Row
+     - Limit
+     - Figure
+     - Corner
+     - Netlist (CI, be289ec)
+   * - checkerboard_typical
+     - 16 bits, checkerboard and its inverse
+     - 16 and 16 bits
+     - tt
+     - extracted core
+   * - checkerboard
+     - 16 bits, both patterns, every corner
+     - 16 bits in all 10 runs
+     - every corner
+     - extracted core
+   * - offset_after_trim
+     - within 12 mV, \|mean\| + 3 sigma of 30 samples
+     - 10.4 mV
+     - ss_cold
+     - extracted core
+   * - offset_before_trim (stretch)
+     - printed only
+     - 26.1 mV
+     - fs_hot
+     - extracted core
+   * - offset_sigma_stretch (stretch)
+     - at most 2.0 mV sigma
+     - 2.14 mV, unmet
+     - fs_hot
+     - extracted core
+   * - bitline_signal
+     - at least 60 mV after a 10 us hold
+     - 73.8 mV (stored 0)
+     - ff_hot
+     - extracted core
+   * - sense_time
+     - at most 6 ns
+     - 5.02 ns
+     - ss_cold
+     - extracted core
+   * - row_cycle
+     - at most 25 ns
+     - 20.0 ns
+     - every corner at -40 and 105 C, 1.08 and 1.32 V
+     - extracted core
+   * - restore_level
+     - at least 90 %
+     - 97.0 %
+     - sf_cold, 105 C, 1.08 V
+     - extracted core
+   * - access_energy
+     - at most 1.5 pJ
+     - 1.496 pJ (read of a 0)
+     - tt
+     - extracted core
+   * - trim_stability
+     - at least 60 degrees
+     - 78.1 degrees
+     - ss_cold
+     - schematic (the loop is broken in the sense amplifier's netlist)
+   * - trim_startup
+     - at most 1 mV
+     - 0.85 mV
+     - ss_cold
+     - extracted core
+   * - retention_1ms (stretch)
+     - 2 bits after a 1 ms hold
+     - 2 bits
+     - ff_hot
+     - schematic
+   * - model_agreement
+     - within 15 %
+     - not yet measured
+     - every corner
+     - model against extracted core
+   * - logic_bench
+     - 0 failures
+     - not yet measured
+     - none (Icarus)
+     - RTL
+   * - logic_reset
+     - 0 unknown outputs
+     - 0
+     - none (Icarus)
+     - RTL
+   * - flow_setup
+     - at least 0 ns slack, 5 % derate
+     - not yet measured
+     - slow and fast
+     - routed sequencer
+   * - flow_hold
+     - at least 0 ns slack, 5 % derate
+     - not yet measured
+     - slow and fast
+     - routed sequencer
+   * - flow_routing
+     - 0 violations
+     - not yet measured
+     -
+     - routed sequencer
+
+4.2 Project rows
+~~~~~~~~~~~~~~~~
+
+The project adds the rows below to cover cases that the specification's
+rows do not reach.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 20 22 22 18 18
+
+   * - Row
+     - Limit
+     - Figure
+     - Corner
+     - Netlist (CI, be289ec)
+   * - lv_stress
+     - at most 1.5 V on any lv device
+     - 1.482 V
+     - sf_cold, 105 C, 1.32 V
+     - extracted core
+   * - directed_read
+     - reads 1
+     - 1 (trip mismatch 21.6 mV against the 1)
+     - tt
+     - extracted core
+   * - set_csl_gap
+     - at least 0 ns
+     - 0.124 ns
+     - fs_hot
+     - schematic
+   * - trim_sense_gap
+     - at least 0 ns
+     - 1.24 ns
+     - ss_cold
+     - schematic
+   * - wordline_delay
+     - at most 1 ns
+     - 0.907 ns
+     - fs_hot, 1.08 V, VPP 3.0 V
+     - schematic
+   * - bitline_signal_cold
+     - at least 60 mV after a read of the opposite data
+     - 94.2 mV
+     - sf_cold
+     - extracted core
+   * - model_resolve
+     - within 15 %
+     - not yet measured
+     - every corner
+     - model against transistors
+
+5 Offset
+--------
+
+The offset after trim is \|mean\| + 3 sigma of 30 fixed-seed samples on the
+extracted core with lumped bitlines. The offset before trim is the
+difference of the two trip points stored at the end of trim, which is the
+offset of the same pair without trim. An offset is positive when a stored 1
+needs more signal than a stored 0, that is, when the true inverter trips
+above the complement one. The table gives what the CI run on
+commit be289ec reports at each corner.
+
+=========  ===================  ===================  ======================
+Corner     After trim           Before trim          Sigma after trim
+=========  ===================  ===================  ======================
+tt         7.9 mV or less       26.1 mV or less      2.14 mV or less
+ss_cold    10.4 mV              26.1 mV or less      1.9 mV
+ff_hot     7.9 mV               26.1 mV or less      2.14 mV or less
+sf_cold    7.9 mV or less       26.1 mV or less      2.14 mV or less
+fs_hot     7.9 mV or less       26.1 mV              2.14 mV
+=========  ===================  ===================  ======================
+
+The offset comes closest to its limit at ss_cold, with a mean near 4.6 mV.
+There the pair resolves after the restore latch is enabled, so the
+untrimmed latch also sees the split that the equalizer leaves from the
+previous read (Design failures, Trim settling on the drawn core).
+
+.. figure:: plots/offset.png
+   :width: 90%
+
+   Figure 3. Offset before and after trim at every corner, from the
+   development run ``signoff sim signoff/ruttrimsense.toml offset --corner
+   tt,ss_cold,ff_hot,sf_cold,fs_hot --samples 3`` on the design of commit
+   be289ec (extracted core). It has 3 samples a corner, so its spreads are
+   not those of the 30-sample CI run in the table.
+
+6 Access energy
+---------------
+
+The energy testbench integrates VDD, VPP and VBLP over each of four accesses
+at tt, on the column with the extracted core. The table gives each access by
+supply, from the CI run on commit be289ec.
+
+================  ==========  ========  ========  ==========
+Access            Total (pJ)  VDD (pJ)  VPP (pJ)  VBLP (pJ)
+================  ==========  ========  ========  ==========
+read 1            1.41        0.960     0.445     0.002
+read 0            1.50        1.037     0.448     0.010
+write 1 over 0    1.34        0.899     0.443     0.003
+write 0 over 1    1.28        0.828     0.448     0.005
+================  ==========  ========  ========  ==========
+
+The error budget (``make budget``) books the energy item by item at tt on
+the schematic. It leaves out the drawn core's wiring, which adds about
+0.08 pJ to a read on the energy testbench.
+
+===========================================  =========  ==========
+Item                                         Read (pJ)  Write (pJ)
+===========================================  =========  ==========
+pair bias (read TRIM to SENSE, write trim)   0.239      0.030
+pair switching                               0.031
+bitline restore                              0.211      0.211
+control lines and kit buffers                0.348      0.351
+column select and I/O recharge               0.086      0.086
+wordline and level shifter, VPP              0.442      0.442
+row enable, VDD                              0.026      0.026
+VBLP                                         0.009      0.009
+total                                        1.39       1.18
+===========================================  =========  ==========
+
+7 Layout and area
+-----------------
+
+The sense core is drawn by a Magic script from the kit's device generators
+(``make layout``). The inverter pair, the set pair and the latch pairs are
+common-centroid rows with dummies, and the two coupling capacitors are one
+matched pair above the devices. Its width is the column pitch, which the
+cells' MIM capacitors and their spacing rules set. The sense core's own
+sign-off (``signoff run signoff/sense_core.toml``) runs the kit's DRC deck
+in KLayout, LVS with Magic and netgen, capacitance extraction, and a read of
+a +15 mV and a -15 mV bitline step, which reads 2 bits at tt, ss_cold and
+ff_hot on the extracted core. The table gives the reported sizes.
+
+=========================  =================  =====================================
+Figure                     Value              Origin
+=========================  =================  =====================================
+sense core width, pitch    14.9 um            GDS of ``make layout``
+sense core height          69.21 um           GDS of ``make layout``
+sense core area            1031 um2           signoff, sense_core.area_um2, CI
+                                              run on be289ec
+routed sequencer area      not yet measured   sequencer flow
+=========================  =================  =====================================
+
+.. figure:: plots/layout.png
+   :height: 640px
+
+   Figure 4. The drawn sense core, built by ``make layout`` on commit be289ec
+   and rendered by KLayout in the kit's layer colours.
+
+8 Range crossings
+-----------------
+
+Each block's shortest testbench was run once, outside CI, at the crossings
+of the specification's ranges: ss and sf at -40 C and 1.08 V, ff and fs at
+105 C and 1.08 V, each at VPP 3.0 and 3.6 V, and ss devices with bcs
+passives and ff devices with wcs passives. The run (``make crossings`` on
+the design of commit be289ec) met every row. The sense core was simulated
+from its extracted layout and every other block from its schematic, except
+that the trim_loop deck includes the sense amplifier's schematic. The full
+record is the Range crossings document (section 2, Rows).
+
+================  ===============  ==============================================
+Row               Worst figure     Crossing
+================  ===============  ==============================================
+wordline_delay    0.907 ns         fs, 105 C, 1.08 V, VPP 3.0 V
+trim_stability    76.8 degrees     ss devices with bcs passives, -40 C
+trim_startup      0.85 mV          ss, -40 C, 1.08 V, VPP 3.0 V
+sense_time        5.39 ns          fs, 105 C, 1.08 V, VPP 3.0 V
+bitline_signal    70.3 mV          fs, 105 C, 1.08 V, VPP 3.6 V
+row_cycle         20.0 ns          every crossing
+restore_level     98.6 %           fs, 105 C, 1.08 V, VPP 3.6 V
+lv_stress         1.21 V           ss devices with bcs passives, -40 C, 1.08 V
+set_csl_gap       0.135 ns         ff, 105 C, 1.08 V, VPP 3.0 V
+trim_sense_gap    1.24 ns          fs, 105 C, 1.08 V, VPP 3.0 V
+retention_1ms     2 bits           ss, -40 C, 1.08 V, VPP 3.0 V (stretch)
+================  ===============  ==============================================
+
+9 Bit-error rate
+----------------
+
+The real-number model estimates the bit-error rate over a long random
+pattern (``make ber``), with its parameters taken from block simulations at
+the same corner. The specification sets no limit on it.
+
+=================  =================  ========================================
+Figure             Value              Origin
+=================  =================  ========================================
+bit-error rate     not yet measured   model
+=================  =================  ========================================
+
+10 Device stress
+----------------
+
+The lv devices must stay within 1.5 V (project row lv_stress), and the hv
+devices are rated for 3.3 V. Because VPP reaches 3.6 V, the hv devices run
+up to 9 % over their rating at the top of the range. Every hv device is
+drawn at L 0.5 um or more, and the NMOS pull-downs of the level shifter are
+cascoded with their gates at VDD. The table gives the largest voltages.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 28 12 30 30
+
+   * - Device
+     - Voltage
+     - Condition
+     - Origin
+   * - any lv device of the column
+     - 1.482 V
+     - sf_cold, 105 C, 1.32 V
+     - cycle, extracted core, CI run on be289ec
+   * - any lv device of the column
+     - 1.21 V
+     - ss devices with bcs passives, -40 C, 1.08 V
+     - cycle, crossings run
+   * - hv load of the level shifter, gate to drain
+     - 3.75 V
+     - VPP 3.6 V
+     - wordline, schematic, CI run on be289ec
+   * - hv nodes of the column, highest to lowest
+     - 3.80 V
+     - ff, 105 C, 1.08 V, VPP 3.6 V
+     - cycle, crossings run
+
+The 3.75 V across the level shifter's cross-coupled load is 14 % over the
+hv rating. The select node whose pull-down has just released is kicked
+about 0.13 V below ground as the other one falls, and a clamp was not added
+because it would slow the wordline. The 3.80 V of the cycle testbench is
+the spread between the highest and the lowest hv node, a bound taken as if
+both met on one device. The I/O lines are kicked above VDD when their
+precharge turns off, to 1.120 V at ss_cold on the sense testbench (CI run
+on commit be289ec, extracted core).

@@ -1,0 +1,8 @@
+# ---------------------------------------------------------------------------
+# fastroute.tcl      global routing layers and capacity
+# ---------------------------------------------------------------------------
+
+# Global routing keeps 30 % of every layer's tracks free, which leaves the
+# detailed router room on the cells' pin grid.
+set_global_routing_layer_adjustment $::env(MIN_ROUTING_LAYER)-$::env(MAX_ROUTING_LAYER) 0.3
+set_routing_layers -signal $::env(MIN_ROUTING_LAYER)-$::env(MAX_ROUTING_LAYER)
