@@ -8,8 +8,8 @@ VVP      ?= vvp
 YOSYS    ?= yosys
 MAGIC    ?= magic
 
-.PHONY: all deps budget test signoff crossings phases rtl test-rtl synth-rtl model-rtl flow layout \
-        model-params ber plots
+.PHONY: all deps budget test signoff crossings phases rtl test-rtl logic-figures synth-rtl model-rtl \
+        flow layout model-params ber plots
 
 TOOLS    := ngspice iverilog vvp yosys magic signoff patch
 
@@ -100,6 +100,16 @@ test-rtl: $(RTL_BUILD)/sequencer_reset_tb.vvp $(RTL_BUILD)/sequencer_bench_tb.vv
 	@grep -q '^[0-9]* passed, 0 failed$$' $(RTL_BUILD)/sequencer_reset.log
 	@grep -q '^reset_unknown_outputs = 0$$' $(RTL_BUILD)/sequencer_reset.log
 	@grep -q '^bench_failures = 0$$' $(RTL_BUILD)/sequencer_bench.log
+
+# The logic bench's command. Both tests run and print their figures, which
+# signoff judges, so the target fails only when a figure is missing.
+logic-figures: $(RTL_BUILD)/sequencer_reset_tb.vvp $(RTL_BUILD)/sequencer_bench_tb.vvp
+	-@$(VVP) -n $(RTL_BUILD)/sequencer_reset_tb.vvp > $(RTL_BUILD)/logic_reset.log
+	-@$(VVP) -n $(RTL_BUILD)/sequencer_bench_tb.vvp +model_params=$(MODEL_PARAMS) \
+	    > $(RTL_BUILD)/logic_bench.log
+	@cat $(RTL_BUILD)/logic_reset.log $(RTL_BUILD)/logic_bench.log
+	@grep -q '^reset_unknown_outputs = [0-9][0-9]*$$' $(RTL_BUILD)/logic_reset.log
+	@grep -q '^bench_failures = [0-9][0-9]*$$' $(RTL_BUILD)/logic_bench.log
 
 synth-rtl: $(SEQUENCER) rtl/phases.svh
 	@mkdir -p $(RTL_BUILD)

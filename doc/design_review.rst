@@ -75,7 +75,10 @@ figures in the failing cases are the review's hand estimates. A cover marked
      - Project row model_resolve compares the pair's resolve time between
        model and transistors, and the model's planted fault is aimed at the
        pair.
-     - sense bench prints resolve_ns; model_resolve is not built yet.
+     - model bench at every corner (model_resolve). Its planted fault
+       halves the pair's widths in the schematic and leaves the drawn core,
+       and fails model_resolve while the extracted column's sense time does
+       not move (README, Results).
    * - R7
      - major
      - The worst row cycle is not at the five corners: restore of a 1 is
@@ -102,7 +105,8 @@ figures in the failing cases are the review's hand estimates. A cover marked
        the total at 150 to 220 CPU minutes.
      - Clock stopped during holds, retention driven by PWL without the
        sequencer, every run counted.
-     - CI prints each run's time and the total.
+     - CI prints each run's time and the total, the model bench and the
+       planted faults included (README, Building and sign-off).
    * - R11
      - minor
      - The before-trim figure was divided by k, and a pair with trim left out

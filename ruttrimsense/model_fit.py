@@ -582,12 +582,40 @@ def expanded_deck(path, root=ROOT):
             raise MeasurementError(f"include {name} not found")
         return _INCLUDE.sub(inline, included.read_text())
 
-    return _INCLUDE.sub(inline, text).replace("$ROOT", str(root))
+    return _INCLUDE.sub(inline, text)
 
 
-def column_sense_deck(header, netlist, root=ROOT):
+_ROOT_PATH = re.compile(r"\$ROOT/([^\"\]\s]+)")
+
+
+def linked_root_paths(text, folder, root=ROOT):
+    """Each $ROOT/PATH of a deck as a link in the run folder.
+
+    ngspice lowers the case of the deck's text, file names in sim_args too,
+    so a project path is reached through a link with a lower-case name.
+    """
+    folder = pathlib.Path(folder)
+    links = {}
+
+    def link(match):
+        target = root / match[1]
+        if not target.exists():
+            raise MeasurementError(f"{match[0]} not found; build it first")
+        if match[1] not in links:
+            name = f"root_file_{len(links)}"
+            path = folder / name
+            if path.is_symlink() or path.exists():
+                path.unlink()
+            path.symlink_to(target.resolve())
+            links[match[1]] = name
+        return links[match[1]]
+
+    return _ROOT_PATH.sub(link, text)
+
+
+def column_sense_deck(header, netlist, folder, root=ROOT):
     """benches/sense.sp with the corner's header and the leaf netlist in place of its includes."""
-    body = expanded_deck("benches/sense.sp", root)
+    body = linked_root_paths(expanded_deck("benches/sense.sp", root), folder, root)
     title, _, rest = body.partition("\n")
     return "\n".join([title, f".include {header}", f".include {netlist}", rest])
 
@@ -715,8 +743,8 @@ def main():
     ]))
 
     model = model_figures(run_model(parameter_path, folder))
-    column = column_sense_figures(run_ngspice(column_sense_deck(settings["SIGNOFF_HEADER"], settings["SIGNOFF_NETLIST"]),
-                                              folder, "column_sense"))
+    deck = column_sense_deck(settings["SIGNOFF_HEADER"], settings["SIGNOFF_NETLIST"], folder)
+    column = column_sense_figures(run_ngspice(deck, folder, "column_sense"))
 
     for name in PARAMETER_ORDER[:-3] + ("resolve_split_one_mv", "resolve_split_zero_mv"):
         if name in parameters and not name.startswith("offset"):

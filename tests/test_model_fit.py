@@ -286,3 +286,26 @@ def test_pattern_log_must_be_complete():
         ber.parse_run(log.replace("reads = 6", "reads = six"))
     with pytest.raises(MeasurementError):
         ber.parse_run(log.replace("writes = 4", "writes = 5"))
+
+
+# ---------------------------------------------------------------------------
+# column deck
+# ---------------------------------------------------------------------------
+def test_root_paths_become_lower_case_links(tmp_path):
+    root = tmp_path / "Project"
+    (root / "build").mkdir(parents=True)
+    (root / "build" / "Seq.vvp").write_text("x")
+    run = tmp_path / "run"
+    run.mkdir()
+    text = model_fit.linked_root_paths('sim_args=["$ROOT/build/Seq.vvp"] and $ROOT/build/Seq.vvp', run, root)
+    assert text == 'sim_args=["root_file_0"] and root_file_0'
+    assert (run / "root_file_0").resolve() == (root / "build" / "Seq.vvp").resolve()
+    with pytest.raises(MeasurementError):
+        model_fit.linked_root_paths('sim_args=["$ROOT/build/nokit.vvp"]', run, root)
+
+
+def test_column_deck_keeps_the_leaf_cells_out(tmp_path):
+    deck = model_fit.column_sense_deck("HEADER.spice", "NETLIST.spice", tmp_path)
+    assert deck.splitlines()[1:3] == [".include HEADER.spice", ".include NETLIST.spice"]
+    assert ".include cells/sense_core.sp" not in deck.replace("* .include cells/sense_core.sp", "")
+    assert "$ROOT" not in deck

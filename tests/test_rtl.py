@@ -66,3 +66,17 @@ def test_planted_fault_is_caught(patch, tmp_path):
     assert "FAIL" in result.stdout
     assert "SET and CSL high together" in result.stdout
     assert bench_failures(result.stdout) > 0
+
+    # the signoff bench's command still prints its figures
+    figures = run_make(tmp_path, "logic-figures")
+    assert figures.returncode == 0, figures.stdout + figures.stderr
+    assert bench_failures(figures.stdout) > 0
+
+
+def test_logic_figures_need_both_figures(tmp_path):
+    copy_project(tmp_path)
+    (tmp_path / "model" / "params").mkdir(parents=True, exist_ok=True)
+    result = subprocess.run(["make", "-C", str(tmp_path), "logic-figures",
+                             "MODEL_PARAMS=model/params/nokit.txt"], capture_output=True, text=True)
+    assert result.returncode != 0
+    assert "bench_failures" not in result.stdout
