@@ -45,6 +45,7 @@ module column_model (
     real    io_base_ns, io_slope_ns;
     integer seed;
     bit     no_mismatch;
+    bit     io_law;
 
     localparam int PARAMETERS = 19;
 
@@ -190,8 +191,11 @@ module column_model (
         csl_delay_ns        = delay_of("csl_delay_ns");
         resolve_base_ns     = value_of("resolve_base_ns");
         resolve_slope_ns    = value_of("resolve_slope_ns");
-        io_base_ns          = value_of("io_base_ns");
-        io_slope_ns         = value_of("io_slope_ns");
+        // +no_io_law characterises the pair alone: the I/O lines then
+        // never split, and the file need not give their time law.
+        io_law              = !$test$plusargs("no_io_law");
+        io_base_ns          = io_law ? value_of("io_base_ns") : 0.0;
+        io_slope_ns         = io_law ? value_of("io_slope_ns") : 0.0;
         seed_value          = value_of("seed");
 
         seed = $rtoi(seed_value);
@@ -330,7 +334,7 @@ module column_model (
 
     always @(csl_line) begin
         csl_events++;
-        if (csl_line === 1'b1 && signal_ready && !write_access)
+        if (csl_line === 1'b1 && signal_ready && !write_access && io_law)
             fork
                 read_out(csl_events, io_time_ns(split_v, offset_v) * PS_PER_NS);
             join_none

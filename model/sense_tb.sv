@@ -54,7 +54,12 @@ module sense_tb;
         forever #(HALF_PS) clk = ~clk;
     end
 
+    // With +no_io_law the model has no I/O time law, so only the pair's
+    // resolve times are measured.
+    bit resolve_only;
+
     initial begin
+        resolve_only = $test$plusargs("no_io_law");
         if (!$test$plusargs("no_mismatch"))
             $fatal(1, "sense_tb: the sense times are defined without mismatch, give +no_mismatch");
         rst_n = 1'b0;
@@ -124,7 +129,8 @@ module sense_tb;
     always @(negedge csl) begin
         int k;
         k = access_now();
-        if (k >= 0) read_bit[k] = io > iob;
+        // without I/O lines the bit is the pair's decision
+        if (k >= 0) read_bit[k] = resolve_only ? model.decision : io > iob;
     end
 
     // ------------------------------------------------------------------
@@ -134,13 +140,14 @@ module sense_tb;
         #(START_PS + CROSS_PS + ACCESSES * ACCESS_PS + 1000);
         for (int k = 0; k < ACCESSES; k++) begin
             if (wl_at[k] < 0.0)      $fatal(1, "sense_tb: access %0d, no wordline rise", k);
-            if (io_at[k] < 0.0)      $fatal(1, "sense_tb: access %0d, no I/O split", k);
+            if (io_at[k] < 0.0 && !resolve_only) $fatal(1, "sense_tb: access %0d, no I/O split", k);
             if (sense_at[k] < 0.0)   $fatal(1, "sense_tb: access %0d, no sense rise", k);
             if (resolve_at[k] < 0.0) $fatal(1, "sense_tb: access %0d, pair not resolved", k);
             if ($isunknown(read_bit[k])) $fatal(1, "sense_tb: access %0d, no CSL fall", k);
         end
-        for (int k = 0; k < ACCESSES; k++)
-            $display("sense_time_ns = %.3f", (io_at[k] - wl_at[k]) / 1000.0);
+        if (!resolve_only)
+            for (int k = 0; k < ACCESSES; k++)
+                $display("sense_time_ns = %.3f", (io_at[k] - wl_at[k]) / 1000.0);
         for (int k = 0; k < ACCESSES; k++)
             $display("resolve_ns = %.3f", (resolve_at[k] - sense_at[k]) / 1000.0);
         for (int k = 0; k < ACCESSES; k++)

@@ -16,6 +16,7 @@ import os
 import pathlib
 import re
 import subprocess
+import sys
 
 from ruttrimsense import phases
 
@@ -359,13 +360,20 @@ def resolve_read_control(vdd):
             probe(f"bl_sense_{index}", f"find v(bl) at={sense_tick:.4f}n"),
             probe(f"blb_sense_{index}", f"find v(blb) at={sense_tick:.4f}n"),
             probe(f"pair_{index}", f"when pair_split={0.8 * vdd:.4f} rise=1 from=$&sense_{index} to={end:.4f}n"),
-            probe(f"io_{index}", f"when io_split={0.8 * vdd:.4f} rise=1 from=$&csl_{index} to={end:.4f}n"),
+            probe(f"io_peak_{index}", f"max io_split from=$&csl_{index} to={end:.4f}n"),
+            # The high I/O line can sag below VDD less a threshold as CSL
+            # opens on a weak split, and the lines then never part by 80 %.
+            f"if io_peak_{index} > {0.8 * vdd:.4f}",
+            "  " + probe(f"io_{index}", f"when io_split={0.8 * vdd:.4f} rise=1 from=$&csl_{index} to={end:.4f}n"),
+            "else",
+            f"  let io_{index} = 0",
+            "end",
             probe(f"bl_end_{index}", f"find v(bl) at={end - 0.6:.4f}n"),
             probe(f"blb_end_{index}", f"find v(blb) at={end - 0.6:.4f}n"),
         ]
     names = [f"{kind}_{index}" for index in (0, 1)
-             for kind in ("sense_in", "sense", "csl_in", "csl", "bl_sense", "blb_sense", "pair", "io",
-                          "bl_end", "blb_end")]
+             for kind in ("sense_in", "sense", "csl_in", "csl", "bl_sense", "blb_sense", "pair", "io_peak",
+                          "io", "bl_end", "blb_end")]
     lines.append('echo "RESOLVE ' + " ".join(f"{name}=$&{name}" for name in names) + '"')
     lines += [".endc", ".end"]
     return "\n".join(lines) + "\n"
@@ -490,10 +498,14 @@ def cell_parameters(values, vdd, vpp):
 
 
 def resolve_parameters(values, vdd):
-    """Control delays and the resolve and I/O fits from the two reads of the resolve run."""
+    """Control delays and the resolve and I/O fits from the two reads of the resolve run.
+
+    Where a read's I/O lines never part by 80 % of VDD, the I/O law is left
+    out and io_law_missing says why.
+    """
     require(values, [f"{kind}_{index}" for index in (0, 1)
-                     for kind in ("sense_in", "sense", "csl_in", "csl", "bl_sense", "blb_sense", "pair", "io",
-                                  "bl_end", "blb_end")], "RESOLVE")
+                     for kind in ("sense_in", "sense", "csl_in", "csl", "bl_sense", "blb_sense", "pair", "io_peak",
+                                  "io", "bl_end", "blb_end")], "RESOLVE")
     splits = [values[f"bl_sense_{index}"] - values[f"blb_sense_{index}"] for index in (0, 1)]
     if not (splits[0] > 0 > splits[1]):
         raise MeasurementError(f"resolve run splits {splits} do not have the signs of a 1 then a 0")
@@ -503,21 +515,26 @@ def resolve_parameters(values, vdd):
         if not (read_one if split > 0 else read_zero):
             raise MeasurementError(f"resolve run read {index} did not restore its split's sign")
     resolve = [(values[f"pair_{index}"] - values[f"sense_{index}"]) * 1e9 for index in (0, 1)]
-    io = [(values[f"io_{index}"] - values[f"csl_{index}"]) * 1e9 for index in (0, 1)]
     resolve_base, resolve_slope = log_fit(splits, resolve)
-    io_base, io_slope = log_fit(splits, io)
     sense_delay = [(values[f"sense_{index}"] - values[f"sense_in_{index}"]) * 1e9 for index in (0, 1)]
     csl_delay = [(values[f"csl_{index}"] - values[f"csl_in_{index}"]) * 1e9 for index in (0, 1)]
-    return {
+    fitted = {
         "sense_delay_ns": sum(sense_delay) / 2,
         "csl_delay_ns": sum(csl_delay) / 2,
         "resolve_base_ns": resolve_base,
         "resolve_slope_ns": resolve_slope,
-        "io_base_ns": io_base,
-        "io_slope_ns": io_slope,
         "resolve_split_one_mv": splits[0] * 1e3,
         "resolve_split_zero_mv": splits[1] * 1e3,
     }
+    short = [index for index in (0, 1) if not values[f"io_peak_{index}"] > 0.8 * vdd]
+    if short:
+        fitted["io_law_missing"] = "; ".join(
+            f"read {index} ({splits[index] * 1e3:+.1f} mV) parted the I/O lines by "
+            f"{values[f'io_peak_{index}'] * 1e3:.0f} mV at most" for index in short)
+        return fitted
+    io = [(values[f"io_{index}"] - values[f"csl_{index}"]) * 1e9 for index in (0, 1)]
+    fitted["io_base_ns"], fitted["io_slope_ns"] = log_fit(splits, io)
+    return fitted
 
 
 def hold_parameters(values, vdd):
@@ -533,14 +550,21 @@ def hold_parameters(values, vdd):
 # ---------------------------------------------------------------------------
 # parameter file
 # ---------------------------------------------------------------------------
-def parameter_text(parameters, source):
-    """The model's parameter file; every name of PARAMETER_ORDER must be present."""
-    missing = [name for name in PARAMETER_ORDER if name not in parameters]
+IO_LAW = ("io_base_ns", "io_slope_ns")
+
+
+def parameter_text(parameters, source, io_law=True):
+    """The model's parameter file; every name of PARAMETER_ORDER must be present.
+
+    Without io_law the I/O time law is left out, for the model's +no_io_law.
+    """
+    names = [name for name in PARAMETER_ORDER if io_law or name not in IO_LAW]
+    missing = [name for name in names if name not in parameters]
     if missing:
         raise MeasurementError("parameters missing: " + ", ".join(missing))
     lines = [f"# {line}" for line in source]
     width = max(len(name) for name in PARAMETER_ORDER)
-    for name in PARAMETER_ORDER:
+    for name in names:
         value = parameters[name]
         text = f"{int(value)}" if name == "seed" else f"{value:.6g}"
         lines.append(f"{name:<{width}}  {text}")
@@ -639,10 +663,15 @@ def column_sense_figures(text):
     return figures
 
 
-def model_figures(text):
-    """sense_time_ns, resolve_ns and read_bit printed by the model's testbench, row 0 then row 1."""
+def model_figures(text, io_law=True):
+    """sense_time_ns, resolve_ns and read_bit printed by the model's testbench, row 0 then row 1.
+
+    Without io_law the testbench prints no sense_time_ns, and none may appear.
+    """
     figures = {}
-    for name in ("sense_time_ns", "resolve_ns", "read_bit"):
+    if not io_law and re.search(r"^sense_time_ns\s*=", text, re.MULTILINE):
+        raise MeasurementError("the model printed a sense time without its I/O law")
+    for name in ("sense_time_ns", "resolve_ns", "read_bit") if io_law else ("resolve_ns", "read_bit"):
         found = re.findall(rf"^{name}\s*=\s*(\S+)\s*$", text, re.MULTILINE)
         if len(found) != 2:
             raise MeasurementError(f"{len(found)} {name} lines from the model, two expected")
@@ -711,7 +740,7 @@ def block_parameters(settings):
 MODEL_SOURCES = ("rtl/sequencer.sv", "model/column_model.sv", "model/sense_tb.sv")
 
 
-def run_model(parameter_path, folder, root=ROOT):
+def run_model(parameter_path, folder, root=ROOT, io_law=True):
     """Build the model's sense testbench in the run folder and run it on the parameter file."""
     folder = pathlib.Path(folder)
     binary = folder / "model_sense_tb.vvp"
@@ -721,8 +750,8 @@ def run_model(parameter_path, folder, root=ROOT):
     (folder / "model_build.log").write_text(build.stdout + build.stderr)
     if build.returncode != 0:
         raise MeasurementError("the model did not build, see model_build.log")
-    done = subprocess.run(["vvp", "-n", str(binary), f"+model_params={parameter_path}", "+no_mismatch"],
-                          cwd=folder, capture_output=True, text=True)
+    options = [f"+model_params={parameter_path}", "+no_mismatch"] + ([] if io_law else ["+no_io_law"])
+    done = subprocess.run(["vvp", "-n", str(binary), *options], cwd=folder, capture_output=True, text=True)
     log = done.stdout + done.stderr
     (folder / "model.log").write_text(log)
     if done.returncode != 0 or re.search(r"^(FATAL|ERROR)", log, re.MULTILINE):
@@ -736,13 +765,15 @@ def main():
     parameters = block_parameters(settings)
     # Nominal devices: the systematic offset is already inside the resolve fit.
     parameters.update(offset_mean_v=0.0, offset_sigma_v=0.0, seed=1)
+    io_law = "io_law_missing" not in parameters
+    source = [f"column model parameters at {settings['SIGNOFF_CORNER']}, written by the model bench",
+              "from the cell, resolve and hold runs in this folder"]
+    if not io_law:
+        source.append("no I/O law: " + parameters["io_law_missing"])
     parameter_path = folder / "model_params.txt"
-    parameter_path.write_text(parameter_text(parameters, [
-        f"column model parameters at {settings['SIGNOFF_CORNER']}, written by the model bench",
-        "from the cell, resolve and hold runs in this folder",
-    ]))
+    parameter_path.write_text(parameter_text(parameters, source, io_law))
 
-    model = model_figures(run_model(parameter_path, folder))
+    model = model_figures(run_model(parameter_path, folder, io_law=io_law), io_law)
     deck = column_sense_deck(settings["SIGNOFF_HEADER"], settings["SIGNOFF_NETLIST"], folder)
     column = column_sense_figures(run_ngspice(deck, folder, "column_sense"))
 
@@ -750,11 +781,17 @@ def main():
         if name in parameters and not name.startswith("offset"):
             print(f"{name} = {parameters[name]:.6g}")
     for label, index in (("one", 0), ("zero", 1)):
-        print(f"model_sense_time_{label}_ns = {model['sense_time_ns'][index]:.4f}")
+        if io_law:
+            print(f"model_sense_time_{label}_ns = {model['sense_time_ns'][index]:.4f}")
         print(f"column_sense_time_{label}_ns = {column['sense_time_ns'][index]:.4f}")
         print(f"model_resolve_{label}_ns = {model['resolve_ns'][index]:.4f}")
         print(f"column_resolve_{label}_ns = {column['resolve_ns'][index]:.4f}")
-    for index in (0, 1):
-        print(f"sense_time_error_pct = {error_pct(model['sense_time_ns'][index], column['sense_time_ns'][index]):.3f}")
+    # Without an I/O law the model has no sense time, so model_agreement
+    # is left unmeasured and fails; the resolve comparison still stands.
+    if io_law:
+        for index in (0, 1):
+            print(f"sense_time_error_pct = {error_pct(model['sense_time_ns'][index], column['sense_time_ns'][index]):.3f}")
+    else:
+        print("model: no sense time, because the resolve run's " + parameters["io_law_missing"], file=sys.stderr)
     for index in (0, 1):
         print(f"resolve_error_pct = {error_pct(model['resolve_ns'][index], column['resolve_ns'][index]):.3f}")

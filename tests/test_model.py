@@ -156,3 +156,16 @@ def test_missing_parameter_file_fails(sense_bench, tmp_path):
     result = run(sense_bench, tmp_path / "absent.txt", "+no_mismatch")
     assert result.returncode != 0
     assert "sense_time_ns" not in result.stdout
+
+
+def test_resolve_only_run_needs_no_io_law(sense_bench, tmp_path):
+    text = "\n".join(line for line in KNOWN.read_text().splitlines() if not line.startswith("io_"))
+    params = write_params(tmp_path, text + "\n")
+    result = run(sense_bench, params, "+no_mismatch", "+no_io_law")
+    assert result.returncode == 0, result.stdout + result.stderr
+    found = figures(result.stdout)
+    assert "sense_time_ns" not in found
+    assert found["read_bit"] == [1.0, 0.0]
+    full = figures(run(sense_bench, KNOWN, "+no_mismatch").stdout)
+    assert found["resolve_ns"] == pytest.approx(full["resolve_ns"])
+    assert run(sense_bench, params, "+no_mismatch").returncode != 0

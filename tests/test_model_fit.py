@@ -124,7 +124,7 @@ def test_cell_fit_rejects_a_missing_value_and_a_wordline_before_its_input():
         model_fit.cell_parameters(values, VDD, VPP)
 
 
-def resolve_values(splits=(0.110, -0.050), restored=(True, True)):
+def resolve_values(splits=(0.110, -0.050), restored=(True, True), io_peaks=(1.0, 1.0)):
     values = {}
     for index, split in enumerate(splits):
         start = index * 20e-9
@@ -138,6 +138,7 @@ def resolve_values(splits=(0.110, -0.050), restored=(True, True)):
             f"bl_sense_{index}": 0.54 + split, f"blb_sense_{index}": 0.54,
             f"pair_{index}": sense + resolve_time(split) * 1e-9,
             f"io_{index}": csl + resolve_time(split, base=-1.0, slope=1.5) * 1e-9,
+            f"io_peak_{index}": io_peaks[index],
             f"bl_end_{index}": VDD if one else 0.0, f"blb_end_{index}": 0.0 if one else VDD,
         })
     return values
@@ -151,6 +152,16 @@ def test_resolve_fit_recovers_both_time_laws_and_delays():
     assert fitted["io_slope_ns"] == pytest.approx(1.5, abs=1e-6)
     assert fitted["sense_delay_ns"] == pytest.approx(0.06)
     assert fitted["csl_delay_ns"] == pytest.approx(0.3)
+
+
+def test_resolve_fit_leaves_out_the_io_law_where_the_lines_never_part():
+    fitted = model_fit.resolve_parameters(resolve_values(io_peaks=(1.0, 0.85)), VDD)
+    assert fitted["resolve_slope_ns"] == pytest.approx(1.2, abs=1e-6)
+    assert "io_base_ns" not in fitted
+    assert "read 1 (-50.0 mV)" in fitted["io_law_missing"]
+    assert "850 mV" in fitted["io_law_missing"]
+    both = model_fit.resolve_parameters(resolve_values(io_peaks=(0.86, 1.0)), VDD)
+    assert "read 0" in both["io_law_missing"] and "read 1" not in both["io_law_missing"]
 
 
 def test_resolve_fit_rejects_swapped_splits_and_a_misread():
@@ -199,6 +210,12 @@ def test_column_and_model_figures_need_both_reads():
     with pytest.raises(MeasurementError):
         model_fit.model_figures(good + "read_bit = 0\nread_bit = 1\n")
     assert model_fit.model_figures(good + "read_bit = 1\nread_bit = 0\n")["sense_time_ns"] == [4.9, 5.0]
+    resolve_only = "resolve_ns = 2.9\nresolve_ns = 3.1\nread_bit = 1\nread_bit = 0\n"
+    assert model_fit.model_figures(resolve_only, io_law=False)["resolve_ns"] == [2.9, 3.1]
+    with pytest.raises(MeasurementError):
+        model_fit.model_figures(good + "read_bit = 1\nread_bit = 0\n", io_law=False)
+    with pytest.raises(MeasurementError):
+        model_fit.model_figures(resolve_only)
 
 
 def full_parameters(**changes):
@@ -217,6 +234,10 @@ def test_parameter_file_round_trip_and_missing_name(tmp_path):
     del values["io_slope_ns"]
     with pytest.raises(MeasurementError):
         model_fit.parameter_text(values, [])
+    values = full_parameters()
+    del values["io_base_ns"], values["io_slope_ns"]
+    text = model_fit.parameter_text(values, [], io_law=False)
+    assert "io_base_ns" not in text and "resolve_base_ns" in text
     path.write_text("transfer_ratio 0.18\nnokit_name 1\n")
     with pytest.raises(MeasurementError):
         model_fit.read_parameter_file(path)
