@@ -187,7 +187,8 @@ ber: $(RTL_BUILD)/model_ber_tb.vvp
 # datasheet plots
 # ---------------------------------------------------------------------------
 # The offset and read plots need a whole sign-off run of the column.
-PLOTS_RUN ?= build/signoff/ruttrimsense
+PLOTS_RUN   ?= build/signoff/ruttrimsense
+PLOTS_LABEL ?= run $(PLOTS_RUN)
 
 plots: layout
-	$(PYTHON) doc/plots/make_plots.py --run $(PLOTS_RUN)
+	$(PYTHON) doc/plots/make_plots.py --run $(PLOTS_RUN) --label "$(PLOTS_LABEL)"

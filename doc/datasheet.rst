@@ -147,10 +147,9 @@ wen      never         9 to 13       write pull-downs
 
 Figure 2 shows a read of a stored 1 and a read of a stored 0 on the sense
 testbench at ss_cold (ss, 1.08 V, -40 C, VPP 3.0 V), with the extracted core
-and schematic blocks elsewhere. It was made by rerunning the deck of the
-development run ``signoff sim signoff/ruttrimsense.toml sense --corner
-ss_cold`` on the design of commit be289ec, which gave the same sense time
-as the CI run, 5.02 ns.
+and schematic blocks elsewhere. It was made by ``make plots``, which reruns
+the sense testbench's deck of the CI run on commit 45f7d96 with its
+waveforms written out (sense time 5.02 ns).
 
 .. figure:: plots/read.png
    :width: 100%
@@ -162,10 +161,11 @@ as the CI run, 5.02 ns.
 -----------------
 
 Every figure in this section comes from the whole sign-off run that CI made
-on commit be289ec (``signoff run signoff/ruttrimsense.toml``), unless it is
-marked not yet measured. Each row's figure is the worst over its corners and
-conditions, and the netlist column says whether the sense core was simulated
-from its extracted layout or the testbench uses schematic blocks alone.
+on commit 45f7d96 (``signoff run signoff/ruttrimsense.toml``). Each row's
+figure is the worst over its corners and conditions, and the netlist column
+says whether the sense core was simulated from its extracted layout, the
+testbench uses schematic blocks alone, or the figure compares the model
+with the extracted column.
 Stretch rows gate nothing. The corners are tt (1.2 V, 27 C, VPP 3.3 V),
 ss_cold and sf_cold (1.08 V, -40 C), ff_hot (1.08 V, 105 C) and fs_hot
 (1.32 V, 105 C), with VPP at 3.0 V for ss and fs and 3.6 V for ff and sf.
@@ -183,7 +183,7 @@ The table lists every row of the specification with its limit.
      - Limit
      - Figure
      - Corner
-     - Netlist (CI, be289ec)
+     - Netlist (CI, 45f7d96)
    * - checkerboard_typical
      - 16 bits, checkerboard and its inverse
      - 16 and 16 bits
@@ -251,14 +251,14 @@ The table lists every row of the specification with its limit.
      - schematic
    * - model_agreement
      - within 15 %
-     - not yet measured
-     - every corner
+     - +6.2 % (-4.4 to +6.2 % over the corners)
+     - ff_hot
      - model against extracted core
    * - logic_bench
      - 0 failures
-     - not yet measured
+     - 0 of 10,608 checks
      - none (Icarus)
-     - RTL
+     - RTL and model
    * - logic_reset
      - 0 unknown outputs
      - 0
@@ -266,18 +266,18 @@ The table lists every row of the specification with its limit.
      - RTL
    * - flow_setup
      - at least 0 ns slack, 5 % derate
-     - not yet measured
-     - slow and fast
+     - 0.059 ns
+     - slow
      - routed sequencer
    * - flow_hold
      - at least 0 ns slack, 5 % derate
-     - not yet measured
-     - slow and fast
+     - 0.124 ns
+     - fast
      - routed sequencer
    * - flow_routing
      - 0 violations
-     - not yet measured
-     -
+     - 0
+     - slow and fast
      - routed sequencer
 
 4.2 Project rows
@@ -294,7 +294,7 @@ rows do not reach.
      - Limit
      - Figure
      - Corner
-     - Netlist (CI, be289ec)
+     - Netlist (CI, 45f7d96)
    * - lv_stress
      - at most 1.5 V on any lv device
      - 1.482 V
@@ -327,9 +327,9 @@ rows do not reach.
      - extracted core
    * - model_resolve
      - within 15 %
-     - not yet measured
-     - every corner
-     - model against transistors
+     - +5.2 % (-4.9 to +5.2 % over the corners)
+     - fs_hot
+     - model against extracted core
 
 5 Offset
 --------
@@ -339,18 +339,18 @@ extracted core with lumped bitlines. The offset before trim is the
 difference of the two trip points stored at the end of trim, which is the
 offset of the same pair without trim. An offset is positive when a stored 1
 needs more signal than a stored 0, that is, when the true inverter trips
-above the complement one. The table gives what the CI run on
-commit be289ec reports at each corner.
+above the complement one. The table gives what the CI run on commit
+45f7d96 reports at each corner, all on the extracted core.
 
-=========  ===================  ===================  ======================
-Corner     After trim           Before trim          Sigma after trim
-=========  ===================  ===================  ======================
-tt         7.9 mV or less       26.1 mV or less      2.14 mV or less
-ss_cold    10.4 mV              26.1 mV or less      1.9 mV
-ff_hot     7.9 mV               26.1 mV or less      2.14 mV or less
-sf_cold    7.9 mV or less       26.1 mV or less      2.14 mV or less
-fs_hot     7.9 mV or less       26.1 mV              2.14 mV
-=========  ===================  ===================  ======================
+=========  ==============  ===============  ================  ==================
+Corner     After trim      Mean after trim  Sigma after trim  Before trim
+=========  ==============  ===============  ================  ==================
+tt         6.72 mV         1.62 mV          1.70 mV           26.0 mV
+ss_cold    10.37 mV        4.64 mV          1.91 mV           24.6 mV
+ff_hot     7.92 mV         1.77 mV          2.05 mV           25.5 mV
+sf_cold    6.17 mV         1.90 mV          1.43 mV           25.5 mV
+fs_hot     7.86 mV         1.43 mV          2.14 mV           26.1 mV
+=========  ==============  ===============  ================  ==================
 
 The offset comes closest to its limit at ss_cold, with a mean near 4.6 mV.
 There the pair resolves after the restore latch is enabled, so the
@@ -360,18 +360,16 @@ previous read (Design failures, Trim settling on the drawn core).
 .. figure:: plots/offset.png
    :width: 90%
 
-   Figure 3. Offset before and after trim at every corner, from the
-   development run ``signoff sim signoff/ruttrimsense.toml offset --corner
-   tt,ss_cold,ff_hot,sf_cold,fs_hot --samples 3`` on the design of commit
-   be289ec (extracted core). It has 3 samples a corner, so its spreads are
-   not those of the 30-sample CI run in the table.
+   Figure 3. Offset before and after trim at every corner, mean less and
+   plus 3 sigma of 30 samples, from the CI run on commit 45f7d96 (extracted
+   core), drawn by ``make plots``.
 
 6 Access energy
 ---------------
 
 The energy testbench integrates VDD, VPP and VBLP over each of four accesses
 at tt, on the column with the extracted core. The table gives each access by
-supply, from the CI run on commit be289ec.
+supply, from the CI run on commit 45f7d96.
 
 ================  ==========  ========  ========  ==========
 Access            Total (pJ)  VDD (pJ)  VPP (pJ)  VBLP (pJ)
@@ -419,14 +417,14 @@ Figure                     Value              Origin
 sense core width, pitch    14.9 um            GDS of ``make layout``
 sense core height          69.21 um           GDS of ``make layout``
 sense core area            1031 um2           signoff, sense_core.area_um2, CI
-                                              run on be289ec
-routed sequencer area      not yet measured   sequencer flow
+                                              run on 45f7d96
+routed sequencer area      30,730 um2 die     ``make flow``, CI run on 45f7d96
 =========================  =================  =====================================
 
 .. figure:: plots/layout.png
    :height: 640px
 
-   Figure 4. The drawn sense core, built by ``make layout`` on commit be289ec
+   Figure 4. The drawn sense core, built by ``make layout`` on commit 45f7d96
    and rendered by KLayout in the kit's layer colours.
 
 8 Range crossings
@@ -436,7 +434,8 @@ Each block's shortest testbench was run once, outside CI, at the crossings
 of the specification's ranges: ss and sf at -40 C and 1.08 V, ff and fs at
 105 C and 1.08 V, each at VPP 3.0 and 3.6 V, and ss devices with bcs
 passives and ff devices with wcs passives. The run (``make crossings`` on
-the design of commit be289ec) met every row. The sense core was simulated
+the design of commit be289ec, whose circuits and layout are those of this
+datasheet) met every row. The sense core was simulated
 from its extracted layout and every other block from its schematic, except
 that the trim_loop deck includes the sense amplifier's schematic. The full
 record is the Range crossings document (section 2, Rows).
@@ -457,18 +456,54 @@ trim_sense_gap    1.24 ns          fs, 105 C, 1.08 V, VPP 3.0 V
 retention_1ms     2 bits           ss, -40 C, 1.08 V, VPP 3.0 V (stretch)
 ================  ===============  ==============================================
 
-9 Bit-error rate
-----------------
+9 Column model and bit-error rate
+---------------------------------
 
-The real-number model estimates the bit-error rate over a long random
-pattern (``make ber``), with its parameters taken from block simulations at
-the same corner. The specification sets no limit on it.
+The real-number model (model/column_model.sv) takes the bitline split from
+the transfer ratio, the restore level less its droop, the wordline
+coupling and the equalizer's residual, draws a residual offset for each
+read, and gives the pair's resolve time and the I/O time as
+base + slope * ln(1 V / \|split - offset\|). Its parameters come from three
+block runs at each corner (a cell run, a resolve run and a 10 us hold run)
+on the schematic sense path with the drawn core's extracted wire
+capacitance. The model testbench checks it against the column with the
+extracted core at every corner. The table gives the worse read of each
+corner, from the CI run on commit 45f7d96.
 
-=================  =================  ========================================
-Figure             Value              Origin
-=================  =================  ========================================
-bit-error rate     not yet measured   model
-=================  =================  ========================================
+=========  =========================  ======  =========================  ======
+Corner     Sense time, model / ext.   Error   Resolve, model / ext.      Error
+=========  =========================  ======  =========================  ======
+tt         3.654 / 3.627 ns           +0.8 %  1.438 / 1.380 ns           +4.2 %
+ss_cold    4.695 / 4.912 ns           -4.4 %  2.828 / 2.973 ns           -4.9 %
+ff_hot     4.162 / 3.920 ns           +6.2 %  1.687 / 1.639 ns           +2.9 %
+sf_cold    3.966 / 4.039 ns           -1.8 %  1.702 / 1.744 ns           -2.4 %
+fs_hot     3.697 / 3.509 ns           +5.4 %  1.450 / 1.378 ns           +5.2 %
+=========  =========================  ======  =========================  ======
+
+The bit-error rate is recorded by ``make ber`` (model/ber_results.md). It
+runs the model over 10^6 random accesses (reads and writes of random data
+to random rows, back to back, a 10 us hold after every 100th access, seed
+1) with the parameters of the corner whose worst read has the least margin
+over the residual offset, here ff_hot (``make model-params``, offset mean
+1.77 mV and sigma 2.05 mV from 30 samples of the offset testbench on the
+extracted core). The specification sets no limit on it. The table gives
+the result.
+
+=============================================  ===============================
+Figure                                         Value
+=============================================  ===============================
+reads, writes, holds                           499,569, 500,431, 9,999
+bit errors                                     0
+counted rate, one-sided 95 % upper bound       6e-6 per read
+least read split, least margin over offset     80.0 mV, 71.7 mV
+margin estimate, worst read                    39.9 sigma, Gaussian tail
+                                               about 1e-348
+=============================================  ===============================
+
+The counted bound is set by the length of the pattern. The margin estimate
+is the Gaussian tail of the residual offset beyond the weakest read (a 0
+held 10 us and read after a 1), and it holds only as far as the offset
+stays Gaussian, which no sample of 30 can show.
 
 10 Device stress
 ----------------
@@ -490,7 +525,7 @@ cascoded with their gates at VDD. The table gives the largest voltages.
    * - any lv device of the column
      - 1.482 V
      - sf_cold, 105 C, 1.32 V
-     - cycle, extracted core, CI run on be289ec
+     - cycle, extracted core, CI run on 45f7d96
    * - any lv device of the column
      - 1.21 V
      - ss devices with bcs passives, -40 C, 1.08 V
@@ -498,7 +533,7 @@ cascoded with their gates at VDD. The table gives the largest voltages.
    * - hv load of the level shifter, gate to drain
      - 3.75 V
      - VPP 3.6 V
-     - wordline, schematic, CI run on be289ec
+     - wordline, schematic, CI run on 45f7d96
    * - hv nodes of the column, highest to lowest
      - 3.80 V
      - ff, 105 C, 1.08 V, VPP 3.6 V
@@ -511,4 +546,4 @@ because it would slow the wordline. The 3.80 V of the cycle testbench is
 the spread between the highest and the lowest hv node, a bound taken as if
 both met on one device. The I/O lines are kicked above VDD when their
 precharge turns off, to 1.120 V at ss_cold on the sense testbench (CI run
-on commit be289ec, extracted core).
+on commit 45f7d96, extracted core).

@@ -78,7 +78,7 @@ figures in the failing cases are the review's hand estimates. A cover marked
      - model bench at every corner (model_resolve). Its planted fault
        halves the pair's widths in the schematic and leaves the drawn core,
        and fails model_resolve while the extracted column's sense time does
-       not move (README, Results).
+       not move (README, Column model).
    * - R7
      - major
      - The worst row cycle is not at the five corners: restore of a 1 is

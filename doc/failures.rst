@@ -327,8 +327,11 @@ Weak 0 at ff_hot
    the I/O lines never split by 80 % of VDD. The latch had not yet parted
    the bitlines when CSL rose, so the high I/O line shared its charge with
    a bitline near VDD/2 and stayed at 0.854 V. The resolve run now presets
-   0.2 VDD (about -50 mV). A read at the restore floor keeps a split of
-   70 mV or more, where the I/O lines part fully.
+   0.2 VDD (about -44 mV at ff_hot). A read at the restore floor keeps a
+   split of 70 mV or more, where the I/O lines part fully. The planted pair
+   fault shows the same at ff_hot and fs_hot on that read, so the model
+   bench then leaves the I/O law out, compares the resolve times alone and
+   leaves model_agreement unmeasured.
 
 Benches
 -------

@@ -266,7 +266,7 @@ def offset_limit():
     return row["max"]
 
 
-def plot_offset(run, path):
+def plot_offset(run, path, label=None):
     spreads = offset_spreads(read_values(run / "spec" / "values.csv"))
     limit = offset_limit()
     corners = list(spreads)
@@ -295,7 +295,7 @@ def plot_offset(run, path):
     axes.legend(loc="lower left", fontsize=7, frameon=False)
     sample_text = " or ".join(str(count) for count in samples)
     axes.set_title(f"Offset, mean - 3 sigma to mean + 3 sigma of {sample_text} samples, |mean| + 3 sigma "
-                   f"printed\nrun {display_path(run)}", fontsize=8)
+                   f"printed\n{label or 'run ' + display_path(run)}", fontsize=8)
     figure.tight_layout()
     save(figure, path)
     return spreads
@@ -334,7 +334,7 @@ def rerun_deck(text, save_line, after_lines):
     return text[:match.start()] + save_line + "\n" + match.group(0) + "\n" + after_lines + text[match.end():]
 
 
-def plot_read(run, corner, path):
+def plot_read(run, corner, path, label=None):
     deck_folder = run / "spec" / "sense" / corner
     if not (deck_folder / "run.sp").is_file():
         raise PlotError(f"{deck_folder}: no sense deck at corner {corner} in this run")
@@ -391,7 +391,7 @@ def plot_read(run, corner, path):
     panels[0].text(t_zero + span / 2, 1.02, "read of row 1 (stored 0)", transform=panels[0].get_xaxis_transform(),
                    ha="center", va="bottom", fontsize=8)
     panels[-1].set_xlabel("time (ns)")
-    figure.suptitle(f"Sense bench at {corner}, run {display_path(run)}", fontsize=9)
+    figure.suptitle(f"Sense bench at {corner}, {label or 'run ' + display_path(run)}", fontsize=9)
     figure.tight_layout()
     save(figure, path)
 
@@ -448,6 +448,7 @@ def main(argv=None):
     parser = argparse.ArgumentParser(description=__doc__.splitlines()[0])
     parser.add_argument("--run", default="build/signoff/ruttrimsense", help="signoff run folder, from the project root")
     parser.add_argument("--corner", default="ss_cold", help="corner of the read waveform")
+    parser.add_argument("--label", help="name of the run in the plot titles, by default its folder")
     parser.add_argument("--gds", default="build/layout/sense_core.gds", help="drawn core, from the project root")
     parser.add_argument("--only", nargs="+", choices=["timing", "offset", "read", "layout"],
                         default=["timing", "offset", "read", "layout"], help="plots to make")
@@ -458,10 +459,10 @@ def main(argv=None):
         if "timing" in args.only:
             plot_timing(PLOTS / "timing.png")
         if "offset" in args.only:
-            spreads = plot_offset(run, PLOTS / "offset.png")
+            spreads = plot_offset(run, PLOTS / "offset.png", args.label)
             print(f"offset.png: {len(spreads)} corners, worst after trim at {worst_corner(spreads)}")
         if "read" in args.only:
-            plot_read(run, args.corner, PLOTS / "read.png")
+            plot_read(run, args.corner, PLOTS / "read.png", args.label)
         if "layout" in args.only:
             plot_layout(ROOT / args.gds, PLOTS / "layout.png")
     except PlotError as error:

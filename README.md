@@ -13,8 +13,13 @@ of a 400 MHz clock and reaches the column through kit standard cells.
 The sense core (equalizer, sense amplifier and restore latch) is drawn by a
 Magic script from the kit's device generators, signed off on its own, and
 simulated in the column from its extracted netlist. Every other block is a
-schematic netlist with junction areas and estimated wire loads. The
-real-number model and the sequencer's own flow are not built yet.
+schematic netlist with junction areas and estimated wire loads. A
+real-number SystemVerilog model of the column, whose parameters come from
+block runs at each corner, is held against the extracted column and gives
+the bit-error rate. The sequencer has a self-checking testbench around the
+model and goes through the kit's stock OpenROAD flow. The datasheet
+(doc/datasheet.rst, Ruttrimsense datasheet) gives every figure with the run
+it comes from.
 
 ## 1 Block diagram
 
@@ -99,11 +104,12 @@ is, when the true inverter trips above the complement one.
 ## 4 Results
 
 The tables give each row with the worst figure over its corners and
-conditions, from one whole `signoff run signoff/ruttrimsense.toml` of this
-tree (report in build/signoff/ruttrimsense/report.json, written by CI). The
-netlist column says whether the sense core was simulated from its extracted
-layout or the bench uses schematic blocks alone. Rows still unmet are listed
-in signoff/pending with their reason.
+conditions, from the whole `signoff run signoff/ruttrimsense.toml` that CI
+made on commit 45f7d96 (report in build/signoff/ruttrimsense/report.json).
+The netlist column says whether the sense core was simulated from its
+extracted layout, the bench uses schematic blocks alone, or the figure is
+the model's. Every binding row is met, so signoff/pending is empty. The
+datasheet gives the same table with the origin of each figure.
 
 Specification rows:
 
@@ -123,9 +129,11 @@ Specification rows:
 | trim_startup | at most 1 mV | 0.85 mV | ss_cold | trim_settle | extracted core |
 | retention_1ms (stretch) | 2 bits | 2 bits | ff_hot | retention | schematic |
 | logic_reset | 0 outputs | 0 | | logic (Icarus) | RTL |
-| model_agreement | within 15 % | not built yet | | | |
-| logic_bench | 0 failures | not built yet | | | |
-| flow_setup, flow_hold, flow_routing | 0 ns slack, 0 violations | not built yet | | | |
+| model_agreement | within 15 % | +6.2 % (all corners within -4.4 to +6.2 %) | ff_hot | model | model against extracted core |
+| logic_bench | 0 failures | 0 | | logic (Icarus) | RTL and model |
+| flow_setup | at least 0 ns, slow and fast, 5 % derate | 0.059 ns | slow | flow | routed sequencer |
+| flow_hold | at least 0 ns, slow and fast, 5 % derate | 0.124 ns | fast | flow | routed sequencer |
+| flow_routing | 0 violations | 0 | | flow | routed sequencer |
 
 The project adds these rows of its own:
 
@@ -137,7 +145,7 @@ The project adds these rows of its own:
 | trim_sense_gap | at least 0 ns | 1.24 ns | ss_cold | sequencer_cosim | schematic |
 | wordline_delay | at most 1 ns | 0.907 ns | fs_hot, 1.08 V, VPP 3.0 V | wordline | schematic |
 | bitline_signal_cold | at least 60 mV | 94.2 mV | sf_cold | hold | extracted core |
-| model_resolve | within 15 % | not built yet | | | |
+| model_resolve | within 15 % | +5.2 % (all corners within -4.9 to +5.2 %) | fs_hot | model | model against extracted core |
 
 The offset after trim comes closest to its limit at ss_cold on the
 extracted core (10.4 mV, a mean near 4.6 mV and a sigma of 1.9 mV). There
@@ -218,7 +226,122 @@ read of a +15 mV and a -15 mV bitline step on lumped bitlines at tt, ss_cold
 and ff_hot (2 bits at each, extracted). Its planted fault swaps the plates
 of one coupling capacitor and is caught by LVS.
 
-## 7 Crossings
+## 7 Column model
+
+The column model (model/column_model.sv) is real-number SystemVerilog and
+follows the sequencer's outputs. At the wordline's 50 % point a read's
+bitline split is
+
+    split = transfer_ratio * (Vcell - VBLP) + wl_coupling + residual
+
+where Vcell is the cell's restore level less its droop since the last
+restore, and the residual is the equalizer's leftover from the previous
+access, signed by its data. The read is a 1 when the split exceeds the
+residual offset, drawn for each access from a Gaussian. The pair resolves
+(sense line at 50 % to its outputs split by 80 % of VDD) in
+
+    t_resolve = resolve_base + resolve_slope * ln(1 V / |split - offset|)
+
+and the I/O lines part by 80 % of VDD a time t_io after CSL, with its own
+base and slope in the same form. The cell is restored to the decision, so a
+misread is destructive, as in the circuit.
+
+Every parameter comes from block runs at the corner. The model bench
+(benches/model.py, run by signoff at every corner) simulates three decks
+through the corner's header and the leaf netlists: a cell run (two reads of
+cells preset to 90 % and 10 % of VDD: transfer ratio, wordline coupling,
+equalizer residual, restore levels, wordline delay), a resolve run (reads of
+cells preset to VDD and 0.2 VDD, whose splits lie either side of the sense
+bench's: both time laws and the SENSE and CSL line delays) and a hold run
+(10 us with the wordline low: droop of a stored 1 and a stored 0). Their
+sense path is the schematic equalizer, sense amplifier and restore latch
+with the drawn core's extracted capacitance added on each net. The bench
+then runs the model in Icarus on the sense bench's stimulus and the sense
+bench itself on the column with the extracted core, and prints the model's
+error on sense time (model_agreement) and on the pair's resolve time
+(model_resolve) for the stored 1 and the stored 0. The table gives the
+worse read at each corner, from the CI run on commit 45f7d96.
+
+| Corner | Sense time, model / extracted | Error | Resolve, model / extracted | Error |
+|---|---|---|---|---|
+| tt | 3.654 / 3.627 ns | +0.8 % | 1.438 / 1.380 ns | +4.2 % |
+| ss_cold | 4.695 / 4.912 ns | -4.4 % | 2.828 / 2.973 ns | -4.9 % |
+| ff_hot | 4.162 / 3.920 ns | +6.2 % | 1.687 / 1.639 ns | +2.9 % |
+| sf_cold | 3.966 / 4.039 ns | -1.8 % | 1.702 / 1.744 ns | -2.4 % |
+| fs_hot | 3.697 / 3.509 ns | +5.4 % | 1.450 / 1.378 ns | +5.2 % |
+
+The residual offset's mean and sigma are not measured by the model bench,
+which runs nominal devices. `make model-params` runs the model bench and
+the offset bench (30 mismatch samples, extracted core) at each corner with
+`signoff sim` and writes model/params/CORNER.txt, which is committed with
+its generator. The sequencer testbench reads the tt file.
+
+The model's planted fault (tests/faults/half_pair_in_schematic.patch)
+halves the pair's inverter widths in the schematic and leaves the drawn
+core as it is. The model then resolves 48 to 76 % slower than the extracted
+column at every corner, so model_resolve fails, while the column's own sense
+time does not move, because the column simulates the drawn core. At
+ff_hot and fs_hot the slow pair leaves the resolve run's weak read short of
+an 80 % I/O split, so the model has no I/O law there and model_agreement is
+left unmeasured. A one-off run on a copy of the extracted column with the
+drawn pair halved gave a resolve time of 4.6 ns against 3.0 ns at ss_cold
+and moved the sense time from 5.0 to 5.7 ns, still within its 6 ns limit.
+
+The bit-error rate comes from `make ber`, which runs model/ber_tb.sv over
+10^6 random accesses (reads and writes of random data to random rows, back
+to back, with a 10 us hold after every 100th access, seed 1) at the corner
+whose worst read has the least margin over the residual offset in sigmas,
+and writes model/ber_results.md. The last run used the ff_hot parameters.
+
+| Figure | Value |
+|---|---|
+| Reads, writes, holds | 499,569, 500,431, 9,999 |
+| Bit errors | 0 |
+| Counted rate, one-sided 95 % upper bound | 6e-6 per read |
+| Least read split, least margin over the drawn offset | 80.0 mV, 71.7 mV |
+| Margin estimate, worst read (a 0 held 10 us after a 1) | 39.9 sigma, a Gaussian tail of about 1e-348 |
+
+The counted bound is set by the pattern's length. The margin estimate
+assumes that the residual offset stays Gaussian that far out, which no
+sample can show. The model's worst split at ff_hot (80 mV) is larger than
+the hold bench's 73.8 mV for a stored 0 on the extracted column. The cause
+of the difference was not looked into.
+
+## 8 Sequencer
+
+The sequencer has two tests in Icarus. The reset test counts the outputs
+that are unknown after reset (logic_reset) and checks the phase levels of
+six accesses, three of them back to back. The self-checking bench (tests/rtl/sequencer_bench_tb.sv)
+runs the sequencer against the column model and checks every phase edge of
+every output against rtl/phases.svh in reads and writes, back-to-back
+accesses with the request held, a request while busy, SET against CSL and
+TRIM against SENSE, and that every read returns the data last written to
+its row (logic_bench, 10,608 checks). The planted logic fault
+(set_into_csl.patch) holds SET one half tick into CSL and gives 48 failures.
+
+`make flow` runs flow/run.sh, which takes the sequencer through the kit's
+stock OpenROAD flow (ORFS, platform ihp-sg13g2) from synthesis to a routed
+design, with CORNERS slow and fast, a 5 % derate on every delay, a 2.5 ns
+clock whose half-period paths are timed as they are, and OR_SEED 7. It
+takes about 100 s on 2 cores. Its settings follow the kit's notes in
+`signoff help closing`. The routed sequencer has these figures.
+
+| Figure | Value |
+|---|---|
+| Die | 175.3 um square, 30,730 um2 |
+| Core | 19,008 um2 |
+| Standard cells | 518, of which 86 flip-flops (2,838 fill cells besides) |
+| Cell area, utilisation | 8,981 um2, 47.3 % |
+| Worst setup slack | 0.059 ns, slow corner |
+| Worst hold slack | 0.124 ns, fast corner |
+| Routing violations | 0 |
+
+The outputs change on both clock edges, each the XOR of a rising-edge and a
+falling-edge register. The levels of each odd half tick are decoded a full
+period ahead, so every half-period path is one XOR gate (Design failures,
+Sequencer setup at the slow corner).
+
+## 9 Crossings
 
 Each block's shortest bench was run once, outside CI, at the crossings of
 the specification's ranges: ss and sf at -40 C and 1.08 V, ff and fs at
@@ -244,7 +367,7 @@ The equalizer split found at slow and cold is kept as the project row
 bitline_signal_cold, and the wordline delay now runs at both core supplies
 and both VPP ends at every corner.
 
-## 8 Error budget against simulation
+## 10 Error budget against simulation
 
 The error budget (`make budget`, ruttrimsense/budget.py) takes each item at
 the corner worst for it from short ngspice runs of the kit's devices. It now
@@ -259,10 +382,11 @@ the drawn core's wiring nor the equalizer's leftover split that the
 untrimmed latch sees, which together set the offset at ss_cold (Design
 failures, Trim settling on the drawn core).
 
-## 9 Building and sign-off
+## 11 Building and sign-off
 
 The project needs ngspice 45 with the kit's OSDI models, Icarus Verilog 13,
-Yosys, Magic, Netgen, KLayout, GNU make, Python 3.11 with pytest, the IHP
+Yosys, Magic, Netgen, KLayout, OpenROAD with OpenROAD-flow-scripts under
+$FLOW_HOME, GNU make, Python 3.11 with pytest and matplotlib, the IHP
 SG13G2 kit under $PDK_ROOT, and `signoff`, the project's sign-off tool.
 Only the last line SIGNOFF PASS of `signoff run` is signed off; SIGNOFF OPEN
 means that every failing item is on the pending list (signoff/pending),
@@ -278,22 +402,40 @@ make deps test
 
 CI (.ci/run) runs `make deps test` and `make layout`, then `signoff run` on
 signoff/sense_core.toml and signoff/ruttrimsense.toml, and prints
-signoff/pending, the time of every run and the total.
+signoff/pending, the time of every run and the total. The flow bench runs
+`make flow` inside the column's sign-off.
 
-A run of .ci/run in a fresh clone with an empty HOME took 855 s (14.3
-minutes) on 8 cores, against the 30-minute aim. The build, tests, layout and
-the sense core's own sign-off took 9 s. The column's sign-off used about
-104 CPU minutes, most of it in the ten checkerboard runs (43 CPU minutes)
-and the 150 offset samples (42 CPU minutes). Its planted faults took 63 s.
+These targets are run by hand, never in CI, and each writes a committed
+result with its generator.
 
-Three planted faults are caught in that run. The trim switches drawn and
-entered at a stale 0.8 um (narrow_trim_switch, which redraws the core) fail
-trim_startup, the level shifter's cascodes at half width
-(half_width_cascodes) fail wordline_delay, and one coupling capacitor with
-its plates swapped (swapped_coupling_plates, in signoff/sense_core.toml)
-fails LVS.
+| Target | Result |
+|---|---|
+| `make crossings` | crossings/results.md, the range crossings |
+| `make model-params` | model/params/CORNER.txt, the model's parameters at each corner |
+| `make ber` | model/ber_results.md, the bit-error rate |
+| `make plots` | doc/plots/*.png, the datasheet's plots, from a whole sign-off run |
 
-## 10 Files
+A run of .ci/run on commit 45f7d96 in a fresh clone with an empty HOME took
+926 s (15.4 minutes) on 8 cores, against the 30-minute aim, and ended
+SIGNOFF PASS for both configurations. The build, tests, layout and the sense
+core's own sign-off took 11 s. The column's sign-off used about 107 CPU
+minutes, most of it in the ten checkerboard runs (42 CPU minutes) and the
+150 offset samples (39 CPU minutes). The model bench took 145 CPU seconds
+over its five corners and the flow 103 s. The planted faults took 93 s of
+wall time, and the model's fault ran its row at five corners in 155 CPU
+seconds.
+
+Five planted faults are caught in that run, each by the row that it names.
+
+| Fault | Slip | Caught by |
+|---|---|---|
+| narrow_trim_switch | trim switches drawn and entered at a stale 0.8 um (redraws the core) | trim_startup |
+| half_width_cascodes | the level shifter's cascodes at half width | wordline_delay |
+| half_pair_in_schematic | the pair's inverters halved in the schematic, the drawn core left as it is | model_resolve (+48 to +76 %) |
+| set_into_csl | SET held one half tick into CSL by the sequencer | logic_bench (48 failures) |
+| swapped_coupling_plates | one coupling capacitor with its plates swapped (signoff/sense_core.toml) | LVS |
+
+## 12 Files
 
 | Path | Contents |
 |---|---|
@@ -301,8 +443,10 @@ fails LVS.
 | layout/ | Magic script of the sense core |
 | benches/ | ngspice decks and Python command benches |
 | rtl/ | sequencer and its generated phase table |
-| ruttrimsense/ | phase table, error budget, offset measurement |
+| model/ | column model, its sense-time and bit-error testbenches, parameters and bit-error result |
+| flow/ | the sequencer's OpenROAD flow settings and script |
+| ruttrimsense/ | phase table, error budget, offset and model measurements, flow report reader, bit-error rate |
 | crossings/ | crossing configuration, its recorder and the last results |
-| tests/ | unit tests, the sequencer's reset test and planted faults |
+| tests/ | unit tests, the sequencer's tests, test cases and planted faults |
 | signoff/ | sign-off configurations, locked limits and pending list |
-| doc/ | design review table and design failures |
+| doc/ | datasheet and its plots, design review table and design failures |
