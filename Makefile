@@ -81,13 +81,16 @@ $(RTL_BUILD)/sequencer.vvp: $(SEQUENCER) rtl/phases.svh
 	@mkdir -p $(RTL_BUILD)
 	$(IVERILOG) $(RTL_FLAGS) -s sequencer -o $@ $(SEQUENCER)
 
-$(RTL_BUILD)/sequencer_reset_tb.vvp: $(SEQUENCER) rtl/phases.svh tests/rtl/sequencer_reset_tb.sv
+$(RTL_BUILD)/sequencer_reset_tb.vvp: $(SEQUENCER) rtl/phases.svh tests/rtl/sequencer_reset_tb.sv \
+                                      tests/rtl/expected_levels.svh
 	@mkdir -p $(RTL_BUILD)
-	$(IVERILOG) $(RTL_FLAGS) -s sequencer_reset_tb -o $@ $(SEQUENCER) tests/rtl/sequencer_reset_tb.sv
+	$(IVERILOG) $(RTL_FLAGS) -I tests/rtl -s sequencer_reset_tb -o $@ $(SEQUENCER) tests/rtl/sequencer_reset_tb.sv
 
-$(RTL_BUILD)/sequencer_bench_tb.vvp: $(SEQUENCER) rtl/phases.svh $(MODEL) tests/rtl/sequencer_bench_tb.sv
+$(RTL_BUILD)/sequencer_bench_tb.vvp: $(SEQUENCER) rtl/phases.svh $(MODEL) tests/rtl/sequencer_bench_tb.sv \
+                                      tests/rtl/expected_levels.svh
 	@mkdir -p $(RTL_BUILD)
-	$(IVERILOG) $(RTL_FLAGS) -s sequencer_bench_tb -o $@ $(SEQUENCER) $(MODEL) tests/rtl/sequencer_bench_tb.sv
+	$(IVERILOG) $(RTL_FLAGS) -I tests/rtl -s sequencer_bench_tb -o $@ $(SEQUENCER) $(MODEL) \
+	    tests/rtl/sequencer_bench_tb.sv
 
 # Both tests run and print their figures before either can fail the target.
 test-rtl: $(RTL_BUILD)/sequencer_reset_tb.vvp $(RTL_BUILD)/sequencer_bench_tb.vvp

@@ -19,6 +19,7 @@ import subprocess
 import sys
 
 from ruttrimsense import phases
+from ruttrimsense.offset import MeasurementError, run_ngspice
 
 ROOT = pathlib.Path(__file__).resolve().parent.parent
 
@@ -47,10 +48,6 @@ PARAMETER_ORDER = (
     "wl_delay_ns", "sense_delay_ns", "csl_delay_ns", "resolve_base_ns", "resolve_slope_ns",
     "io_base_ns", "io_slope_ns", "seed",
 )
-
-
-class MeasurementError(RuntimeError):
-    """A simulation result that is missing, garbled or out of range."""
 
 
 # ---------------------------------------------------------------------------
@@ -694,18 +691,6 @@ def error_pct(model, transistor):
 # ---------------------------------------------------------------------------
 # running
 # ---------------------------------------------------------------------------
-def run_ngspice(deck, folder, name):
-    folder = pathlib.Path(folder)
-    path = folder / f"{name}.sp"
-    path.write_text(deck)
-    done = subprocess.run(["ngspice", "-b", str(path)], cwd=folder, capture_output=True, text=True)
-    log = done.stdout + done.stderr
-    (folder / f"{name}.log").write_text(log)
-    if done.returncode != 0:
-        raise MeasurementError(f"ngspice exited with {done.returncode}, see {name}.log")
-    return log
-
-
 def environment():
     names = ("SIGNOFF_HEADER", "SIGNOFF_NETLIST", "SIGNOFF_DIR", "SIGNOFF_VDD", "SIGNOFF_VPP", "SIGNOFF_CORNER")
     missing = [name for name in names if not os.environ.get(name)]
