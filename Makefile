@@ -30,9 +30,10 @@ budget:
 test: rtl
 	$(PYTHON) -m pytest -q tests
 
-# the drawn core first, since the column benches simulate its extraction
+# the drawn blocks first, since the column benches simulate their extractions
 signoff: all layout
 	signoff run signoff/sense_core.toml
+	signoff run signoff/bitcell.toml
 	signoff run signoff/ruttrimsense.toml
 
 # ---------------------------------------------------------------------------
@@ -142,13 +143,13 @@ flow: rtl/phases.svh
 	bash flow/run.sh
 
 # ---------------------------------------------------------------------------
-# sense core layout
+# drawn blocks
 # ---------------------------------------------------------------------------
-# Magic writes into the folder it starts in, so the script runs from there.
+# Magic writes into the folder it starts in, so the scripts run from there.
 LAYOUT_BUILD := build/layout
 MAGICRC      := $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
 
-layout: $(LAYOUT_BUILD)/sense_core.gds
+layout: $(LAYOUT_BUILD)/sense_core.gds $(LAYOUT_BUILD)/bitcell.gds
 
 $(LAYOUT_BUILD)/sense_core.gds: layout/sense_core.tcl
 	@mkdir -p $(LAYOUT_BUILD)
@@ -157,6 +158,14 @@ $(LAYOUT_BUILD)/sense_core.gds: layout/sense_core.tcl
 	    ../../layout/sense_core.tcl > sense_core.log 2>&1
 	@test -f $@ || { cat $(LAYOUT_BUILD)/sense_core.log; exit 1; }
 	@grep '^sense_core:' $(LAYOUT_BUILD)/sense_core.log
+
+$(LAYOUT_BUILD)/bitcell.gds: layout/bitcell.tcl
+	@mkdir -p $(LAYOUT_BUILD)
+	rm -f $@
+	cd $(LAYOUT_BUILD) && $(MAGIC) -dnull -noconsole -rcfile $(MAGICRC) \
+	    ../../layout/bitcell.tcl > bitcell.log 2>&1
+	@test -f $@ || { cat $(LAYOUT_BUILD)/bitcell.log; exit 1; }
+	@grep '^bitcell:' $(LAYOUT_BUILD)/bitcell.log
 
 # ---------------------------------------------------------------------------
 # model parameters and bit-error rate
