@@ -39,22 +39,23 @@ vdin    din_s   0  pulse({pattern*vdd} {(1-pattern)*vdd} {t_start+t_access+0.5n}
 * every cell starts with the inverse of what is written
 * the transient starts from these values (uic), so the MIM's node behind its
 * series resistor is set too
+* x0 is the MIM of the extracted cell, whose devices signoff renumbers
 .ic v(xcol.xcell0.sn)={(1-pattern)*vdd}  v(xcol.xcell1.sn)={pattern*vdd}
-.ic v(xcol.xcell0.xstore.1)={(1-pattern)*vdd} v(xcol.xcell1.xstore.1)={pattern*vdd}
+.ic v(xcol.xcell0.x0.1)={(1-pattern)*vdd} v(xcol.xcell1.x0.1)={pattern*vdd}
 .ic v(xcol.xcell2.sn)={(1-pattern)*vdd}  v(xcol.xcell3.sn)={pattern*vdd}
-.ic v(xcol.xcell2.xstore.1)={(1-pattern)*vdd} v(xcol.xcell3.xstore.1)={pattern*vdd}
+.ic v(xcol.xcell2.x0.1)={(1-pattern)*vdd} v(xcol.xcell3.x0.1)={pattern*vdd}
 .ic v(xcol.xcell4.sn)={(1-pattern)*vdd}  v(xcol.xcell5.sn)={pattern*vdd}
-.ic v(xcol.xcell4.xstore.1)={(1-pattern)*vdd} v(xcol.xcell5.xstore.1)={pattern*vdd}
+.ic v(xcol.xcell4.x0.1)={(1-pattern)*vdd} v(xcol.xcell5.x0.1)={pattern*vdd}
 .ic v(xcol.xcell6.sn)={(1-pattern)*vdd}  v(xcol.xcell7.sn)={pattern*vdd}
-.ic v(xcol.xcell6.xstore.1)={(1-pattern)*vdd} v(xcol.xcell7.xstore.1)={pattern*vdd}
+.ic v(xcol.xcell6.x0.1)={(1-pattern)*vdd} v(xcol.xcell7.x0.1)={pattern*vdd}
 .ic v(xcol.xcell8.sn)={(1-pattern)*vdd}  v(xcol.xcell9.sn)={pattern*vdd}
-.ic v(xcol.xcell8.xstore.1)={(1-pattern)*vdd} v(xcol.xcell9.xstore.1)={pattern*vdd}
+.ic v(xcol.xcell8.x0.1)={(1-pattern)*vdd} v(xcol.xcell9.x0.1)={pattern*vdd}
 .ic v(xcol.xcell10.sn)={(1-pattern)*vdd} v(xcol.xcell11.sn)={pattern*vdd}
-.ic v(xcol.xcell10.xstore.1)={(1-pattern)*vdd} v(xcol.xcell11.xstore.1)={pattern*vdd}
+.ic v(xcol.xcell10.x0.1)={(1-pattern)*vdd} v(xcol.xcell11.x0.1)={pattern*vdd}
 .ic v(xcol.xcell12.sn)={(1-pattern)*vdd} v(xcol.xcell13.sn)={pattern*vdd}
-.ic v(xcol.xcell12.xstore.1)={(1-pattern)*vdd} v(xcol.xcell13.xstore.1)={pattern*vdd}
+.ic v(xcol.xcell12.x0.1)={(1-pattern)*vdd} v(xcol.xcell13.x0.1)={pattern*vdd}
 .ic v(xcol.xcell14.sn)={(1-pattern)*vdd} v(xcol.xcell15.sn)={pattern*vdd}
-.ic v(xcol.xcell14.xstore.1)={(1-pattern)*vdd} v(xcol.xcell15.xstore.1)={pattern*vdd}
+.ic v(xcol.xcell14.x0.1)={(1-pattern)*vdd} v(xcol.xcell15.x0.1)={pattern*vdd}
 
 .csparam t_start_cs = {t_start}
 .csparam access_cs  = {t_access}

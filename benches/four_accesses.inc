@@ -28,6 +28,7 @@ vdin    din_s   0  pwl(0 {vdd} {t_start+3*t_access} {vdd} {t_start+3*t_access+t_
 * a 1, a 0, then the opposite of what each write brings
 * the transient starts from these values (uic), so the MIM's node behind its
 * series resistor is set too
+* x0 is the MIM of the extracted cell, whose devices signoff renumbers
 .ic v(xcol.xcell0.sn)={vdd} v(xcol.xcell1.sn)=0 v(xcol.xcell2.sn)=0 v(xcol.xcell3.sn)={vdd}
-.ic v(xcol.xcell0.xstore.1)={vdd} v(xcol.xcell1.xstore.1)=0 v(xcol.xcell2.xstore.1)=0 v(xcol.xcell3.xstore.1)={vdd}
+.ic v(xcol.xcell0.x0.1)={vdd} v(xcol.xcell1.x0.1)=0 v(xcol.xcell2.x0.1)=0 v(xcol.xcell3.x0.1)={vdd}
 

@@ -56,8 +56,9 @@ vdin    din_s   0  pwl(0 {vdd} {t_start+t_access} {vdd} {t_start+t_access+t_edge
 
 * the transient starts from these values (uic), so the MIM's node behind its
 * series resistor is set too
+* x0 is the MIM of the extracted cell, whose devices signoff renumbers
 .ic v(xcol.xcell0.sn)={preset > 0.5 ? 0.9*vdd : 0} v(xcol.xcell1.sn)={preset > 0.5 ? 0.1*vdd : vdd}
-.ic v(xcol.xcell0.xstore.1)={preset > 0.5 ? 0.9*vdd : 0} v(xcol.xcell1.xstore.1)={preset > 0.5 ? 0.1*vdd : vdd}
+.ic v(xcol.xcell0.x0.1)={preset > 0.5 ? 0.9*vdd : 0} v(xcol.xcell1.x0.1)={preset > 0.5 ? 0.1*vdd : vdd}
 
 .csparam sense_one  = {t_read + t_sense_rise}
 .csparam sense_zero = {t_read + t_access + t_sense_rise}

@@ -30,8 +30,9 @@ vdin    din_s   0  0
 * row 0 holds a 1 and row 1 a 0, at the 90 % restore floor
 * the transient starts from these values (uic), so the MIM's node behind its
 * series resistor is set too
+* x0 is the MIM of the extracted cell, whose devices signoff renumbers
 .ic v(xcol.xcell0.sn)={0.9*vdd} v(xcol.xcell1.sn)={0.1*vdd}
-.ic v(xcol.xcell0.xstore.1)={0.9*vdd} v(xcol.xcell1.xstore.1)={0.1*vdd}
+.ic v(xcol.xcell0.x0.1)={0.9*vdd} v(xcol.xcell1.x0.1)={0.1*vdd}
 
 .csparam t_one   = {t_start}
 .csparam t_zero  = {t_start + t_access}

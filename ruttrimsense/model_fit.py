@@ -296,10 +296,13 @@ def probe(name, expression):
 
 
 def presets(one, zero):
-    """Row 0 and row 1 start at these shares of VDD, with the MIM's inner node."""
+    """Row 0 and row 1 start at these shares of VDD, with the MIM's inner node.
+
+    x0 is the MIM of the extracted cell, whose devices signoff renumbers.
+    """
     return [
         ".ic v(xcell0.sn)={%s*vdd} v(xcell1.sn)={%s*vdd}" % (one, zero),
-        ".ic v(xcell0.xstore.1)={%s*vdd} v(xcell1.xstore.1)={%s*vdd}" % (one, zero),
+        ".ic v(xcell0.x0.1)={%s*vdd} v(xcell1.x0.1)={%s*vdd}" % (one, zero),
         "",
     ]
 
@@ -396,8 +399,8 @@ def hold_text(header, netlist):
         "xzero     bl  wl  0  bitcell",
         "xload     bl  0  bitline_load drains=126",
         "",
-        ".ic v(xone.sn)={%s*vdd} v(xone.xstore.1)={%s*vdd}" % (LEVEL_ONE, LEVEL_ONE),
-        ".ic v(xzero.sn)={%s*vdd} v(xzero.xstore.1)={%s*vdd}" % (LEVEL_ZERO, LEVEL_ZERO),
+        ".ic v(xone.sn)={%s*vdd} v(xone.x0.1)={%s*vdd}" % (LEVEL_ONE, LEVEL_ONE),
+        ".ic v(xzero.sn)={%s*vdd} v(xzero.x0.1)={%s*vdd}" % (LEVEL_ZERO, LEVEL_ZERO),
         "",
         ".control",
         "set num_threads=1",
