@@ -35,9 +35,10 @@ MIM_EDGE_F_PER_UM = 40e-18                          # capacitors_mod.lib, CJSW
 
 @dataclass(frozen=True)
 class Design:
-    # storage cell
+    # storage cell, as drawn
     mim_side_um: float = 6.85         # Cs near 70 fF
-    mim_space_um: float = 0.60        # rule MIM.b
+    cell_height_um: float = 7.45      # MIM and rule MIM.b, plates shared along the column
+    storage_wiring_f: float = 1.72e-15  # all the storage node's wiring in the cell's extraction
     access_w_um: float = 0.50        # less channel charge against a stored 0
     access_l_um: float = 0.50         # hv at L 0.5 um or more
     cells_per_side: int = 128
@@ -142,8 +143,13 @@ def mim_f(side_um, cap="typ"):
     return MIM_AREA_F_PER_UM2 * CAP_SCALE[cap] * side_um ** 2 + MIM_EDGE_F_PER_UM * 4 * side_um
 
 
+def storage_f(design, cap="typ"):
+    """Cs: the MIM at the corner's capacitor model and the drawn node's wiring."""
+    return mim_f(design.mim_side_um, cap) + design.storage_wiring_f
+
+
 def cell_pitch_um(design=DESIGN):
-    return design.mim_side_um + design.mim_space_um
+    return design.cell_height_um
 
 
 def bitline_length_um(design=DESIGN):
@@ -411,7 +417,7 @@ def bitline_f(design, figures, cap="typ"):
 
 
 def signal_items(design, corner, figures):
-    cs = mim_f(design.mim_side_um, corner["cap"])
+    cs = storage_f(design, corner["cap"])
     cbl = bitline_f(design, figures, corner["cap"])
     vdd = corner["vdd"]
     ratio = transfer_ratio(cs, cbl)
@@ -613,7 +619,7 @@ def scale_search(scales, base=FIRST_CUT, folder=ROOT / "build" / "budget" / "sca
 
 
 def report(result):
-    lines = [f"cell pitch {result['pitch_um']:.2f} um, bitline {result['bitline_um']:.0f} um", ""]
+    lines = [f"cell height {result['pitch_um']:.2f} um, bitline {result['bitline_um']:.1f} um", ""]
     rows = [
         ("Cs", "signal", "cs_ff", "fF"), ("Cbl", "signal", "cbl_ff", "fF"),
         ("transfer ratio", "signal", "ratio", ""), ("ideal signal", "signal", "ideal_mv", "mV"),

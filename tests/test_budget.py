@@ -39,6 +39,15 @@ def test_fast_corner_takes_best_case_mim():
     assert budget.mim_f(6.85, "bcs") < 0.92 * budget.mim_f(6.85, "typ")
 
 
+# drawn storage node
+# 6.85 um MIM at typical is 70.38 fF of area and 1.10 fF of edge, plus 1.72 fF
+# of extracted wiring that no capacitor corner scales
+def test_storage_capacitance_known_answer():
+    assert 1e15 * budget.storage_f(budget.DESIGN) == pytest.approx(73.20, abs=0.01)
+    wiring = budget.storage_f(budget.DESIGN, "bcs") - budget.mim_f(6.85, "bcs")
+    assert 1e15 * wiring == pytest.approx(1.72, rel=1e-9)
+
+
 def test_rule_based_pitch():
     assert budget.cell_pitch_um() == pytest.approx(6.85 + 0.60)
     assert budget.bitline_length_um() == pytest.approx(128 * 7.45)
@@ -93,7 +102,7 @@ def test_signal_items_use_the_corner_capacitor():
     table = budget.corners()
     fast = budget.signal_items(budget.DESIGN, table["ff_hot"], figures)
     typical = dict(table["ff_hot"], cap="typ")
-    assert fast["cs_ff"] == pytest.approx(1e15 * budget.mim_f(6.85, "bcs"))
+    assert fast["cs_ff"] == pytest.approx(1e15 * budget.mim_f(6.85, "bcs") + 1.72)
     assert fast["signal_zero_mv"] < budget.signal_items(budget.DESIGN, typical, figures)["signal_zero_mv"] - 3
 
 

@@ -6,9 +6,12 @@ import math
 import pathlib
 import re
 
+import pytest
+
 from ruttrimsense import budget, phases
 
 CELLS = pathlib.Path(__file__).resolve().parent.parent / "cells"
+LAYOUT = CELLS.parent / "layout"
 
 
 def device(cell, name):
@@ -22,6 +25,29 @@ def test_storage_and_access_device():
     assert device("bitcell", "xstore") == {"w": design.mim_side_um, "l": design.mim_side_um}
     assert device("bitcell", "xaccess") == {"w": design.access_w_um, "l": design.access_l_um}
     assert device("bitcell", "xaccess")["l"] >= 0.5
+
+
+def layout_value(script, name):
+    text = (LAYOUT / script).read_text()
+    return float(re.search(rf"^set {name}\s+([\d.]+)", text, re.M).group(1))
+
+
+def test_drawn_cell():
+    design = budget.DESIGN
+    assert layout_value("bitcell.tcl", "mim_side") == design.mim_side_um
+    assert layout_value("bitcell.tcl", "cell_height") == design.cell_height_um
+    assert layout_value("bitcell.tcl", "access_w") == design.access_w_um
+    assert layout_value("bitcell.tcl", "access_l") == design.access_l_um
+
+
+# 128 rows of 7.45 um at 0.2 fF/um, and 0.3 um wide at 88 mohm/sq
+def test_bitline_wire_spans_the_drawn_rows():
+    text = (CELLS / "bitline_load.sp").read_text()
+    caps = [float(value) for value in re.findall(r"^cwire\d+\s+\S+\s+vss\s+([\d.]+)f$", text, re.M)]
+    ohms = [float(value) for value in re.findall(r"^rwire\d+\s+\S+\s+\S+\s+([\d.]+)$", text, re.M)]
+    assert len(caps) == 7 and len(ohms) == 6
+    assert sum(caps) == pytest.approx(1e15 * budget.DESIGN.wire_f_per_um * budget.bitline_length_um(), rel=2e-3)
+    assert sum(ohms) == pytest.approx(0.088 * budget.bitline_length_um() / 0.3, rel=2e-3)
 
 
 def test_sense_inverters_and_coupling_capacitor():
