@@ -55,6 +55,7 @@ proc square {layer x y side} {
     rect $layer [expr {$x - $half}] [expr {$y - $half}] [expr {$x + $half}] [expr {$y + $half}]
 }
 
+# the spare track is kept clear for the strip, not drawn
 proc track {net layer axis centre width from to} {
     if {$net eq "spare"} {
         return
