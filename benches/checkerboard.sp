@@ -68,8 +68,8 @@ vdin    din_s   0  pulse({pattern*vdd} {(1-pattern)*vdd} {t_start+t_access+0.5n}
 * ---------------------------------------------------------------------------
 .control
 set num_threads=1
-save v(io) v(iob) v(xcol.bl) v(xcol.blb)
-tran 100p $&stop_cs 0 100p uic
+save v(io) v(iob)
+tran 100p $&stop_cs 0 1n uic
 
 * A read is correct when the I/O pair is split by half of VDD in the
 * direction of the data just before CSL falls.

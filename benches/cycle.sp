@@ -28,7 +28,7 @@ save v(xcol.wl0) v(xcol.wl1) v(xcol.wl2) v(xcol.wl3) v(xcol.xcell0.sn) v(xcol.xc
 + v(xcol.xcore.xlat_source) v(xcol.xcore.xsa_foot) v(xcol.xcore.xsa_xc) v(xcol.xcore.xsa_xt)
 + v(xcol.xcore.xsa_yc) v(xcol.xcore.xsa_yt) v(xcol.xwld0.foota) v(xcol.xwld0.footb)
 + v(xcol.xwld0.in_b) v(xcol.xwld0.outfoot)
-tran 100p $&stop_cs 0 100p uic
+tran 100p $&stop_cs 0 1n uic
 
 let wl_half = 0.5 * vpp_cs
 let last = t_first + 4 * span

@@ -21,7 +21,7 @@ energy per column access from every column supply
 .control
 set num_threads=1
 save v(vdd) v(vpp) v(vblp_s) i(vdd) i(vpp) i(vblps)
-tran 100p $&stop_cs 0 100p uic
+tran 100p $&stop_cs 0 1n uic
 
 let core_power = -v(vdd) * i(vdd)
 let wordline_power = -v(vpp) * i(vpp)

@@ -34,8 +34,9 @@ vrst    rst_a   0  pwl(0 0 6n 0 {6n+t_edge} {vdd})
 * ngspice can take back a step that the co-simulated sequencer has already run
 * past, which Icarus stops on as a time reversal. A breakpoint 20 ps after each
 * clock event keeps that step shorter than the sequencer's 50 ps output delay.
-vbreak1 cosim_bp cosim_m pulse(0 1 {t_half+t_edge/2+30p} 1p 1p {t_half/2} {t_half} {2*n_before})
-vbreak2 cosim_m  0       pulse(0 1 {t_read-4*t_half+t_edge/2+30p} 1p 1p {t_half/2} {t_half} 2e6)
+* Triangles, as in clock.inc, so that no corner lies 1 ps from another.
+vbreak1 cosim_bp cosim_m pulse(0 1 {t_half+t_edge/2+30p} {t_half/2} {t_half/2} 0 {t_half} {2*n_before})
+vbreak2 cosim_m  0       pulse(0 1 {t_read-4*t_half+t_edge/2+30p} {t_half/2} {t_half/2} 0 {t_half} 2e6)
 rbreak  cosim_bp 0 1meg
 
 * writes of row 0 (a 1) and row 1 (a 0), then reads of row 0 and row 1
@@ -68,7 +69,7 @@ vdin    din_s   0  pwl(0 {vdd} {t_start+t_access} {vdd} {t_start+t_access+t_edge
 * ---------------------------------------------------------------------------
 .control
 set num_threads=1
-save v(xcol.bl) v(xcol.blb) v(io) v(iob)
+save v(xcol.bl) v(xcol.blb)
 tran 100p $&stop_cs 0 1n uic
 
 * bitline split at the sense tick, in the direction of the stored data
