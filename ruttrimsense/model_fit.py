@@ -634,9 +634,19 @@ def linked_root_paths(text, folder, root=ROOT):
     return _ROOT_PATH.sub(link, text)
 
 
+_READS = re.compile(r"^\.param\s+reads\s*=\s*\d+\s*$", re.IGNORECASE | re.MULTILINE)
+
+
 def column_sense_deck(header, netlist, folder, root=ROOT):
-    """benches/sense.sp with the corner's header and the leaf netlist in place of its includes."""
+    """benches/sense.sp with the corner's header and the leaf netlist in place of its includes.
+
+    The deck stops after its first two reads, the 1 and the 0 at 90 % of
+    their rails, which are the ones compared with the model.
+    """
     body = linked_root_paths(expanded_deck("benches/sense.sp", root), folder, root)
+    body, count = _READS.subn(".param reads = 2", body)
+    if count != 1:
+        raise MeasurementError(f"{count} '.param reads' lines in benches/sense.sp, one expected")
     title, _, rest = body.partition("\n")
     return "\n".join([title, f".include {header}", f".include {netlist}", rest])
 

@@ -3,6 +3,7 @@
 # ---------------------------------------------------------------------------
 
 import math
+import re
 
 import pytest
 
@@ -330,3 +331,14 @@ def test_column_deck_keeps_the_leaf_cells_out(tmp_path):
     assert deck.splitlines()[1:3] == [".include HEADER.spice", ".include NETLIST.spice"]
     assert ".include cells/sense_core.sp" not in deck.replace("* .include cells/sense_core.sp", "")
     assert "$ROOT" not in deck
+
+
+def test_column_deck_stops_after_the_two_compared_reads(tmp_path):
+    deck = model_fit.column_sense_deck("HEADER.spice", "NETLIST.spice", tmp_path)
+    assert re.findall(r"^\.param\s+reads\s*=.*$", deck, re.MULTILINE) == [".param reads = 2"]
+    root = tmp_path / "root"
+    (root / "benches").mkdir(parents=True)
+    (root / "benches" / "sense.sp").write_text("sense bench without a read count\n.end\n")
+    with pytest.raises(MeasurementError):
+        model_fit.column_sense_deck("HEADER.spice", "NETLIST.spice", tmp_path, root)
+
