@@ -19,14 +19,26 @@ from ruttrimsense import phases
 # ---------------------------------------------------------------------------
 # search settings
 # ---------------------------------------------------------------------------
-SEARCH_LOW_MV = -40.0
-SEARCH_HIGH_MV = 40.0
-SEARCH_TRIALS = 9
 CALIBRATION_V = 0.02          # injection source swing for the small-signal trials
 PREVIOUS_V = 0.6              # injection source swing of the latching first read
 ACCESSES = 2
 EDGE_NS = 0.1
 CONTROL_OHMS = 200
+
+# The search starts about the share of the stored trip difference that trim
+# leaves (slopes of 0.09 to 0.23 of offset after against before, 30 samples a
+# corner). The half width covers what trim cannot see, the latch and the drawn
+# core's systematic offset, which lay within -1.4 to 9.0 mV of that start
+# over those 150 samples.
+SEARCH_RESOLUTION_MV = 80.0 / 2 ** 9
+BRACKET_SHARE = 0.2
+BRACKET_HALF_MV = 20.0
+SEARCH_TRIALS = math.ceil(math.log2(2 * BRACKET_HALF_MV / SEARCH_RESOLUTION_MV))
+
+# A print step alone would also cap the time step, since ngspice takes the
+# smaller of it and a fiftieth of the run, so the control edges set the cap.
+PRINT_STEP_NS = 0.02
+MAX_STEP_NS = EDGE_NS
 
 # inner nets of the drawn core, as its extraction names them
 TRUE_IN, TRUE_OUT = "xcore.xsa_xt", "xcore.xsa_yt"
@@ -165,10 +177,20 @@ def measure_lines(label, full=True):
     return lines
 
 
+def tran_line(stop_ns):
+    return f"tran {PRINT_STEP_NS * 1e3:g}p {stop_ns:.4f}n 0 {MAX_STEP_NS * 1e3:g}p"
+
+
+def search_bracket_mv(stored_mv):
+    """Bisection range about the share of the stored trip difference that trim leaves."""
+    center = BRACKET_SHARE * stored_mv
+    return center - BRACKET_HALF_MV, center + BRACKET_HALF_MV
+
+
 def control_text():
     stop_full = ACCESSES * access_ns()
     stop_store = probe_times_ns()["store"] + 0.1
-    tran_full = f"tran 20p {stop_full:.4f}n"
+    tran_full = tran_line(stop_full)
     lines = [
         ".control",
         "set num_threads=1",
@@ -182,6 +204,8 @@ def control_text():
         *measure_lines("up"),
         "let split_up = (bl_sense - blb_sense) - (bl_before - blb_before)",
         'set split_up = "$&split_up"',
+        "let stored = (xts - xcs) * 1000",
+        'set stored = "$&stored"',
         "destroy all",
         f"alterparam step = {-CALIBRATION_V}",
         "reset",
@@ -195,7 +219,7 @@ def control_text():
         f"alterparam previous = {PREVIOUS_V}",
         "alterparam step = 0",
         "reset",
-        f"tran 20p {stop_store:.4f}n",
+        tran_line(stop_store),
         *measure_lines("history", full=False),
         "destroy all",
         "",
@@ -204,8 +228,11 @@ def control_text():
         f"let ratio = ($split_up - $split_down) / {2 * CALIBRATION_V}",
         'set ratio = "$&ratio"',
         'echo "RATIO $ratio"',
-        f"set low = {SEARCH_LOW_MV}",
-        f"set high = {SEARCH_HIGH_MV}",
+        f"let low = {BRACKET_SHARE} * ($stored) - {BRACKET_HALF_MV}",
+        'set low = "$&low"',
+        f"let high = {BRACKET_SHARE} * ($stored) + {BRACKET_HALF_MV}",
+        'set high = "$&high"',
+        'echo "TRIAL bracket low=$low high=$high"',
         f"repeat {SEARCH_TRIALS}",
         "  let middle = ($low + $high) / 2",
         '  set middle = "$&middle"',
@@ -282,7 +309,7 @@ def bisect(reads_one, low, high, count):
     return (low + high) / 2
 
 
-def replay_search(search_trials, low=SEARCH_LOW_MV, high=SEARCH_HIGH_MV, count=SEARCH_TRIALS):
+def replay_search(search_trials, low, high, count=SEARCH_TRIALS):
     """Threshold from the logged search trials, checking that they follow the bisection."""
     if len(search_trials) != count:
         raise MeasurementError(f"{len(search_trials)} search trials logged, {count} expected")
@@ -311,10 +338,10 @@ def figures(text):
     """Figures of one sample from the ngspice log."""
     trials = parse_trials(text)
     by_label = {" ".join(label): values for label, values in trials}
-    for needed in ("up", "down", "history"):
+    for needed in ("up", "down", "history", "bracket"):
         if needed not in by_label:
             raise MeasurementError(f"trial '{needed}' missing from the log")
-    up, down, history = by_label["up"], by_label["down"], by_label["history"]
+    up, down, history, bracket = (by_label[name] for name in ("up", "down", "history", "bracket"))
 
     for values in (down, history, *(v for l, v in trials if l[0] == "search")):
         for name in ("xt0", "xc0"):
@@ -332,14 +359,31 @@ def figures(text):
         if label[0] == "search":
             search.append((float(label[1]), values["bl_end"], values["blb_end"]))
 
+    # the deck's bracket must be the one that the logged trip points give,
+    # to the six digits that ngspice logs
+    stored_mv = trip_difference_mv(up["xts"], up["xcs"])
+    low, high = search_bracket_mv(stored_mv)
+    if abs(bracket["low"] - low) > 0.01 or abs(bracket["high"] - high) > 0.01:
+        raise MeasurementError(f"search bracket {bracket['low']} to {bracket['high']} mV, "
+                               f"the stored trip points give {low:.4f} to {high:.4f} mV")
+
     return {
-        "offset_after_mv": replay_search(search),
-        "offset_before_mv": trip_difference_mv(up["xts"], up["xcs"]),
+        "offset_after_mv": replay_search(search, bracket["low"], bracket["high"]),
+        "offset_before_mv": stored_mv,
         "k": input_swing / bitline_swing,
         "gain": -output_swing / input_swing,
         "trip_diff_mv": trip_difference_mv(up["xt0"], up["xc0"]),
         "history_mv": trip_difference_mv(history["xts"], history["xcs"]) - trip_difference_mv(up["xts"], up["xcs"]),
     }
+
+
+# ---------------------------------------------------------------------------
+# mismatch in the models
+# ---------------------------------------------------------------------------
+MISMATCH_SECTION = re.compile(r"^\.lib\s+\S+\s+\w+_mismatch\s*$", re.IGNORECASE | re.MULTILINE)
+def has_mismatch(header_text):
+    """Whether a model header loads any of the kit's mismatch sections."""
+    return bool(MISMATCH_SECTION.search(header_text))
 
 
 # ---------------------------------------------------------------------------
@@ -367,10 +411,20 @@ def environment():
 
 def main():
     settings = environment()
-    deck = deck_text(settings["SIGNOFF_HEADER"], settings["SIGNOFF_NETLIST"])
+    header_path = pathlib.Path(settings["SIGNOFF_HEADER"])
+    if not header_path.is_file():
+        raise MeasurementError(f"model header {header_path} not found")
+    mismatch = has_mismatch(header_path.read_text())
+    deck = deck_text(header_path, settings["SIGNOFF_NETLIST"])
     log = run_ngspice(deck, settings["SIGNOFF_DIR"], "offset")
-    for name, value in figures(log).items():
+
+    results = figures(log)
+    for name, value in results.items():
         print(f"{name} = {value:.4f}")
+    # printed only where no mismatch section is loaded, so that the nominal
+    # row can never take a mismatch sample's figure
+    if not mismatch:
+        print(f"offset_nominal_mv = {results['offset_after_mv']:.4f}")
 
 
 # ---------------------------------------------------------------------------
@@ -406,7 +460,7 @@ def read_control_text(step_mv):
     """Calibration trials, then one read of the given bitline step after a latched 0."""
     text = control_text()
     head = text[:text.index("* trim entered after a latched 1")]
-    tran_full = f"tran 20p {ACCESSES * access_ns():.4f}n"
+    tran_full = tran_line(ACCESSES * access_ns())
     return head + "\n".join([
         f"alterparam previous = {-PREVIOUS_V}",
         f"let amplitude = {step_mv / 1000} / (($split_up - $split_down) / {2 * CALIBRATION_V})",

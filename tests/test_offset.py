@@ -2,6 +2,7 @@
 # test_offset.py      offset bench measurement code
 # ---------------------------------------------------------------------------
 
+import pathlib
 import re
 import subprocess
 import sys
@@ -36,13 +37,15 @@ def synthetic_log(threshold_mv=3.0, true_trip=0.510, complement_trip=0.500, hist
     lines.append(trial_line("history", xt0=true_trip, xc0=complement_trip,
                             xts=true_trip + history_shift, xcs=complement_trip))
     lines.append(f"RATIO {ratio}")
+    low, high = offset.search_bracket_mv((true_trip - complement_trip) * 1e3)
+    lines.append(trial_line("bracket", low=f"{low:.6g}", high=f"{high:.6g}"))
 
     def reads_one(step):
         one = step > threshold_mv
-        lines.append(trial_line(f"search {step:g}", **trips, bl_end=VDD if one else 0.0, blb_end=0.0 if one else VDD))
+        lines.append(trial_line(f"search {step:.6g}", **trips, bl_end=VDD if one else 0.0, blb_end=0.0 if one else VDD))
         return one
 
-    offset.bisect(reads_one, offset.SEARCH_LOW_MV, offset.SEARCH_HIGH_MV, offset.SEARCH_TRIALS)
+    offset.bisect(reads_one, float(f"{low:.6g}"), float(f"{high:.6g}"), offset.SEARCH_TRIALS)
     return "\n".join(lines) + "\n"
 
 
@@ -77,9 +80,55 @@ def test_figures_from_a_synthetic_log():
 
 
 def test_steps_logged_to_six_digits_replay():
-    # 31.40625 mV is logged as 31.4062
-    figures = offset.figures(synthetic_log(threshold_mv=31.4, k=0.6, gain=25.0))
-    assert figures["offset_after_mv"] == pytest.approx(31.4, abs=0.2)
+    # a bracket of -18.0 to 22.0 mV has steps such as 21.53125 mV, logged as 21.5312
+    figures = offset.figures(synthetic_log(threshold_mv=21.6, k=0.6, gain=25.0))
+    assert figures["offset_after_mv"] == pytest.approx(21.6, abs=0.2)
+
+
+def search_steps(log):
+    return [float(line.split()[2]) for line in log.splitlines() if line.startswith("TRIAL search")]
+
+
+@pytest.mark.parametrize("stored_mv", [10.0, -10.0])
+def test_search_starts_from_the_stored_trip_points(stored_mv):
+    log = synthetic_log(threshold_mv=0.4 * stored_mv, true_trip=0.5 + stored_mv / 1e3, complement_trip=0.5)
+    low, high = offset.search_bracket_mv(stored_mv)
+    assert (low + high) / 2 == pytest.approx(offset.BRACKET_SHARE * stored_mv)
+    assert search_steps(log)[0] == pytest.approx(offset.BRACKET_SHARE * stored_mv, abs=1e-4)
+    assert offset.figures(log)["offset_after_mv"] == pytest.approx(0.4 * stored_mv, abs=0.2)
+
+
+def test_bracket_keeps_the_resolution_in_fewer_trials():
+    width = 2 * offset.BRACKET_HALF_MV
+    assert offset.SEARCH_TRIALS < 9
+    assert width / 2 ** offset.SEARCH_TRIALS <= 80.0 / 2 ** 9
+    steps = search_steps(synthetic_log(threshold_mv=1.0))
+    assert len(steps) == offset.SEARCH_TRIALS
+    assert abs(steps[-1] - steps[-2]) == pytest.approx(width / 2 ** offset.SEARCH_TRIALS, rel=1e-3)
+
+
+@pytest.mark.parametrize("outside", [1.0, -1.0])
+def test_flip_just_outside_the_bracket_fails(outside):
+    # stored 10 mV gives a bracket of -18 to 22 mV
+    low, high = offset.search_bracket_mv(10.0)
+    threshold = high + outside if outside > 0 else low + outside
+    with pytest.raises(offset.MeasurementError):
+        offset.figures(synthetic_log(threshold_mv=threshold, true_trip=0.510, complement_trip=0.500))
+
+
+def test_bracket_that_the_trip_points_do_not_give_fails():
+    log = synthetic_log(threshold_mv=3.0)
+    line = next(line for line in log.splitlines() if line.startswith("TRIAL bracket"))
+    shifted = re.sub(r"low=(\S+) high=(\S+)",
+                     lambda match: f"low={float(match[1]) - 5} high={float(match[2]) - 5}", line)
+    with pytest.raises(offset.MeasurementError):
+        offset.figures(log.replace(line, shifted))
+
+
+def test_missing_bracket_fails():
+    log = "\n".join(line for line in synthetic_log().splitlines() if not line.startswith("TRIAL bracket"))
+    with pytest.raises(offset.MeasurementError):
+        offset.figures(log)
 
 
 def test_history_sign_follows_the_previous_read():
@@ -167,3 +216,50 @@ def test_trip_mismatch_sign_follows_the_read_side():
     up = trial_line("up", xt0=0.5, xc0=0.5)
     assert offset.read_figures(up + "\n" + read, VDD)["trip_mismatch_mv"] == pytest.approx(-20.0)
     assert offset.read_figures(up + "\n" + read, VDD, cell_on_complement=True)["trip_mismatch_mv"] == pytest.approx(20.0)
+
+
+# ---------------------------------------------------------------------------
+# mismatch in the header
+# ---------------------------------------------------------------------------
+CASES = pathlib.Path(__file__).parent / "cases"
+
+
+def test_header_mismatch_is_seen():
+    assert offset.has_mismatch(".lib /kit/cornerMOSlv.lib mos_ss_mismatch\n.temp -40\n")
+    assert offset.has_mismatch(".lib /kit/cornerMOSlv.lib mos_ss\n.lib /kit/cornerCAP.lib cap_wcs_mismatch\n")
+    assert not offset.has_mismatch(".lib /kit/cornerMOSlv.lib mos_ss\n.lib /kit/cornerCAP.lib cap_wcs\n.option seed=1\n")
+
+
+# ---------------------------------------------------------------------------
+# nominal figure
+# ---------------------------------------------------------------------------
+def run_main(tmp_path, monkeypatch, capsys, header_text):
+    header = tmp_path / "header.spice"
+    header.write_text(header_text)
+    monkeypatch.setenv("SIGNOFF_HEADER", str(header))
+    monkeypatch.setenv("SIGNOFF_NETLIST", str(CASES / "core_flat.spice"))
+    monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
+    monkeypatch.setenv("SIGNOFF_VDD", "1.2")
+    monkeypatch.setattr(offset, "run_ngspice", lambda deck, folder, name: synthetic_log(threshold_mv=0.7))
+    offset.main()
+    return capsys.readouterr().out
+
+
+def test_nominal_offset_printed_without_mismatch(tmp_path, monkeypatch, capsys):
+    out = run_main(tmp_path, monkeypatch, capsys, ".lib /kit/cornerMOSlv.lib mos_tt\n.option seed=1\n")
+    nominal = re.search(r"^offset_nominal_mv = (\S+)$", out, re.MULTILINE)
+    assert nominal and float(nominal[1]) == pytest.approx(0.7, abs=0.2)
+
+
+def test_nominal_offset_never_printed_with_mismatch(tmp_path, monkeypatch, capsys):
+    out = run_main(tmp_path, monkeypatch, capsys, ".lib /kit/cornerMOSlv.lib mos_tt_mismatch\n.option seed=4\n")
+    assert "offset_after_mv" in out and "offset_nominal_mv" not in out
+
+
+def test_missing_header_fails(tmp_path, monkeypatch):
+    monkeypatch.setenv("SIGNOFF_HEADER", str(tmp_path / "absent.spice"))
+    monkeypatch.setenv("SIGNOFF_NETLIST", str(CASES / "core_flat.spice"))
+    monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
+    monkeypatch.setenv("SIGNOFF_VDD", "1.2")
+    with pytest.raises(offset.MeasurementError):
+        offset.main()
