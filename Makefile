@@ -9,7 +9,7 @@ YOSYS    ?= yosys
 MAGIC    ?= magic
 
 .PHONY: all deps budget test signoff crossings phases rtl test-rtl logic-figures synth-rtl model-rtl \
-        flow layout model-params ber plots
+        flow layout model-params ber plots latch-share
 
 TOOLS    := ngspice iverilog vvp yosys magic signoff patch
 
@@ -185,6 +185,20 @@ model-params: rtl
 ber: $(RTL_BUILD)/model_ber_tb.vvp
 	$(PYTHON) -m ruttrimsense.ber --binary $(RTL_BUILD)/model_ber_tb.vvp --params model/params \
 	    --accesses $(BER_ACCESSES) --result model/ber_results.md
+
+# ---------------------------------------------------------------------------
+# restore latch's share of the offset
+# ---------------------------------------------------------------------------
+# Run by hand, never in CI. The offset bench at ss_cold, 30 samples each with
+# the kit's mismatch on every device, on the restore latch's devices alone and
+# on every device but the latch's (mm_ok=0 on the others); the table is in
+# build/latch_share/spec/table.md.
+LATCH_SHARE_JOBS ?= 2
+LATCH_SHARE_OUT  := build/latch_share
+
+latch-share: layout
+	signoff sim benches/latch_share.toml offset_all offset_latch offset_others \
+	    -j $(LATCH_SHARE_JOBS) --out $(LATCH_SHARE_OUT)
 
 # ---------------------------------------------------------------------------
 # datasheet plots

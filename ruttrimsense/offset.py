@@ -8,6 +8,7 @@ the rails latched by the first. Offsets are in mV of BL - BLB, and a
 positive offset_after_mv is the step a stored 1 needs to read as 1.
 """
 
+import argparse
 import math
 import os
 import pathlib
@@ -254,8 +255,9 @@ def control_text():
     return "\n".join(lines) + "\n"
 
 
-def deck_text(header, netlist):
-    return circuit_text(header, netlist) + control_text()
+def deck_text(header, netlist, part="all"):
+    circuit, _ = part_mismatch(circuit_text(header, netlist), part)
+    return circuit + control_text()
 
 
 # ---------------------------------------------------------------------------
@@ -378,12 +380,67 @@ def figures(text):
 
 
 # ---------------------------------------------------------------------------
-# mismatch in the models
+# mismatch of a part of the core
 # ---------------------------------------------------------------------------
 MISMATCH_SECTION = re.compile(r"^\.lib\s+\S+\s+\w+_mismatch\s*$", re.IGNORECASE | re.MULTILINE)
+MISMATCH_PARTS = ("all", "latch", "others")
+KIT_DEVICES = {"sg13_lv_nmos", "sg13_lv_pmos", "sg13_hv_nmos", "sg13_hv_pmos", "cap_cmim"}
+# the restore latch's own sink and source, as the extraction names them
+LATCH_NETS = {"xlat_sink", "xlat_source"}
+LATCH_CELL = "restore_latch"
+
+
 def has_mismatch(header_text):
     """Whether a model header loads any of the kit's mismatch sections."""
     return bool(MISMATCH_SECTION.search(header_text))
+
+
+def part_mismatch(text, part):
+    """SPICE text with the kit's mismatch switched off (mm_ok=0) outside one part.
+
+    part "latch" keeps it on the restore latch's devices alone, "others" on
+    every device but the latch's, "all" leaves the text as it is. Returns the
+    text and the number of latch (True) and other (False) devices. A latch
+    device is one inside the restore_latch subcircuit (schematic) or one with
+    a terminal on the latch's sink or source net (extracted, flat).
+    """
+    if part not in MISMATCH_PARTS:
+        raise MeasurementError(f"unknown mismatch part {part!r}")
+    lines = text.splitlines()
+    subcircuit = None
+    counts = {True: 0, False: 0}
+    for index, line in enumerate(lines):
+        words = line.split()
+        if not words:
+            continue
+        keyword = words[0].lower()
+        if keyword == ".subckt":
+            subcircuit = words[1].lower()
+            continue
+        if keyword.startswith(".ends"):
+            subcircuit = None
+            continue
+        models = [word for word in words[1:] if "=" not in word]
+        if not keyword.startswith("x") or not models or models[-1].lower() not in KIT_DEVICES:
+            continue
+        nodes = {word.lower() for word in models[:-1]}
+        latch = subcircuit == LATCH_CELL or bool(nodes & LATCH_NETS)
+        counts[latch] += 1
+        if part != "all" and latch != (part == "latch"):
+            if re.search(r"\bmm_ok\s*=", line, re.IGNORECASE):
+                raise MeasurementError(f"device already sets mm_ok: {line}")
+            lines[index] = line.rstrip() + " mm_ok=0"
+    return "\n".join(lines) + "\n", counts
+
+
+def isolated_netlist(netlist_path, part, folder):
+    """The core's netlist, written to folder, with mismatch on one part only."""
+    text, counts = part_mismatch(pathlib.Path(netlist_path).read_text(), part)
+    if counts[True] < 4 or counts[False] < 4:
+        raise MeasurementError(f"{counts[True]} latch and {counts[False]} other devices found in the netlist")
+    path = pathlib.Path(folder) / f"netlist_{part}_mismatch.spice"
+    path.write_text(text)
+    return path
 
 
 # ---------------------------------------------------------------------------
@@ -409,14 +466,25 @@ def environment():
     return {name: os.environ[name] for name in names}
 
 
-def main():
+def main(arguments=None):
+    parser = argparse.ArgumentParser(description="sense-core offset of one mismatch sample")
+    parser.add_argument("--mismatch", choices=MISMATCH_PARTS, default="all",
+                        help="devices that keep the kit's mismatch (default all)")
+    options = parser.parse_args(arguments)
     settings = environment()
+    folder = settings["SIGNOFF_DIR"]
     header_path = pathlib.Path(settings["SIGNOFF_HEADER"])
     if not header_path.is_file():
         raise MeasurementError(f"model header {header_path} not found")
     mismatch = has_mismatch(header_path.read_text())
-    deck = deck_text(header_path, settings["SIGNOFF_NETLIST"])
-    log = run_ngspice(deck, settings["SIGNOFF_DIR"], "offset")
+
+    netlist = settings["SIGNOFF_NETLIST"]
+    if options.mismatch != "all":
+        if not mismatch:
+            raise MeasurementError(f"mismatch on the {options.mismatch} part asked for, but the header has none")
+        netlist = isolated_netlist(netlist, options.mismatch, folder)
+    deck = deck_text(header_path, netlist, options.mismatch)
+    log = run_ngspice(deck, folder, "offset")
 
     results = figures(log)
     for name, value in results.items():

@@ -219,9 +219,13 @@ def test_trip_mismatch_sign_follows_the_read_side():
 
 
 # ---------------------------------------------------------------------------
-# mismatch in the header
+# mismatch on one part
 # ---------------------------------------------------------------------------
 CASES = pathlib.Path(__file__).parent / "cases"
+
+
+def switched_off(text):
+    return {line.split()[0] for line in text.splitlines() if line.endswith(" mm_ok=0")}
 
 
 def test_header_mismatch_is_seen():
@@ -230,10 +234,56 @@ def test_header_mismatch_is_seen():
     assert not offset.has_mismatch(".lib /kit/cornerMOSlv.lib mos_ss\n.lib /kit/cornerCAP.lib cap_wcs\n.option seed=1\n")
 
 
+def test_flat_netlist_keeps_mismatch_on_the_latch_alone():
+    text, counts = offset.part_mismatch((CASES / "core_flat.spice").read_text(), "latch")
+    assert counts == {True: 6, False: 6}
+    assert switched_off(text) == {"X1", "X8", "X11", "X22", "X26", "X27"}
+
+
+def test_flat_netlist_keeps_mismatch_on_all_but_the_latch():
+    text, counts = offset.part_mismatch((CASES / "core_flat.spice").read_text(), "others")
+    assert switched_off(text) == {"X0", "X4", "X7", "X10", "X12", "X17"}
+    assert "C0 bl vss 12.5f\n" in text
+
+
+def test_schematic_netlist_splits_by_subcircuit():
+    source = (CASES / "core_schematic.spice").read_text()
+    latch, counts = offset.part_mismatch(source, "latch")
+    assert counts == {True: 6, False: 5}
+    assert switched_off(latch) == {"xcc", "xmp", "xmn", "xtn", "xset"}
+    others, _ = offset.part_mismatch(source, "others")
+    assert switched_off(others) == {"xn", "xnb", "xp", "xpb", "xfoot", "xhead"}
+
+
+def test_all_leaves_the_netlist_as_it_is():
+    source = (CASES / "core_flat.spice").read_text()
+    text, counts = offset.part_mismatch(source, "all")
+    assert text == source and counts == {True: 6, False: 6}
+
+
+def test_bench_capacitors_lose_mismatch_with_the_latch_part():
+    deck = offset.deck_text("header.spice", "netlist.spice", "latch")
+    assert switched_off(deck) == {"xcbl", "xcblb", "xcinj", "xcinjb"}
+    assert not switched_off(offset.deck_text("header.spice", "netlist.spice", "others"))
+
+
+def test_netlist_without_a_latch_fails(tmp_path):
+    netlist = tmp_path / "core.spice"
+    netlist.write_text("\n".join(line for line in (CASES / "core_flat.spice").read_text().splitlines()
+                                 if "xlat_" not in line) + "\n")
+    with pytest.raises(offset.MeasurementError):
+        offset.isolated_netlist(netlist, "latch", tmp_path)
+
+
+def test_unknown_part_fails():
+    with pytest.raises(offset.MeasurementError):
+        offset.part_mismatch((CASES / "core_flat.spice").read_text(), "pair")
+
+
 # ---------------------------------------------------------------------------
 # nominal figure
 # ---------------------------------------------------------------------------
-def run_main(tmp_path, monkeypatch, capsys, header_text):
+def run_main(tmp_path, monkeypatch, capsys, header_text, arguments=()):
     header = tmp_path / "header.spice"
     header.write_text(header_text)
     monkeypatch.setenv("SIGNOFF_HEADER", str(header))
@@ -241,7 +291,7 @@ def run_main(tmp_path, monkeypatch, capsys, header_text):
     monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
     monkeypatch.setenv("SIGNOFF_VDD", "1.2")
     monkeypatch.setattr(offset, "run_ngspice", lambda deck, folder, name: synthetic_log(threshold_mv=0.7))
-    offset.main()
+    offset.main(list(arguments))
     return capsys.readouterr().out
 
 
@@ -256,10 +306,15 @@ def test_nominal_offset_never_printed_with_mismatch(tmp_path, monkeypatch, capsy
     assert "offset_after_mv" in out and "offset_nominal_mv" not in out
 
 
+def test_latch_part_without_mismatch_fails(tmp_path, monkeypatch, capsys):
+    with pytest.raises(offset.MeasurementError):
+        run_main(tmp_path, monkeypatch, capsys, ".lib /kit/cornerMOSlv.lib mos_tt\n", ["--mismatch", "latch"])
+
+
 def test_missing_header_fails(tmp_path, monkeypatch):
     monkeypatch.setenv("SIGNOFF_HEADER", str(tmp_path / "absent.spice"))
     monkeypatch.setenv("SIGNOFF_NETLIST", str(CASES / "core_flat.spice"))
     monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
     monkeypatch.setenv("SIGNOFF_VDD", "1.2")
     with pytest.raises(offset.MeasurementError):
-        offset.main()
+        offset.main([])
