@@ -8,6 +8,7 @@ the rails latched by the first. Offsets are in mV of BL - BLB, and a
 positive offset_after_mv is the step a stored 1 needs to read as 1.
 """
 
+import argparse
 import math
 import os
 import pathlib
@@ -19,14 +20,26 @@ from ruttrimsense import phases
 # ---------------------------------------------------------------------------
 # search settings
 # ---------------------------------------------------------------------------
-SEARCH_LOW_MV = -40.0
-SEARCH_HIGH_MV = 40.0
-SEARCH_TRIALS = 9
 CALIBRATION_V = 0.02          # injection source swing for the small-signal trials
 PREVIOUS_V = 0.6              # injection source swing of the latching first read
 ACCESSES = 2
 EDGE_NS = 0.1
 CONTROL_OHMS = 200
+
+# The search starts about the share of the stored trip difference that trim
+# leaves (slopes of 0.09 to 0.23 of offset after against before, 30 samples a
+# corner). The half width covers what trim cannot see, the latch and the drawn
+# core's systematic offset, which lay within -1.4 to 9.0 mV of that start
+# over those 150 samples.
+SEARCH_RESOLUTION_MV = 80.0 / 2 ** 9
+BRACKET_SHARE = 0.2
+BRACKET_HALF_MV = 20.0
+SEARCH_TRIALS = math.ceil(math.log2(2 * BRACKET_HALF_MV / SEARCH_RESOLUTION_MV))
+
+# A print step alone would also cap the time step, since ngspice takes the
+# smaller of it and a fiftieth of the run, so the control edges set the cap.
+PRINT_STEP_NS = 0.02
+MAX_STEP_NS = EDGE_NS
 
 # inner nets of the drawn core, as its extraction names them
 TRUE_IN, TRUE_OUT = "xcore.xsa_xt", "xcore.xsa_yt"
@@ -165,10 +178,20 @@ def measure_lines(label, full=True):
     return lines
 
 
+def tran_line(stop_ns):
+    return f"tran {PRINT_STEP_NS * 1e3:g}p {stop_ns:.4f}n 0 {MAX_STEP_NS * 1e3:g}p"
+
+
+def search_bracket_mv(stored_mv):
+    """Bisection range about the share of the stored trip difference that trim leaves."""
+    center = BRACKET_SHARE * stored_mv
+    return center - BRACKET_HALF_MV, center + BRACKET_HALF_MV
+
+
 def control_text():
     stop_full = ACCESSES * access_ns()
     stop_store = probe_times_ns()["store"] + 0.1
-    tran_full = f"tran 20p {stop_full:.4f}n"
+    tran_full = tran_line(stop_full)
     lines = [
         ".control",
         "set num_threads=1",
@@ -182,6 +205,8 @@ def control_text():
         *measure_lines("up"),
         "let split_up = (bl_sense - blb_sense) - (bl_before - blb_before)",
         'set split_up = "$&split_up"',
+        "let stored = (xts - xcs) * 1000",
+        'set stored = "$&stored"',
         "destroy all",
         f"alterparam step = {-CALIBRATION_V}",
         "reset",
@@ -195,7 +220,7 @@ def control_text():
         f"alterparam previous = {PREVIOUS_V}",
         "alterparam step = 0",
         "reset",
-        f"tran 20p {stop_store:.4f}n",
+        tran_line(stop_store),
         *measure_lines("history", full=False),
         "destroy all",
         "",
@@ -204,8 +229,11 @@ def control_text():
         f"let ratio = ($split_up - $split_down) / {2 * CALIBRATION_V}",
         'set ratio = "$&ratio"',
         'echo "RATIO $ratio"',
-        f"set low = {SEARCH_LOW_MV}",
-        f"set high = {SEARCH_HIGH_MV}",
+        f"let low = {BRACKET_SHARE} * ($stored) - {BRACKET_HALF_MV}",
+        'set low = "$&low"',
+        f"let high = {BRACKET_SHARE} * ($stored) + {BRACKET_HALF_MV}",
+        'set high = "$&high"',
+        'echo "TRIAL bracket low=$low high=$high"',
         f"repeat {SEARCH_TRIALS}",
         "  let middle = ($low + $high) / 2",
         '  set middle = "$&middle"',
@@ -227,8 +255,9 @@ def control_text():
     return "\n".join(lines) + "\n"
 
 
-def deck_text(header, netlist):
-    return circuit_text(header, netlist) + control_text()
+def deck_text(header, netlist, part="all"):
+    circuit, _ = part_mismatch(circuit_text(header, netlist), part)
+    return circuit + control_text()
 
 
 # ---------------------------------------------------------------------------
@@ -282,7 +311,7 @@ def bisect(reads_one, low, high, count):
     return (low + high) / 2
 
 
-def replay_search(search_trials, low=SEARCH_LOW_MV, high=SEARCH_HIGH_MV, count=SEARCH_TRIALS):
+def replay_search(search_trials, low, high, count=SEARCH_TRIALS):
     """Threshold from the logged search trials, checking that they follow the bisection."""
     if len(search_trials) != count:
         raise MeasurementError(f"{len(search_trials)} search trials logged, {count} expected")
@@ -311,10 +340,10 @@ def figures(text):
     """Figures of one sample from the ngspice log."""
     trials = parse_trials(text)
     by_label = {" ".join(label): values for label, values in trials}
-    for needed in ("up", "down", "history"):
+    for needed in ("up", "down", "history", "bracket"):
         if needed not in by_label:
             raise MeasurementError(f"trial '{needed}' missing from the log")
-    up, down, history = by_label["up"], by_label["down"], by_label["history"]
+    up, down, history, bracket = (by_label[name] for name in ("up", "down", "history", "bracket"))
 
     for values in (down, history, *(v for l, v in trials if l[0] == "search")):
         for name in ("xt0", "xc0"):
@@ -332,14 +361,86 @@ def figures(text):
         if label[0] == "search":
             search.append((float(label[1]), values["bl_end"], values["blb_end"]))
 
+    # the deck's bracket must be the one that the logged trip points give,
+    # to the six digits that ngspice logs
+    stored_mv = trip_difference_mv(up["xts"], up["xcs"])
+    low, high = search_bracket_mv(stored_mv)
+    if abs(bracket["low"] - low) > 0.01 or abs(bracket["high"] - high) > 0.01:
+        raise MeasurementError(f"search bracket {bracket['low']} to {bracket['high']} mV, "
+                               f"the stored trip points give {low:.4f} to {high:.4f} mV")
+
     return {
-        "offset_after_mv": replay_search(search),
-        "offset_before_mv": trip_difference_mv(up["xts"], up["xcs"]),
+        "offset_after_mv": replay_search(search, bracket["low"], bracket["high"]),
+        "offset_before_mv": stored_mv,
         "k": input_swing / bitline_swing,
         "gain": -output_swing / input_swing,
         "trip_diff_mv": trip_difference_mv(up["xt0"], up["xc0"]),
         "history_mv": trip_difference_mv(history["xts"], history["xcs"]) - trip_difference_mv(up["xts"], up["xcs"]),
     }
+
+
+# ---------------------------------------------------------------------------
+# mismatch of a part of the core
+# ---------------------------------------------------------------------------
+MISMATCH_SECTION = re.compile(r"^\.lib\s+\S+\s+\w+_mismatch\s*$", re.IGNORECASE | re.MULTILINE)
+MISMATCH_PARTS = ("all", "latch", "others")
+KIT_DEVICES = {"sg13_lv_nmos", "sg13_lv_pmos", "sg13_hv_nmos", "sg13_hv_pmos", "cap_cmim"}
+# the restore latch's own sink and source, as the extraction names them
+LATCH_NETS = {"xlat_sink", "xlat_source"}
+LATCH_CELL = "restore_latch"
+
+
+def has_mismatch(header_text):
+    """Whether a model header loads any of the kit's mismatch sections."""
+    return bool(MISMATCH_SECTION.search(header_text))
+
+
+def part_mismatch(text, part):
+    """SPICE text with the kit's mismatch switched off (mm_ok=0) outside one part.
+
+    part "latch" keeps it on the restore latch's devices alone, "others" on
+    every device but the latch's, "all" leaves the text as it is. Returns the
+    text and the number of latch (True) and other (False) devices. A latch
+    device is one inside the restore_latch subcircuit (schematic) or one with
+    a terminal on the latch's sink or source net (extracted, flat).
+    """
+    if part not in MISMATCH_PARTS:
+        raise MeasurementError(f"unknown mismatch part {part!r}")
+    lines = text.splitlines()
+    subcircuit = None
+    counts = {True: 0, False: 0}
+    for index, line in enumerate(lines):
+        words = line.split()
+        if not words:
+            continue
+        keyword = words[0].lower()
+        if keyword == ".subckt":
+            subcircuit = words[1].lower()
+            continue
+        if keyword.startswith(".ends"):
+            subcircuit = None
+            continue
+        models = [word for word in words[1:] if "=" not in word]
+        if not keyword.startswith("x") or not models or models[-1].lower() not in KIT_DEVICES:
+            continue
+        nodes = {word.lower() for word in models[:-1]}
+        latch = subcircuit == LATCH_CELL or bool(nodes & LATCH_NETS)
+        counts[latch] += 1
+        if part != "all" and latch != (part == "latch"):
+            if re.search(r"\bmm_ok\s*=", line, re.IGNORECASE):
+                raise MeasurementError(f"device already sets mm_ok: {line}")
+            lines[index] = line.rstrip() + " mm_ok=0"
+    return "\n".join(lines) + "\n", counts
+
+
+def isolated_netlist(netlist_path, part, folder):
+    """The core's netlist, written to folder, with mismatch on one part only."""
+    text, counts = part_mismatch(pathlib.Path(netlist_path).read_text(), part)
+    if counts[True] < 4 or counts[False] < 4:
+        raise MeasurementError(f"{counts[True]} latch and {counts[False]} other devices found in the netlist")
+    path = pathlib.Path(folder) / f"netlist_{part}_mismatch.spice"
+    path.write_text(text)
+    return path
 
 
 # ---------------------------------------------------------------------------
@@ -365,12 +466,33 @@ def environment():
     return {name: os.environ[name] for name in names}
 
 
-def main():
+def main(arguments=None):
+    parser = argparse.ArgumentParser(description="sense-core offset of one mismatch sample")
+    parser.add_argument("--mismatch", choices=MISMATCH_PARTS, default="all",
+                        help="devices that keep the kit's mismatch (default all)")
+    options = parser.parse_args(arguments)
     settings = environment()
-    deck = deck_text(settings["SIGNOFF_HEADER"], settings["SIGNOFF_NETLIST"])
-    log = run_ngspice(deck, settings["SIGNOFF_DIR"], "offset")
-    for name, value in figures(log).items():
+    folder = settings["SIGNOFF_DIR"]
+    header_path = pathlib.Path(settings["SIGNOFF_HEADER"])
+    if not header_path.is_file():
+        raise MeasurementError(f"model header {header_path} not found")
+    mismatch = has_mismatch(header_path.read_text())
+
+    netlist = settings["SIGNOFF_NETLIST"]
+    if options.mismatch != "all":
+        if not mismatch:
+            raise MeasurementError(f"mismatch on the {options.mismatch} part asked for, but the header has none")
+        netlist = isolated_netlist(netlist, options.mismatch, folder)
+    deck = deck_text(header_path, netlist, options.mismatch)
+    log = run_ngspice(deck, folder, "offset")
+
+    results = figures(log)
+    for name, value in results.items():
         print(f"{name} = {value:.4f}")
+    # printed only where no mismatch section is loaded, so that the nominal
+    # row can never take a mismatch sample's figure
+    if not mismatch:
+        print(f"offset_nominal_mv = {results['offset_after_mv']:.4f}")
 
 
 # ---------------------------------------------------------------------------
@@ -406,7 +528,7 @@ def read_control_text(step_mv):
     """Calibration trials, then one read of the given bitline step after a latched 0."""
     text = control_text()
     head = text[:text.index("* trim entered after a latched 1")]
-    tran_full = f"tran 20p {ACCESSES * access_ns():.4f}n"
+    tran_full = tran_line(ACCESSES * access_ns())
     return head + "\n".join([
         f"alterparam previous = {-PREVIOUS_V}",
         f"let amplitude = {step_mv / 1000} / (($split_up - $split_down) / {2 * CALIBRATION_V})",
