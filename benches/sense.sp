@@ -15,7 +15,7 @@ sense time from wordline to I/O split, stored 1 and stored 0, at 90 % and at the
 .param t_stop  = {t_start + reads*t_access + 1n}
 
 * rows 2 and 3 hold the levels that leave 60 mV at sense enable at ss_cold
-.param v_least_one  = {0.5*vdd + 0.311}
+.param v_least_one  = {0.5*vdd + 0.302}
 .param v_least_zero = {0.5*vdd - 0.360}
 
 * ---------------------------------------------------------------------------
@@ -43,7 +43,7 @@ vdin    din_s   0  0
 
 * rows 2 and 3 hold a 1 and a 0 that leave the least signal
 .ic v(xcol.xcell2.sn)={v_least_one} v(xcol.xcell3.sn)={v_least_zero}
-.ic v(xcol.xcell2.xstore.1)={v_least_one} v(xcol.xcell3.xstore.1)={v_least_zero}
+.ic v(xcol.xcell2.x0.1)={v_least_one} v(xcol.xcell3.x0.1)={v_least_zero}
 
 .csparam reads_cs = {reads}
 .csparam t_first  = {t_start}
