@@ -2,74 +2,237 @@
 # sense_core.tcl      Magic layout of the sense core
 # ---------------------------------------------------------------------------
 
+set core_width 18.4
+set axis [expr {$core_width / 2.0}]
+
 # ---------------------------------------------------------------------------
-# device sizes (um)
+# device sizes (um), as in the cell files
 # ---------------------------------------------------------------------------
-# Pairs are drawn as two units of half width each (ABBA), so their widths
-# must be multiples of 0.01 um.
 set sizes {
-    eq_short     {16.0   0.13}
-    eq_pre       { 2.0   0.13}
-    eq_dummy     { 9.0   0.13}
-    inv_n        { 0.4   0.3 }
-    inv_p        { 0.8   0.3 }
-    trim_n       { 2.0   0.13}
-    trim_p       { 2.0   0.13}
-    cross_n      { 1.0   0.13}
-    cross_p      { 1.0   0.13}
-    set          { 1.0   0.3 }
-    set_foot     { 2.0   0.13}
-    coupling     { 4.75  4.75}
-    latch_n      { 2.0   0.3 }
-    latch_p      { 3.0   0.3 }
-    latch_foot   { 4.0   0.13}
-    latch_head   { 8.0   0.13}
+    eq_short     16.0   0.13
+    eq_pre        2.0   0.13
+    eq_dummy      9.0   0.13
+    inv_n         0.4   0.3
+    inv_p         0.8   0.3
+    trim_n        2.0   0.13
+    trim_p        2.0   0.13
+    cross_n       1.0   0.13
+    cross_p       1.0   0.13
+    set           1.0   0.3
+    set_foot      2.0   0.13
+    coupling      4.75  4.75
+    latch_n       2.0   0.3
+    latch_p       3.0   0.3
+    latch_foot    4.0   0.13
+    latch_head    8.0   0.13
+}
+set sizes [dict create {*}[concat {*}[lmap {name width length} $sizes {list $name [list $width $length]}]]]
+
+# ---------------------------------------------------------------------------
+# vertical lines, distance from the axis (um)
+# ---------------------------------------------------------------------------
+# BL runs on the left and BLB on the right, top to bottom, with the rails
+# beside them on both sides.
+set verticals {
+    bl      metal4  -8.30  0.30
+    blb     metal4   8.30  0.30
+    vdd     metal4  -7.70  0.30
+    vdd     metal4   7.70  0.30
+    vss     metal4  -8.90  0.30
+    vss     metal4   8.90  0.30
+}
+
+# Each pair net crosses between its channels on a link of its own side,
+# true on the left. The output links pass over the row-end dummies.
+set links {
+    xt      -1.02   {pair_n pair_p}
+    xc       1.02   {pair_n pair_p}
+    yt      -5.10   {control_n inverter_sd control_p}
+    yc       5.10   {control_n inverter_sd control_p}
+}
+
+# coupling capacitor centres and the islands of their top plates
+set cap_x    3.175
+set island_x 1.9
+
+
+# ---------------------------------------------------------------------------
+# floorplan, bottom to top
+# ---------------------------------------------------------------------------
+set stack {
+    eq_sd  eq  latch_gate  latch_p  latch_sd  latch_n  set_sd  set_row
+    control_n  switch_n  pair_n  inverter_n  inverter_sd  inverter_p
+    pair_p  switch_p  control_p
+}
+
+# tracks: net, layer, offset from the channel base, half span or full
+# The n side of the pair is the mirror image of the p side with true and
+# complement swapped, so each pair net meets the same stubs, crossings
+# and neighbours as its complement. Inputs and outputs never share a
+# channel, and a vss or vdd track keeps the outputs from the control lines.
+set channels {
+    eq_sd {
+        vss       metal3  0.00  full
+        vblp      metal3  0.45  full
+        blb       metal3  0.90  8.45
+        bl        metal3  1.35  8.45
+    }
+    latch_gate {
+        eq_b      metal3  0.00  full
+        eq        metal3  0.45  full
+        lat_en_b  metal3  0.90  full
+        blb       metal3  1.35  8.45
+        bl        metal3  1.80  8.45
+    }
+    latch_sd {
+        vdd       metal3  0.00  full
+        source    metal3  0.45  4.35
+        blb       metal3  0.90  8.45
+        bl        metal3  1.35  8.45
+        sink      metal3  1.80  3.35
+        vss       metal3  2.25  full
+        set       metal3  2.70  full
+    }
+    set_sd {
+        lat_en    metal3  0.00  full
+        bl        metal3  0.55  8.45
+        blb       metal3  1.00  8.45
+        foot      metal3  1.45  4.80
+        vss       metal3  1.90  full
+    }
+    control_n {
+        yt        metal3  0.00  5.25
+        yc        metal3  2.20  5.25
+        vss       metal3  3.30  full
+        sense     metal3  3.75  full
+        trim      metal3  4.20  full
+    }
+    pair_n {
+        vss       metal3  0.00  full
+        xt        metal3  1.10  3.97
+        xc        metal3  2.10  3.97
+        vss       metal3  3.20  full
+    }
+    inverter_sd {
+        vss       metal3  0.00  full
+        yt        metal3  1.10  5.25
+        yc        metal3  3.30  5.25
+        vdd       metal3  4.40  full
+    }
+    pair_p {
+        vdd       metal3  0.55  full
+        xt        metal3  1.65  3.97
+        xc        metal3  2.65  3.97
+        vdd       metal3  3.75  full
+    }
+    control_p {
+        trim_b    metal3  0.00  full
+        sense_b   metal3  0.45  full
+        vdd       metal3  0.90  full
+        yt        metal3  2.00  5.25
+        yc        metal3  4.20  5.25
+    }
 }
 
 # ---------------------------------------------------------------------------
-# floorplan (um)
+# rows
 # ---------------------------------------------------------------------------
-set core_width     14.9
-set finger_max     8.0
-set device_gap     0.35
-set split_gap      0.65
-set source_jog     0.45
-set track_pitch    0.5
-set pair_space     0.5
-set wire           0.26
-set via            0.2
-set row_margin     0.45
-set edge_margin    0.5
-set tap_side       0.6
-
-# The generator's gate contact sits too close to the drain and source vias
-# of narrow short devices (Metal1 and Metal2 space), so it is moved out.
-set gate_to_contact 0.42
-
-# inner nets, labelled in the top cell for probes
-set inner_labels {
-    xt      xsa/xt
-    xc      xsa/xc
-    yt      xsa/yt
-    yc      xsa/yc
-    foot    xsa/foot
-    sink    xlat/sink
-    source  xlat/source
+# A unit is {centre size count inner gate outer flipped}: one of count
+# equal units of a device, at its centre's distance from the axis, drawn
+# again as its mirror on the right. A dummy has one net on all terminals.
+proc pair {size centre_a nets_a centre_b nets_b} {
+    return [list [list $centre_a $size 2 {*}$nets_a 0] [list $centre_b $size 2 {*}$nets_b 0]]
 }
 
-set pair_nets {xt xc yt yc}
+proc spread {size count centres nets {flipped 0}} {
+    return [lmap centre $centres {list $centre $size $count {*}$nets $flipped}]
+}
 
-set ports {bl blb eq eq_b vblp trim trim_b sense sense_b set lat_en lat_en_b vdd vss}
+proc dummy {size count centre rail} {
+    return [list [list $centre $size $count $rail $rail $rail 0]]
+}
+
+proc tap_at {centre} {
+    return [list [list $centre tap 1 {} {} {} 0]]
+}
+
+# row: name, kind, gate side, rail side (taps and dummies), units. A chain
+# row lists its units from the axis out; neighbouring contacts of one net
+# are joined on metal1 and leave on one stub, to the side given for it.
+set rows [dict create]
+proc row {name kind gates rails args} {
+    dict set ::rows $name [dict create kind $kind gates $gates rails $rails chain {} \
+        units [concat {*}$args]]
+}
+
+proc chain {name sides} {
+    dict set ::rows $name chain $sides
+}
+
+# The short keeps 8 um fingers: at ss_cold its leftover split rises
+# steeply as the fingers narrow (4 um fingers add about 6 mV of offset).
+row eq n up down \
+    [spread eq_short 2 {0.51} {bl eq blb}] \
+    [pair eq_pre 1.53 {blb eq vblp} 2.55 {vblp eq bl}] \
+    [pair eq_dummy 3.57 {bl eq_b bl} 4.59 {blb eq_b blb}] \
+    [dummy eq_dummy 2 5.61 vss] [tap_at 6.665]
+
+row latch_p p down up \
+    [pair latch_p 1.785 {source blb bl} 0.595 {blb bl source}] \
+    [spread latch_head 4 {2.89 3.91} {source lat_en_b vdd}] \
+    [dummy latch_head 4 4.93 vdd] [tap_at 5.985]
+
+row latch_n n up down \
+    [pair latch_n 1.785 {sink blb bl} 0.595 {blb bl sink}] \
+    [spread latch_foot 2 {2.89} {sink lat_en vss}] \
+    [spread set_foot 2 {4.9} {foot set vss} 1] \
+    [dummy set_foot 2 5.92 vss] [tap_at 6.975]
+
+row set_row n up down \
+    [pair set 1.02 {foot yt bl} 3.06 {foot yc blb}] \
+    [dummy set 2 4.25 vss] [tap_at 5.6]
+
+row switch_n n down up \
+    [spread cross_n 2 {0.51} {xc sense yt}] \
+    [spread trim_n  2 {1.53} {yt trim xt}] \
+    [spread cross_n 2 {2.55} {xt sense yc}] \
+    [spread trim_n  2 {3.57} {yc trim xc}] \
+    [dummy cross_n 2 4.59 vss] [tap_at 6.0]
+chain switch_n {xt up xc up yt down yc down}
+
+row inverter_n n down up \
+    [pair inv_n 2.04 {vss xt yt} 3.825 {vss xc yc}] \
+    [dummy inv_n 2 5.35 vss]
+
+row inverter_p p up down \
+    [pair inv_p 3.825 {yt xt vdd} 2.04 {vdd xc yc}] \
+    [dummy inv_p 2 5.35 vdd]
+
+row switch_p p up down \
+    [spread cross_p 2 {0.51} {xt sense_b yc}] \
+    [spread trim_p  2 {1.53} {yc trim_b xc}] \
+    [spread cross_p 2 {2.55} {xc sense_b yt}] \
+    [spread trim_p  2 {3.57} {yt trim_b xt}] \
+    [dummy cross_p 2 4.59 vdd] [tap_at 6.0]
+chain switch_p {xt down xc down yt up yc up}
 
 # ---------------------------------------------------------------------------
-# helpers
+# drawing helpers
 # ---------------------------------------------------------------------------
-proc snap {value} {
+set wire         0.2
+set via          0.2
+set via_end      0.145
+set channel_gap  0.35
+set tap_side     0.6
+set edge_margin  0.4
+
+proc on_grid {value} {
     return [expr {round($value * 200.0) / 200.0}]
 }
 
 proc rect {layer x1 y1 x2 y2} {
-    box values [snap $x1]um [snap $y1]um [snap $x2]um [snap $y2]um
+    box values [on_grid [expr {min($x1, $x2)}]]um [on_grid [expr {min($y1, $y2)}]]um \
+        [on_grid [expr {max($x1, $x2)}]]um [on_grid [expr {max($y1, $y2)}]]um
     paint $layer
 }
 
@@ -78,459 +241,435 @@ proc square {layer x y side} {
     rect $layer [expr {$x - $half}] [expr {$y - $half}] [expr {$x + $half}] [expr {$y + $half}]
 }
 
-proc size_of {name} {
-    return [dict get $::sizes $name]
+proc vwire {layer x y1 y2} {
+    set half [expr {$::wire / 2.0}]
+    rect $layer [expr {$x - $half}] $y1 [expr {$x + $half}] $y2
 }
 
-# Split a width into the fewest equal fingers of at most finger_max that
-# stay on the 5 nm grid.
-proc fingers {width} {
-    set count [expr {int(ceil($width / $::finger_max - 1e-9))}]
-    while {abs(round($width * 200.0) % $count) != 0} {
-        incr count
-    }
-    return [lrepeat $count [expr {$width / $count}]]
+proc unit_size {unit} {
+    lassign $unit centre size count
+    lassign [dict get $::sizes $size] width length
+    return [list [expr {$width / $count}] $length]
 }
 
-# ---------------------------------------------------------------------------
-# device generator cells
-# ---------------------------------------------------------------------------
-# One generator cell for each distinct size and gate side, with its box and
-# the centres of its D, S and G contacts in its own coordinates.
-proc device_cell {kind width length {flip 0}} {
-    set key "$kind $width $length $flip"
-    if {[dict exists $::device_cells $key]} {
-        return [dict get $::device_cells $key]
+# One generator cell for each size, gate side and contact style, with its
+# box and label points relative to the middle of its diffusion. The gate
+# contact is moved out, since the generator puts it too close to the
+# drain and source vias of narrow devices. A bare cell has no vias and
+# a short diffusion contact: chain switches use it, because the generator's
+# full-height contacts and vias put about 0.24 fF between drain and source.
+proc device_cell {kind width length gate_up style} {
+    set key "$kind $width $length $gate_up $style"
+    if {[dict exists $::cells $key]} {
+        return [dict get $::cells $key]
     }
     set generator [dict get {n sg13g2::sg13_lv_nmos p sg13g2::sg13_lv_pmos} $kind]
+    set options [dict get {
+        full  {}
+        bare  {viasrc 0 viadrn 0 diffcov 40}
+        dummy {viasrc 0 viadrn 0 viagate 0 diffcov 40}
+    } $style]
     set name [magic::gencell_makecell $generator w $width l $length nf 1 \
-        topc $flip botc [expr {!$flip}] gate_to_polycont $::gate_to_contact]
+        topc $gate_up botc [expr {!$gate_up}] gate_to_polycont 0.42 {*}$options]
     pushstack $name
     box values 0 0 0 0
     select top cell
-    set cell [dict create name $name box [box values]]
+    lassign [box values] x1 y1 x2 y2
     foreach terminal {D S G} {
         findlabel $terminal
-        lassign [box values] x y
-        dict set cell $terminal [list $x $y]
+        set point($terminal) [lrange [box values] 0 1]
     }
     select clear
     popstack
-    dict set ::device_cells $key $cell
+    lassign $point(D) dx dy
+    set cell [dict create name $name offset $dy \
+        bottom [expr {$y1 - $dy}] top [expr {$y2 - $dy}] \
+        pad [expr {abs($dx)}] gate [expr {[lindex $point(G) 1] - $dy}]]
+    dict set ::cells $key $cell
     return $cell
 }
 
-# ---------------------------------------------------------------------------
-# rows
-# ---------------------------------------------------------------------------
-# A unit is one finger {kind width length drain gate source} or a body tap
-# {tap kind net}. A row is drawn left to right, centred in the core.
-proc device_units {kind size drain gate source} {
-    lassign [size_of $size] width length
-    set units {}
-    foreach finger [fingers $width] {
-        lappend units [list $kind $finger $length $drain $gate $source]
+proc is_dummy {unit} {
+    lassign $unit centre size count inner gate outer
+    return [expr {$inner eq $gate && $gate eq $outer}]
+}
+
+proc unit_cell {kind unit row} {
+    lassign $unit centre size count inner gate outer flipped
+    lassign [unit_size $unit] width length
+    set gate_up [expr {([dict get $row gates] eq "up") != $flipped}]
+    if {[is_dummy $unit] && [llength [dict get $row chain]] + [string match inverter* [dict get $row name]]} {
+        set style dummy
+    } elseif {[llength [dict get $row chain]]} {
+        set style bare
+    } else {
+        set style full
     }
-    return $units
+    return [device_cell $kind $width $length $gate_up $style]
 }
 
-proc row {name kind units} {
-    set body [dict get {n vss p vdd} $kind]
-    set units [list [list tap $kind $body] {*}$units [list tap $kind $body]]
-    lappend ::rows [dict create name $name kind $kind units $units \
-        flip [expr {$name in $::flipped_rows}] split [expr {$name in $::split_rows}]]
-}
-
-proc flipped {index} {
-    return [dict get [lindex $::rows $index] flip]
-}
-
-# Sides of the D, S and G stubs. In a split row the source leaves on the
-# gate side, so that a switch's two ends never run side by side.
-proc sides {index} {
-    lassign [expr {[flipped $index] ? {down up} : {up down}}] contacts gates
-    set source [expr {[dict get [lindex $::rows $index] split] ? $gates : $contacts}]
-    return [list $contacts $source $gates]
-}
-
-proc gap_of {index} {
-    return [expr {[dict get [lindex $::rows $index] split] ? $::split_gap : $::device_gap}]
-}
-
-# Common-centroid pair: A B B A between dummies, the row's other device split
-# over both ends.
-proc pair {name kind size a b {outer {}}} {
-    lassign [size_of $size] width length
-    set half [expr {$width / 2.0}]
-    set rail [dict get {n vss p vdd} $kind]
-    set unit_a [list $kind $half $length {*}$a]
-    set unit_b [list $kind $half $length {*}$b]
-    set dummy  [list $kind $half $length $rail $rail $rail]
-    set left {}
-    set right {}
-    if {$outer ne ""} {
-        lassign $outer outer_size drain gate source
-        lassign [size_of $outer_size] outer_width outer_length
-        foreach finger [fingers [expr {$outer_width / 2.0}]] {
-            lappend left  [list $kind $finger $outer_length $drain $gate $source]
-            lappend right [list $kind $finger $outer_length $drain $gate $source]
+# ---------------------------------------------------------------------------
+# floorplan
+# ---------------------------------------------------------------------------
+proc row_extent {name} {
+    set row [dict get $::rows $name]
+    set bottom [expr {-$::tap_side / 2.0}]
+    set top    [expr {$::tap_side / 2.0}]
+    foreach unit [dict get $row units] {
+        if {[lindex $unit 1] eq "tap"} {
+            continue
         }
+        set cell [unit_cell [dict get $row kind] $unit $row]
+        set bottom [expr {min($bottom, [dict get $cell bottom])}]
+        set top    [expr {max($top, [dict get $cell top])}]
     }
-    row $name $kind [list {*}$left $dummy $unit_a $unit_b $unit_b $unit_a $dummy {*}$right]
+    return [list $bottom $top]
 }
 
-proc unit_extent {unit {flip 0}} {
-    if {[lindex $unit 0] eq "tap"} {
-        set half [expr {$::tap_side / 2.0}]
-        return [list [expr {-$half}] $half [expr {-$half}] $half]
-    }
-    lassign $unit kind width length
-    set cell [device_cell $kind $width $length $flip]
-    lassign [dict get $cell box] x1 y1 x2 y2
-    lassign [dict get $cell D] dx dy
-    lassign [dict get $cell S] sx
-    return [list [expr {$dx - 0.15}] [expr {$sx + 0.15}] [expr {$y1 - $dy}] [expr {$y2 - $dy}]]
-}
-
-# ---------------------------------------------------------------------------
-# placement
-# ---------------------------------------------------------------------------
-proc place_row {index centre} {
-    set row [lindex $::rows $index]
-    set flip [flipped $index]
-    set gap [gap_of $index]
-    set length [expr {-$gap}]
-    foreach unit [dict get $row units] {
-        lassign [unit_extent $unit $flip] x1 x2
-        set length [expr {$length + $x2 - $x1 + $gap}]
-    }
-    if {$length > $::core_width - 2 * $::edge_margin} {
-        error "row [dict get $row name] is $length um long"
-    }
-    set cursor [expr {($::core_width - $length) / 2.0}]
-    foreach unit [dict get $row units] {
-        lassign [unit_extent $unit $flip] x1 x2
-        if {[lindex $unit 0] eq "tap"} {
-            draw_tap [expr {$cursor - $x1}] $centre {*}[lrange $unit 1 2] $index
+proc floorplan {} {
+    set y $::edge_margin
+    foreach name $::stack {
+        if {[dict exists $::channels $name]} {
+            set base [expr {$y + $::channel_gap}]
+            set last 0
+            foreach {net layer offset span} [dict get $::channels $name] {
+                dict lappend ::track_y $name $net [on_grid [expr {$base + $offset}]]
+                set last [expr {max($last, $offset)}]
+            }
+            dict set ::channel_base $name $base
+            set y [expr {$base + $last + $::channel_gap}]
         } else {
-            draw_device [expr {$cursor - $x1}] $centre $unit $index
+            dict set ::rows $name name $name
+            lassign [row_extent $name] bottom top
+            dict set ::row_y $name [on_grid [expr {$y - $bottom}]]
+            dict set ::row_span $name [list $y [expr {$y - $bottom + $top}]]
+            set y [expr {$y - $bottom + $top}]
         }
-        set cursor [expr {$cursor + $x2 - $x1 + $gap}]
     }
-    if {[dict get $row kind] eq "p"} {
-        lassign [dict get $::row_extents $index] bottom top
-        set start [expr {($::core_width - $length) / 2.0 - 0.4}]
-        rect nwell $start [expr {$bottom - 0.1}] [expr {$start + $length + 0.8}] [expr {$top + 0.1}]
-    }
+    return [on_grid [expr {$y + $::edge_margin}]]
 }
 
-proc draw_device {x centre unit row} {
-    lassign $unit kind width length drain gate source
-    set flip [flipped $row]
-    set cell [device_cell $kind $width $length $flip]
-    lassign [dict get $cell D] dx dy
-    set origin_y [expr {$centre - $dy}]
-    box values 0 0 0 0
-    getcell [dict get $cell name] child 0 0 parent [snap $x]um [snap $origin_y]um
-    lassign [sides $row] drain_side source_side gate_side
-    foreach {terminal net side} [list D $drain $drain_side S $source $source_side G $gate $gate_side] {
-        lassign [dict get $cell $terminal] tx ty
-        set tx [expr {$x + $tx}]
-        set ty [expr {$origin_y + $ty}]
-
-        # source stub moved clear of the gate contact
-        if {$terminal eq "S" && $source_side eq $gate_side} {
-            set half_wire [expr {$::wire / 2.0}]
-            rect metal2 [expr {$tx - 0.1}] [expr {$ty - $half_wire}] \
-                [expr {$tx + $::source_jog + $half_wire}] [expr {$ty + $half_wire}]
-            set tx [expr {$tx + $::source_jog}]
-        }
-        terminal $net $tx $ty $side $row
-    }
-
-    # Metal1 minimum area on the contacts of narrow devices, away from the gate contact
-    lassign [expr {$flip ? {0.27 0.13} : {0.13 0.27}}] below above
-    foreach terminal {D S} {
-        lassign [dict get $cell $terminal] tx ty
-        set cx [expr {$x + $tx}]
-        set cy [expr {$origin_y + $ty}]
-        rect metal1 [expr {$cx - 0.13}] [expr {$cy - $below}] [expr {$cx + 0.13}] [expr {$cy + $above}]
-    }
+proc neighbour {name side} {
+    set index [lsearch $::stack $name]
+    return [lindex $::stack [expr {$side eq "up" ? $index + 1 : $index - 1}]]
 }
 
-proc draw_tap {x y kind net row} {
+# A net with two tracks in a channel (a rail on both edges) is reached on
+# the one nearest to where the stub comes from.
+proc track {channel net {side up}} {
+    if {![dict exists $::track_y $channel $net]} {
+        error "no $net track in channel $channel"
+    }
+    set ys [dict get $::track_y $channel $net]
+    return [lindex $ys [expr {$side eq "up" ? 0 : "end"}]]
+}
+
+# ---------------------------------------------------------------------------
+# devices
+# ---------------------------------------------------------------------------
+# A stub runs on metal2 from a contact to its net's track in the channel
+# on that side, with a via2 on the track.
+proc stub {x y net channel side} {
+    set track_y [track $channel $net $side]
+    set back [expr {$side eq "up" ? $y - $::via_end : $y + $::via_end}]
+    set end  [expr {$side eq "up" ? $track_y + $::via_end : $track_y - $::via_end}]
+    vwire metal2 $x $back $end
+    square via2 $x $track_y $::via
+}
+
+proc via_spot {x y} {
+    rect metal1 [expr {$x - 0.13}] [expr {$y - 0.18}] [expr {$x + 0.13}] [expr {$y + 0.18}]
+    square via1 $x $y $::via
+}
+
+proc draw_tap {x y kind net channel side} {
     lassign [dict get {n {psd psc} p {nsd nsc}} $kind] diffusion contact
     square $diffusion $x $y $::tap_side
     square $contact   $x $y 0.16
     square metal1     $x $y 0.4
-    square via1       $x $y $::via
-    rect metal2 [expr {$x - $::wire / 2.0}] [expr {$y - 0.15}] [expr {$x + $::wire / 2.0}] [expr {$y + 0.15}]
-    terminal $net $x $y [expr {[flipped $row] ? "down" : "up"}] $row
+    square via1       $x $y 0.2
+    square metal2     $x $y 0.3
+    stub $x $y $net $channel $side
 }
 
-proc terminal {net x y side row} {
-    set channel [expr {$side eq "up" ? $row + 1 : $row}]
-    dict lappend ::terminals $net [list [snap $x] [snap $y] "$channel $side"]
-}
-
-# ---------------------------------------------------------------------------
-# channels
-# ---------------------------------------------------------------------------
-# The inputs take the outer tracks of a channel and the outputs the inner
-# ones, with the other nets between them, because an input beside its own
-# output is multiplied by the inverter gain. In a channel with only inputs
-# or only outputs the other nets go between the two halves instead.
-proc track_order {nets} {
-    set nets [lsort -unique $nets]
-    set middle [lsearch -all -inline -not -regexp $nets {^(bl|blb|xt|xc|yt|yc)$}]
-    set inputs  [expr {"xt" in $nets || "xc" in $nets}]
-    set outputs [expr {"yt" in $nets || "yc" in $nets}]
-    if {$inputs && $outputs} {
-        set order [list bl xt xc {*}$middle yt yc blb]
-    } elseif {$outputs} {
-        set order [list bl yt {*}$middle yc blb]
-    } else {
-        set order [list bl xt {*}$middle xc blb]
-    }
-    return [lmap net $order {expr {$net in $nets ? $net : [continue]}}]
-}
-
-# Channel k lies under row k. It holds one metal3 track for each net with a
-# stub up from row k-1, then one for each net with a stub down from row k.
-# A net on both sides gets two tracks, so that no stub from below crosses
-# one from above.
-proc channel_nets {} {
-    set count [llength $::rows]
-    set channels [lrepeat [expr {$count + 1}] {}]
-    for {set index 0} {$index < $count} {incr index} {
-        set up {}
-        set down {}
-        lassign [sides $index] drain_side source_side gate_side
-        foreach unit [dict get [lindex $::rows $index] units] {
-            if {[lindex $unit 0] eq "tap"} {
-                lappend $drain_side [lindex $unit 2]
+# The contacts of a chain row, from the axis out: {net x} for the left half.
+proc chain_groups {row} {
+    set groups {}
+    foreach unit [dict get $row units] {
+        lassign $unit centre size count inner gate outer
+        if {$size eq "tap" || [is_dummy $unit]} {
+            continue
+        }
+        set cell [unit_cell [dict get $row kind] $unit $row]
+        set pad [dict get $cell pad]
+        foreach {net x} [list $inner [expr {$centre - $pad}] $outer [expr {$centre + $pad}]] {
+            set last [lindex $groups end]
+            if {[llength $groups] && [lindex $last 0] eq $net && $x - [lindex $last end] < 0.6} {
+                lset groups end [list {*}$last $x]
+            } elseif {![llength $groups] && $x < 0.3} {
+                lappend groups [list $net [expr {-$x}] $x]
             } else {
-                lassign $unit kind width length drain gate source
-                foreach {net side} [list $drain $drain_side $source $source_side $gate $gate_side] {
-                    lappend $side $net
-                }
+                lappend groups [list $net $x]
             }
         }
-        lset channels $index [list {*}[lindex $channels $index] down [lreverse [track_order $down]]]
-        lset channels [expr {$index + 1}] [list up [track_order $up]]
     }
-    return $channels
+    return $groups
 }
 
-# A pair net is spaced one more pitch from any other net in its channel.
-proc floorplan {} {
-    set channels [channel_nets]
-    set y $::edge_margin
-    set count [llength $::rows]
-    for {set index 0} {$index <= $count} {incr index} {
-        if {$index > 0} {
-            set y [expr {$y + $::row_margin}]
+proc draw_chain {name row y} {
+    foreach group [chain_groups $row] {
+        set net [lindex $group 0]
+        set xs [lrange $group 1 end]
+        set side [dict get $row chain $net]
+        set first [lindex $xs 0]
+        set last  [lindex $xs end]
+        foreach sign [expr {$first < 0 ? {1} : {-1 1}}] {
+            set x1 [expr {$::axis + $sign * $first}]
+            set x2 [expr {$::axis + $sign * $last}]
+            set centre [expr {($x1 + $x2) / 2.0}]
+            rect metal1 [expr {min($x1, $x2) - 0.13}] [expr {$y - 0.13}] [expr {max($x1, $x2) + 0.13}] [expr {$y + 0.13}]
+            via_spot $centre $y
+            stub $centre $y $net [neighbour $name $side] $side
         }
-        set previous {}
-        foreach {side nets} [lindex $channels $index] {
-            foreach net $nets {
-                if {$previous ne "" && ($net in $::pair_nets || $previous in $::pair_nets)} {
-                    set y [expr {$y + $::pair_space}]
-                }
-                dict set ::tracks "$index $side" $net [snap $y]
-                set y [expr {$y + $::track_pitch}]
-                set previous $net
+    }
+}
+
+proc draw_row {name} {
+    set row [dict get $::rows $name]
+    set kind  [dict get $row kind]
+    set y     [dict get $::row_y $name]
+    set rails [dict get $row rails]
+    set rail  [dict get {n vss p vdd} $kind]
+    set chained [llength [dict get $row chain]]
+    foreach unit [dict get $row units] {
+        lassign $unit centre size count inner gate outer flipped
+        foreach sign {-1 1} {
+            set x [expr {$::axis + $sign * $centre}]
+            if {$size eq "tap"} {
+                draw_tap $x $y $kind $rail [neighbour $name $rails] $rails
+                continue
             }
-        }
-        if {$index == $count} {
-            break
-        }
-        set bottom 0
-        set top 0
-        foreach unit [dict get [lindex $::rows $index] units] {
-            lassign [unit_extent $unit [flipped $index]] x1 x2 y1 y2
-            set bottom [expr {min($bottom, $y1)}]
-            set top    [expr {max($top, $y2)}]
-        }
-        set centre [snap [expr {$y - $::track_pitch + $::row_margin - $bottom}]]
-        dict set ::row_extents $index [list [expr {$centre + $bottom}] [expr {$centre + $top}]]
-        dict set ::row_centres $index $centre
-        set y [expr {$centre + $top}]
-    }
-    return [expr {$y - $::track_pitch + $::edge_margin}]
-}
+            set cell [unit_cell $kind $unit $row]
+            set gate_side [expr {[dict get $cell gate] > 0 ? "up" : "down"}]
+            set pad_side  [expr {$gate_side eq "up" ? "down" : "up"}]
+            box values 0 0 0 0
+            getcell [dict get $cell name] child 0 0 parent [on_grid $x]um [on_grid [expr {$y - [dict get $cell offset]}]]um
 
-# ---------------------------------------------------------------------------
-# routing
-# ---------------------------------------------------------------------------
-# Every terminal has a metal2 stub to its net's track in its channel. A net
-# with tracks in more than one channel, or on a capacitor, gets a metal4
-# trunk across them.
-proc route {net} {
-    set half_wire [expr {$::wire / 2.0}]
-    set spans {}
-    foreach item [dict get $::terminals $net] {
-        lassign $item x y channel
-        set track [dict get $::tracks $channel $net]
-        set end [expr {$track > $y ? $track + 0.15 : $track - 0.15}]
-        rect metal2 [expr {$x - $half_wire}] [expr {min($y, $end)}] [expr {$x + $half_wire}] [expr {max($y, $end)}]
-        square via2 $x $track $::via
-        dict lappend spans $channel $x
-    }
+            set pad [dict get $cell pad]
+            set gate_y [expr {$y + [dict get $cell gate]}]
+            set inner_x [expr {$x - $sign * $pad}]
+            set outer_x [expr {$x + $sign * $pad}]
+            set away [expr {$gate_side eq "up" ? -1 : 1}]
+            lassign [unit_size $unit] width
 
-    set points {}
-    if {[dict exists $::cap_points $net]} {
-        set points [dict get $::cap_points $net]
-    }
-    set columns {}
-    if {[dict size $spans] > 1 || [llength $points] > 0} {
-        set columns [dict get $::trunks $net]
-    }
+            if {[is_dummy $unit] && ($chained || [string match inverter* $name])} {
+                # Bare dummy, strapped on metal1, so that an output link can
+                # pass over or beside it. An inverter dummy's via sits outside.
+                set far [expr {$y + $away * 0.13}]
+                rect metal1 [expr {$x - $pad - 0.13}] $far [expr {$x + $pad + 0.13}] $gate_y
+                set spot [expr {$chained ? $x : $x + $sign * ($pad + 0.4)}]
+                rect metal1 $x [expr {$y - 0.18}] $spot [expr {$y + 0.18}]
+                via_spot $spot $y
+                stub $spot $y $inner [neighbour $name $rails] $rails
+                continue
+            }
+            if {[is_dummy $unit]} {
+                # dummy: all terminals strapped, one stub to the rail
+                set far [expr {$y + $away * max($width / 2.0, 0.15)}]
+                rect metal2 [expr {$x - $pad - 0.1}] $far [expr {$x + $pad + 0.1}] $gate_y
+                stub $x $y $inner [neighbour $name $rails] $rails
+                continue
+            }
 
-    dict for {channel xs} $spans {
-        set track [dict get $::tracks $channel $net]
-        foreach column $columns {
-            lappend xs $column
-            square via3 $column $track $::via
+            stub $x $gate_y $gate [neighbour $name $gate_side] $gate_side
+            if {$chained} {
+                continue
+            }
+
+            # metal1 area on the diffusion contacts, away from the gate
+            foreach pad_x [list $inner_x $outer_x] {
+                rect metal1 [expr {$pad_x - 0.13}] [expr {$y - $away * 0.13}] \
+                    [expr {$pad_x + 0.13}] [expr {$y + $away * 0.27}]
+            }
+            stub $inner_x $y $inner [neighbour $name $pad_side] $pad_side
+            stub $outer_x $y $outer [neighbour $name $pad_side] $pad_side
         }
-        if {[llength $columns] > 0} {
-            lappend points $track
-        }
-        set left  [expr {[tcl::mathfunc::min {*}$xs] - 0.25}]
-        set right [expr {[tcl::mathfunc::max {*}$xs] + 0.25}]
-        rect metal3 $left [expr {$track - $half_wire}] $right [expr {$track + $half_wire}]
-        dict set ::label_points $net [list [expr {$left + 0.12}] $track]
     }
-
-    foreach column $columns {
-        set low  [expr {[tcl::mathfunc::min {*}$points] - 0.2}]
-        set high [expr {[tcl::mathfunc::max {*}$points] + 0.2}]
-        rect metal4 [expr {$column - $half_wire}] $low [expr {$column + $half_wire}] $high
+    if {$chained} {
+        draw_chain $name $row $y
     }
 }
 
 # ---------------------------------------------------------------------------
 # coupling capacitors
 # ---------------------------------------------------------------------------
-# The top plate (TopMetal1) reaches the inverter input through a Metal5
-# island beside the bottom plate, and the bottom plate (Metal5) reaches its
-# bitline through a tab. Both land on their trunks by Via4.
-proc capacitor {centre_x centre_y top bottom} {
-    lassign [size_of coupling] width length
+# Bottom plate (metal5) on the bitline, reached by a tab to its trunk. The
+# top plate (metal6) rises past the bottom plate to an island, joined on
+# metal3 to its input's link just under the input tracks.
+proc capacitor {sign bitline input island_y} {
+    lassign [dict get $::sizes coupling] width length
+    set half [expr {$width / 2.0 + 0.6}]
+    set x [expr {$::axis + $sign * $::cap_x}]
+    set y [expr {$island_y - 0.6 - $half}]
     set name [magic::gencell_makecell sg13g2::cap_cmim w $width l $length]
     box values 0 0 0 0
-    getcell $name child 0 0 parent [snap $centre_x]um [snap $centre_y]um
+    getcell $name child 0 0 parent [on_grid $x]um [on_grid $y]um
 
-    set plate_right [expr {$centre_x + $width / 2.0 + 0.6}]
-    set plate_half  [expr {$length / 2.0}]
-    set top_x    [dict get $::trunks $top]
-    set bottom_x [dict get $::trunks $bottom]
+    set trunk [expr {$::axis + $sign * abs([dict get $::vertical_x $bitline])}]
+    set tab_y [expr {$y - $half + 0.6}]
+    rect metal5 [expr {$x + $sign * ($half - 0.1)}] [expr {$tab_y - 0.4}] \
+        [expr {$trunk + $sign * 0.15}] [expr {$tab_y + 0.4}]
+    square via4 $trunk $tab_y $::via
 
-    set island_y [expr {$centre_y + $plate_half - 1.2}]
-    rect metal6 [expr {$centre_x}] [expr {$island_y - 0.82}] [expr {$top_x + 0.82}] [expr {$island_y + 0.82}]
-    rect metal5 [expr {$top_x - 0.5}] [expr {$island_y - 0.85}] [expr {$top_x + 0.5}] [expr {$island_y + 0.45}]
-    square via5 $top_x $island_y 0.62
-    square via4 $top_x [expr {$island_y - 0.6}] $::via
-    dict lappend ::cap_points $top [expr {$island_y - 0.6}]
-
-    set tab_y [expr {$centre_y - $plate_half + 0.6}]
-    rect metal5 [expr {$plate_right - 0.1}] [expr {$tab_y - 0.4}] [expr {$bottom_x + 0.4}] [expr {$tab_y + 0.4}]
-    square via4 $bottom_x $tab_y $::via
-    dict lappend ::cap_points $bottom $tab_y
+    set link [expr {$::axis + [dict get $::link_x $input]}]
+    set island [expr {$::axis + $sign * $::island_x}]
+    rect metal6 [expr {$island - 0.82}] $y [expr {$island + 0.82}] [expr {$island_y + 0.82}]
+    square via5   $island $island_y 0.62
+    square metal5 $island $island_y 0.62
+    square via4   $island $island_y $::via
+    square metal4 $island $island_y 0.38
+    square via3   $island $island_y $::via
+    rect metal3 [expr {$link - $sign * 0.19}] [expr {$island_y - 0.19}] \
+        [expr {$island + $sign * 0.19}] [expr {$island_y + 0.19}]
+    square via2   $link $island_y $::via
+    return [expr {$y - $half}]
 }
 
 # ---------------------------------------------------------------------------
 # sense core
 # ---------------------------------------------------------------------------
-set rows {}
-set flipped_rows {inverter_n switch_p set_pair}   ;# gate contact on top
-set split_rows   {switch_n switch_p}              ;# source stub on the gate side
-set device_cells [dict create]
-set terminals [dict create]
-set tracks [dict create]
-set row_extents [dict create]
-set row_centres [dict create]
-set cap_points [dict create]
-set label_points [dict create]
+set cells [dict create]
+set track_y [dict create]
+set channel_base [dict create]
+set row_y [dict create]
+set row_span [dict create]
+set vertical_x [dict create]
+set link_x [dict create]
 
 cellname create sense_core
 load sense_core
 box values 0 0 0 0
 units microns
 
-# rows, bottom to top
-row  equalizer n [list \
-    {*}[device_units n eq_dummy bl  eq_b bl] \
-    {*}[device_units n eq_pre   bl  eq   vblp] \
-    {*}[device_units n eq_short bl  eq   blb] \
-    {*}[device_units n eq_pre   blb eq   vblp] \
-    {*}[device_units n eq_dummy blb eq_b blb]]
-pair latch_n n latch_n {bl blb sink} {blb bl sink} {latch_foot sink lat_en vss}
-pair latch_p p latch_p {bl blb source} {blb bl source} {latch_head source lat_en_b vdd}
-row  switch_n n [list \
-    {*}[device_units n trim_n  yt trim  xt] \
-    {*}[device_units n cross_n yt sense xc] \
-    {*}[device_units n cross_n yc sense xt] \
-    {*}[device_units n trim_n  yc trim  xc]]
-pair inverter_n n inv_n {yt xt vss} {yc xc vss}
-pair inverter_p p inv_p {yt xt vdd} {yc xc vdd}
-row  switch_p p [list \
-    {*}[device_units p trim_p  yt trim_b  xt] \
-    {*}[device_units p cross_p yt sense_b xc] \
-    {*}[device_units p cross_p yc sense_b xt] \
-    {*}[device_units p trim_p  yc trim_b  xc]]
-pair set_pair n set {bl yt foot} {blb yc foot} {set_foot foot set vss}
-
 set core_height [floorplan]
 
-# trunk columns
-# Only nets with tracks in more than one channel, or on a plate, have one.
-# The pair's trunks lie outside the pair rows, so that none runs over a stub
-# of another pair net. Inputs and bitlines are on the right, where the
-# plates reach, and outputs on the left.
-set trunks {
-    vss       0.6          vdd       1.2          yt        2.0
-    yc        3.8          bl       10.2          xt       11.4
-    xc       12.6          blb      13.8
+foreach name $stack {
+    if {[dict exists $rows $name]} {
+        draw_row $name
+    }
 }
 
-for {set index 0} {$index < [llength $rows]} {incr index} {
-    place_row $index [dict get $row_centres $index]
+# tracks, in table order
+foreach name $stack {
+    if {![dict exists $channels $name]} {
+        continue
+    }
+    foreach {net layer offset span} [dict get $channels $name] {
+        set y [on_grid [expr {[dict get $channel_base $name] + $offset}]]
+        if {$span eq "full"} {
+            set left 0
+            set right $core_width
+        } else {
+            set left  [expr {$axis - $span}]
+            set right [expr {$axis + $span}]
+        }
+        rect $layer $left [expr {$y - $wire / 2.0}] $right [expr {$y + $wire / 2.0}]
+    }
 }
 
-# capacitors over the pair, true half below
-set cap_x [expr {0.4 + [lindex [size_of coupling] 0] / 2.0 + 0.6}]
-set cap_pitch [expr {[lindex [size_of coupling] 1] + 1.2 + 0.6}]
-set cap_y [expr {[lindex [dict get $row_extents 3] 0] + $cap_pitch / 2.0}]
-capacitor $cap_x $cap_y xt bl
-capacitor $cap_x [expr {$cap_y + $cap_pitch}] xc blb
-
-foreach net [dict keys $terminals] {
-    route $net
+# links between the pair channels
+foreach {net x channels_met} $links {
+    dict set link_x $net $x
+    set ys [lmap channel $channels_met {track $channel $net}]
+    set low  [expr {[tcl::mathfunc::min {*}$ys] - $via_end}]
+    set high [expr {[tcl::mathfunc::max {*}$ys] + $via_end}]
+    vwire metal2 [expr {$axis + $x}] $low $high
+    foreach y $ys {
+        square via2 [expr {$axis + $x}] $y $via
+    }
 }
 
+# trunks and rails, with a via3 on every track of their net that reaches them
+foreach {net layer x width} $verticals {
+    dict set vertical_x $net $x
+    set cx [expr {$axis + $x}]
+    rect $layer [expr {$cx - $width / 2.0}] 0 [expr {$cx + $width / 2.0}] $core_height
+    foreach name $stack {
+        if {![dict exists $channels $name]} {
+            continue
+        }
+        foreach {track_net layer offset span} [dict get $channels $name] {
+            if {$track_net eq $net && ($span eq "full" || $span >= abs($x) + $via_end)} {
+                square via3 $cx [on_grid [expr {[dict get $channel_base $name] + $offset}]] $via
+            }
+        }
+    }
+}
+
+# coupling capacitors over the inverters, true on the left
+set island_y [on_grid [dict get $channel_base pair_p]]
+set cap_bottom [capacitor -1 bl xt $island_y]
+capacitor 1 blb xc $island_y
+if {$cap_bottom < [lindex [dict get $row_span switch_n] 1]} {
+    error "coupling capacitors reach over the n switches"
+}
+
+# wells
+foreach {first last} {inverter_p switch_p latch_p latch_p} {
+    set bottom [expr {[lindex [dict get $row_span $first] 0] - 0.4}]
+    set top    [expr {[lindex [dict get $row_span $last] 1] + 0.4}]
+    if {$last eq "switch_p"} {
+        set top $core_height
+    }
+    rect nwell 0 $bottom $core_width $top
+}
+
+# ---------------------------------------------------------------------------
 # ports and probe labels
-foreach net $ports {
-    lassign [dict get $label_points $net] x y
-    box values [snap $x]um [snap $y]um [snap $x]um [snap $y]um
-    label $net c metal3
-    select area label
-    port make
-    select clear
-}
-foreach {net text} $inner_labels {
-    lassign [dict get $label_points $net] x y
-    box values [snap $x]um [snap $y]um [snap $x]um [snap $y]um
-    label $text c metal3
+# ---------------------------------------------------------------------------
+proc port_label {text layer x y {port 1}} {
+    box values [on_grid $x]um [on_grid $y]um [on_grid $x]um [on_grid $y]um
+    label $text c $layer
+    if {$port} {
+        select area label
+        port make
+        select clear
+    }
 }
 
-set top_of_caps [expr {$cap_y + 1.5 * $cap_pitch}]
-set core_height [snap [expr {max($core_height, $top_of_caps)}]]
+# ports in the schematic's order
+set bitline_top [expr {$core_height - 0.3}]
+foreach {net layer where} {
+    bl       metal4  trunk       blb      metal4  trunk
+    eq       metal3  latch_gate  eq_b     metal3  latch_gate
+    vblp     metal3  eq_sd       trim     metal3  control_n
+    trim_b   metal3  control_p   sense    metal3  control_n
+    sense_b  metal3  control_p   set      metal3  latch_sd
+    lat_en   metal3  set_sd      lat_en_b metal3  latch_gate
+    vdd      metal3  control_p   vss      metal3  control_n
+} {
+    if {$where eq "trunk"} {
+        port_label $net $layer [expr {$axis + [dict get $vertical_x $net]}] $bitline_top
+    } else {
+        port_label $net $layer 0.3 [track $where $net]
+    }
+}
+foreach {text channel net} {
+    xsa/xt       pair_p     xt      xsa/xc       pair_p     xc
+    xsa/yt       control_p  yt      xsa/yc       control_p  yc
+    xsa/foot     set_sd     foot    xlat/sink    latch_sd   sink
+    xlat/source  latch_sd   source
+} {
+    port_label $text metal3 [expr {$axis - 0.3}] [track $channel $net] 0
+}
+
 box values 0 0 ${core_width}um ${core_height}um
 units internal
 property FIXED_BBOX [box values]
 units microns
 puts "sense_core: $core_width um x $core_height um"
+puts "rows: $row_y"
+puts "tracks: $track_y"
 
 gds write sense_core.gds
 quit -noprompt
