@@ -65,40 +65,48 @@ set stack {
     pair_p  switch_p  control_p
 }
 
-# tracks: net, layer, offset from the channel base, half span or full
+# tracks: net, layer, offset from the channel base, half span or full;
+# a "-" holds space and draws nothing
 # The n side of the pair is the mirror image of the p side with true and
 # complement swapped, so each pair net meets the same stubs, crossings
 # and neighbours as its complement. Inputs and outputs never share a
 # channel, and a vss or vdd track keeps the outputs from the control lines.
 set channels {
     eq_sd {
-        vss       metal3  0.00  full
-        vblp      metal3  0.45  full
-        blb       metal3  0.90  8.45
-        bl        metal3  1.35  8.45
+        vblp      metal3  0.00  full
+        vss       metal3  0.45  full
+        bl        metal3  0.90  8.45
+        blb       metal3  1.35  8.45
+        vss       metal3  1.80  full
     }
     latch_gate {
         eq_b      metal3  0.00  full
         eq        metal3  0.45  full
-        lat_en_b  metal3  0.90  full
-        blb       metal3  1.35  8.45
-        bl        metal3  1.80  8.45
+        vss       metal3  0.90  full
+        bl        metal3  1.35  8.45
+        blb       metal3  1.80  8.45
+        vss       metal3  2.25  full
+        lat_en_b  metal3  2.70  full
     }
     latch_sd {
         vdd       metal3  0.00  full
         source    metal3  0.45  4.35
-        blb       metal3  0.90  8.45
+        vss       metal3  0.90  full
         bl        metal3  1.35  8.45
-        sink      metal3  1.80  3.35
+        blb       metal3  1.80  8.45
         vss       metal3  2.25  full
-        set       metal3  2.70  full
+        sink      metal3  2.70  3.35
+        vss       metal3  3.15  full
+        set       metal3  3.60  full
     }
     set_sd {
         lat_en    metal3  0.00  full
-        bl        metal3  0.55  8.45
-        blb       metal3  1.00  8.45
-        foot      metal3  1.45  4.80
-        vss       metal3  1.90  full
+        vss       metal3  0.45  full
+        bl        metal3  0.90  8.45
+        blb       metal3  1.35  8.45
+        vss       metal3  1.80  full
+        foot      metal3  2.25  4.80
+        vss       metal3  2.70  full
     }
     control_n {
         yt        metal3  0.00  5.25
@@ -112,6 +120,7 @@ set channels {
         xt        metal3  1.10  3.97
         xc        metal3  2.10  3.97
         vss       metal3  3.20  full
+        -         -       3.75  -
     }
     inverter_sd {
         vss       metal3  0.00  full
@@ -175,15 +184,15 @@ row eq n up down \
     [spread eq_short 2 {0.51} {bl eq blb}] \
     [pair eq_pre 1.53 {blb eq vblp} 2.55 {vblp eq bl}] \
     [pair eq_dummy 3.57 {bl eq_b bl} 4.59 {blb eq_b blb}] \
-    [dummy eq_dummy 2 5.61 vss] [tap_at 6.665]
+    [dummy eq_dummy 2 6.21 vss] [tap_at 7.265]
 
 row latch_p p down up \
-    [pair latch_p 1.785 {source blb bl} 0.595 {blb bl source}] \
+    [pair latch_p 1.785 {bl blb source} 0.595 {source bl blb}] \
     [spread latch_head 4 {2.89 3.91} {source lat_en_b vdd}] \
     [dummy latch_head 4 4.93 vdd] [tap_at 5.985]
 
 row latch_n n up down \
-    [pair latch_n 1.785 {sink blb bl} 0.595 {blb bl sink}] \
+    [pair latch_n 1.785 {bl blb sink} 0.595 {sink bl blb}] \
     [spread latch_foot 2 {2.89} {sink lat_en vss}] \
     [spread set_foot 2 {4.9} {foot set vss} 1] \
     [dummy set_foot 2 5.92 vss] [tap_at 6.975]
@@ -333,7 +342,9 @@ proc floorplan {} {
             set base [expr {$y + $::channel_gap}]
             set last 0
             foreach {net layer offset span} [dict get $::channels $name] {
-                dict lappend ::track_y $name $net [on_grid [expr {$base + $offset}]]
+                if {$net ne "-"} {
+                    dict lappend ::track_y $name $net [on_grid [expr {$base + $offset}]]
+                }
                 set last [expr {max($last, $offset)}]
             }
             dict set ::channel_base $name $base
@@ -565,6 +576,9 @@ foreach name $stack {
         continue
     }
     foreach {net layer offset span} [dict get $channels $name] {
+        if {$net eq "-"} {
+            continue
+        }
         set y [on_grid [expr {[dict get $channel_base $name] + $offset}]]
         if {$span eq "full"} {
             set left 0
