@@ -145,10 +145,13 @@ flow: rtl/phases.svh
 # sense core layout
 # ---------------------------------------------------------------------------
 # Magic writes into the folder it starts in, so the script runs from there.
+# The layout target then extracts the core and prints its pair-net table.
 LAYOUT_BUILD := build/layout
 MAGICRC      := $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
 
 layout: $(LAYOUT_BUILD)/sense_core.gds
+	signoff extract signoff/sense_core.toml
+	$(PYTHON) -m ruttrimsense.pair_nets build/extracted/sense_core.spice
 
 $(LAYOUT_BUILD)/sense_core.gds: layout/sense_core.tcl
 	@mkdir -p $(LAYOUT_BUILD)

@@ -375,12 +375,12 @@ proc capacitor {sign bitline input island_y} {
     box values 0 0 0 0
     getcell [magic::gencell_makecell sg13g2::cap_cmim w $width l $length] child 0 0 parent [on_grid $x]um [on_grid $y]um
 
-    set trunk [expr {$::axis + [lindex [dict get $::vertical_x $bitline] 0]}]
+    set trunk [expr {$::axis + [dict get $::net_x $bitline]}]
     set tab_y [expr {$y - $half + 0.6}]
     rect metal5 [expr {$x + $sign * ($half - 0.1)}] [expr {$tab_y - 0.4}] [expr {$trunk + $sign * 0.15}] [expr {$tab_y + 0.4}]
     square via4 $trunk $tab_y $::via
 
-    set link [expr {$::axis + [dict get $::link_x $input]}]
+    set link [expr {$::axis + [dict get $::net_x $input]}]
     set island [expr {$::axis + $sign * $::island_x}]
     rect metal6 [expr {$island - 0.82}] $y [expr {$island + 0.82}] [expr {$island_y + 0.82}]
     foreach {layer side} [list via5 0.62 metal5 0.62 via4 $::via metal4 0.38 via3 $::via] {
@@ -395,7 +395,7 @@ proc capacitor {sign bitline input island_y} {
 # sense core
 # ---------------------------------------------------------------------------
 set sizes [dict create {*}[concat {*}[lmap {name width length} $sizes {list $name [list $width $length]}]]]
-foreach table {cells track_y channel_base row_y row_span vertical_x link_x} {set $table {}}
+foreach table {cells track_y channel_base row_y row_span vertical_x net_x} {set $table {}}
 
 cellname create sense_core
 load sense_core
@@ -411,6 +411,7 @@ foreach name $stack {
 # trunks and rails
 foreach {net layer x width} $verticals {
     dict lappend vertical_x $net $x
+    if {![dict exists $net_x $net]} {dict set net_x $net $x}
     rect $layer [expr {$axis + $x - $width / 2.0}] 0 [expr {$axis + $x + $width / 2.0}] $core_height
 }
 
@@ -433,7 +434,7 @@ foreach name $stack {
 
 # links between the pair channels
 foreach {net layer x met} $links {
-    dict set link_x $net $x
+    dict set net_x $net $x
     set ys [lmap channel $met {track $channel $net}]
     vwire $layer [expr {$axis + $x}] [expr {[tcl::mathfunc::min {*}$ys] - $via_end}] [expr {[tcl::mathfunc::max {*}$ys] + $via_end}]
     foreach y $ys {
@@ -470,7 +471,7 @@ foreach {text layer where net} {
     xlat/source  metal3  latch_sd    source
 } {
     if {$where eq "trunk"} {
-        set x [expr {$axis + [lindex [dict get $vertical_x $net] 0]}]
+        set x [expr {$axis + [dict get $net_x $net]}]
         set y [expr {$core_height - 0.3}]
     } else {
         set x [expr {[string match */* $text] ? $axis - 0.3 : 0.3}]
