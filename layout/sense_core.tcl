@@ -25,8 +25,8 @@ set sizes {
 # BL enters on the left and BLB on the right, top to bottom, with the rails
 # beside them on both sides.
 set verticals {
-    bl   metal4  -8.30  0.30     blb  metal4   8.30  0.30
-    vdd  metal4  -7.70  0.30     vdd  metal4   7.70  0.30
+    bl   metal4  -8.00  0.30     blb  metal4   8.00  0.30
+    vdd  metal4  -6.90  0.30     vdd  metal4   6.90  0.30
     vss  metal4  -8.90  0.30     vss  metal4   8.90  0.30
 }
 
@@ -42,11 +42,12 @@ set links {
 set cap_x    3.175
 set island_x 1.9
 
-# Tracks: net, layer, offset from the channel base, half span or full; "-"
-# holds space. A rail track separates every pair or bitline track from every
-# switching control line, since the extraction couples a track to the first
-# one across a row of devices. The n half mirrors the p half with true and
-# complement swapped.
+# Tracks: net, layer, offset from the channel base, and the half span, the
+# two ends or full; "-" holds space. A rail track separates every pair or
+# bitline track from every switching control line, since the extraction
+# couples a track to the first one across a row of devices. The n half
+# mirrors the p half with true and complement swapped. A bitline track
+# reaches from its own trunk only to the last contact on the far side.
 set stack {
     eq_sd  eq  latch_gate  latch_p  latch_sd  latch_n  set_sd  set_row
     control_n  switch_n  pair_n  inverter_n  inverter_sd  inverter_p
@@ -55,43 +56,41 @@ set stack {
 
 set channels {
     eq_sd {
-        vblp     metal3 0.00  full    vss      metal3 0.45  full    bl       metal3 0.90  8.45
-        blb      metal3 1.35  8.45    vss      metal3 1.80  full
+        eq_b     metal3 0.00 full           vss      metal3 0.80 full           eq       metal3 1.60 full
     }
     latch_gate {
-        eq_b     metal3 0.00  full    eq       metal3 0.45  full    vss      metal3 0.90  full
-        bl       metal3 1.35  8.45    blb      metal3 1.80  8.45    vss      metal3 2.25  full
-        lat_en_b metal3 2.70  full
+        vblp     metal3 0.00 full           blb      metal3 0.80 {-5.85 8.15}   bl       metal3 1.60 {-8.15 5.85}
+        vss      metal3 2.40 full           lat_en_b metal3 3.20 full
     }
     latch_sd {
-        vdd      metal3 0.00  full    source   metal3 0.45  4.35    vss      metal3 0.90  full
-        bl       metal3 1.35  8.45    blb      metal3 1.80  8.45    vss      metal3 2.25  full
-        sink     metal3 2.70  3.35    vss      metal3 3.15  full    set      metal3 3.60  full
+        vdd      metal3 0.00 full           source   metal3 0.45 4.35           vss      metal3 1.25 full
+        bl       metal3 2.05 {-8.15 1.60}   blb      metal3 2.85 {-1.60 8.15}   vss      metal3 3.65 full
+        sink     metal3 4.45 3.35           vss      metal3 4.90 full           set      metal3 5.70 full
     }
     set_sd {
-        lat_en   metal3 0.00  full    vss      metal3 0.45  full    bl       metal3 0.90  8.45
-        blb      metal3 1.35  8.45    vss      metal3 1.80  full    foot     metal3 2.25  4.80
-        vss      metal3 2.70  full
+        lat_en   metal3 0.00 full           vss      metal3 0.80 full           bl       metal3 1.60 {-8.15 3.60}
+        blb      metal3 2.40 {-3.60 8.15}   vss      metal3 3.20 full           foot     metal3 3.65 4.80
+        vss      metal3 4.10 full
     }
     control_n {
-        yt       metal3 0.00  5.25    yc       metal3 2.20  5.25    vss      metal3 3.30  full
-        sense    metal3 3.75  full    trim     metal3 4.20  full
+        yt       metal3 0.00 5.25           yc       metal3 2.20 5.25           vss      metal3 3.30 full
+        sense    metal3 4.30 full           trim     metal3 5.30 full
     }
     pair_n {
-        vss      metal3 0.00  full    xt       metal3 1.10  3.97    xc       metal3 2.10  3.97
-        vss      metal3 3.20  full    -        -      3.75  -
+        vss      metal3 0.00 full           xt       metal3 1.10 3.97           xc       metal3 2.10 3.97
+        vss      metal3 3.20 full           -        -      3.75 -
     }
     inverter_sd {
-        vss      metal3 0.00  full    yt       metal3 1.10  5.25    yc       metal3 3.30  5.25
-        vdd      metal3 4.40  full
+        vss      metal3 0.00 full           yt       metal3 1.10 5.25           yc       metal3 3.30 5.25
+        vdd      metal3 4.40 full
     }
     pair_p {
-        vdd      metal3 0.55  full    xt       metal3 1.65  3.97    xc       metal3 2.65  3.97
-        vdd      metal3 3.75  full
+        vdd      metal3 0.55 full           xt       metal3 1.65 3.97           xc       metal3 2.65 3.97
+        vdd      metal3 3.75 full
     }
     control_p {
-        trim_b   metal3 0.00  full    sense_b  metal3 0.45  full    vdd      metal3 0.90  full
-        yt       metal3 2.00  5.25    yc       metal3 4.20  5.25
+        trim_b   metal3 0.00 full           sense_b  metal3 1.00 full           vdd      metal3 2.00 full
+        yt       metal3 3.10 5.25           yc       metal3 5.30 5.25
     }
 }
 
@@ -125,11 +124,11 @@ proc row {name kind gates rails chain args} {
 # no vias, since the generator's put 0.24 fF between drain and source.
 # The short keeps 8 um fingers: at ss_cold the split that it leaves rises
 # steeply as the fingers narrow (4 um fingers add about 6 mV of offset).
-row eq n up down {} \
-    [spread eq_short 2 {0.51} {bl eq blb}] \
-    [pair eq_pre 1.53 {blb eq vblp} 2.55 {vblp eq bl}] \
-    [pair eq_dummy 3.57 {bl eq_b bl} 4.59 {blb eq_b blb}] \
-    [spread eq_dummy 2 {6.21} {vss vss vss}] [tap_at 7.265]
+row eq n down down {} \
+    [spread eq_short 2 {0.85} {bl eq blb}] \
+    [pair eq_pre 2.04 {blb eq vblp} 3.06 {vblp eq bl}] \
+    [pair eq_dummy 4.08 {bl eq_b bl} 5.40 {blb eq_b blb}] \
+    [spread eq_dummy 2 {6.72} {vss vss vss}] [tap_at 7.775]
 
 row latch_p p down up {} \
     [pair latch_p 1.785 {bl blb source} 0.595 {source bl blb}] \
@@ -146,6 +145,8 @@ row set_row n up down {} \
     [pair set 1.02 {foot yt bl} 3.06 {foot yc blb}] \
     [spread set 2 {4.25} {vss vss vss}] [tap_at 5.6]
 
+# The common-centroid split leaves 1.0 um trim fingers, which conduct about
+# a quarter less near threshold at ss_cold than one 2.0 um device.
 row switch_n n down up {xt up xc up yt down yc down} \
     [spread cross_n 2 {0.51} {xc sense yt}] \
     [spread trim_n  2 {1.53} {yt trim xt}] \
@@ -204,17 +205,19 @@ proc is_dummy {unit} {
 
 # One generator cell for each size, gate side and contact style. The gate
 # contact is moved out, since the generator puts it too close to the drain
-# and source vias of narrow devices.
+# and source vias of narrow devices. Fingers of 1 um and wider are contacted
+# over part of their width only, since full metal strips couple BL to BLB.
 proc unit_cell {kind unit row} {
     lassign $unit centre size count inner gate outer flipped
     lassign [dict get $::sizes $size] width length
     set width [expr {$width / $count}]
     set gate_up [expr {([dict get $row gates] eq "up") != $flipped}]
-    set style [expr {[is_dummy $unit] ? "dummy" : ([llength [dict get $row chain]] ? "bare" : "full")}]
+    set style [expr {[is_dummy $unit] ? "dummy" : ([llength [dict get $row chain]] ? "bare" :
+        ($width >= 1.0 ? "partial" : "full"))}]
     set key "$kind $width $length $gate_up $style"
     if {[dict exists $::cells $key]} {return [dict get $::cells $key]}
-    set options [dict get {full {} bare {viasrc 0 viadrn 0 diffcov 40}
-        dummy {viasrc 0 viadrn 0 viagate 0 diffcov 40}} $style]
+    set options [dict get {full {} partial {diffcov 40 viasrc 20 viadrn 20}
+        bare {viasrc 0 viadrn 0 diffcov 40} dummy {viasrc 0 viadrn 0 viagate 0 diffcov 40}} $style]
     set name [magic::gencell_makecell [dict get {n sg13g2::sg13_lv_nmos p sg13g2::sg13_lv_pmos} $kind] \
         w $width l $length nf 1 topc $gate_up botc [expr {!$gate_up}] gate_to_polycont 0.42 {*}$options]
     pushstack $name
@@ -422,10 +425,10 @@ foreach name $stack {
     foreach {net layer offset span} [dict get $channels $name] {
         if {$net eq "-"} continue
         set y [on_grid [expr {[dict get $channel_base $name] + $offset}]]
-        set half [expr {$span eq "full" ? $axis : $span}]
-        rect $layer [expr {$axis - $half}] [expr {$y - $wire / 2.0}] [expr {$axis + $half}] [expr {$y + $wire / 2.0}]
+        lassign [expr {$span eq "full" ? "-$axis $axis" : ([llength $span] == 2 ? $span : "-$span $span")}] left right
+        rect $layer [expr {$axis + $left}] [expr {$y - $wire / 2.0}] [expr {$axis + $right}] [expr {$y + $wire / 2.0}]
         foreach x [expr {[dict exists $vertical_x $net] ? [dict get $vertical_x $net] : {}}] {
-            if {abs($x) + $via_end <= $half} {
+            if {$x - $via_end >= $left && $x + $via_end <= $right} {
                 square via3 [expr {$axis + $x}] $y $via
             }
         }
@@ -459,8 +462,8 @@ rect nwell 0 [expr {[lindex [dict get $row_span latch_p] 0] - 0.4}] $core_width 
 # ---------------------------------------------------------------------------
 foreach {text layer where net} {
     bl           metal4  trunk       bl       blb          metal4  trunk       blb
-    eq           metal3  latch_gate  eq       eq_b         metal3  latch_gate  eq_b
-    vblp         metal3  eq_sd       vblp     trim         metal3  control_n   trim
+    eq           metal3  eq_sd       eq       eq_b         metal3  eq_sd       eq_b
+    vblp         metal3  latch_gate  vblp     trim         metal3  control_n   trim
     trim_b       metal3  control_p   trim_b   sense        metal3  control_n   sense
     sense_b      metal3  control_p   sense_b  set          metal3  latch_sd    set
     lat_en       metal3  set_sd      lat_en   lat_en_b     metal3  latch_gate  lat_en_b
