@@ -2,74 +2,190 @@
 # sense_core.tcl      Magic layout of the sense core
 # ---------------------------------------------------------------------------
 
+set core_width 18.4
+set axis [expr {$core_width / 2.0}]
+
 # ---------------------------------------------------------------------------
-# device sizes (um)
+# device sizes (um), as in the cell files
 # ---------------------------------------------------------------------------
-# Pairs are drawn as two units of half width each (ABBA), so their widths
-# must be multiples of 0.01 um.
 set sizes {
-    eq_short     {16.0   0.13}
-    eq_pre       { 2.0   0.13}
-    eq_dummy     { 9.0   0.13}
-    inv_n        { 0.4   0.3 }
-    inv_p        { 0.8   0.3 }
-    trim_n       { 2.0   0.13}
-    trim_p       { 2.0   0.13}
-    cross_n      { 1.0   0.13}
-    cross_p      { 1.0   0.13}
-    set          { 1.0   0.3 }
-    set_foot     { 2.0   0.13}
-    coupling     { 4.75  4.75}
-    latch_n      { 2.0   0.3 }
-    latch_p      { 3.0   0.3 }
-    latch_foot   { 4.0   0.13}
-    latch_head   { 8.0   0.13}
+    eq_short     16.0  0.13     eq_pre        2.0  0.13
+    eq_dummy      9.0  0.13     inv_n         0.4  0.3
+    inv_p         0.8  0.3      trim_n        2.0  0.13
+    trim_p        2.0  0.13     cross_n       1.0  0.13
+    cross_p       1.0  0.13     set           1.0  0.3
+    set_foot      2.0  0.13     coupling     4.75  4.75
+    latch_n       2.0  0.3      latch_p       3.0  0.3
+    latch_foot    4.0  0.13     latch_head    8.0  0.13
 }
 
 # ---------------------------------------------------------------------------
-# floorplan (um)
+# floorplan, bottom to top; vertical lines at their distance from the axis
 # ---------------------------------------------------------------------------
-set core_width     14.9
-set finger_max     8.0
-set device_gap     0.35
-set split_gap      0.65
-set source_jog     0.45
-set track_pitch    0.5
-set pair_space     0.5
-set wire           0.26
-set via            0.2
-set row_margin     0.45
-set edge_margin    0.5
-set tap_side       0.6
-
-# The generator's gate contact sits too close to the drain and source vias
-# of narrow short devices (Metal1 and Metal2 space), so it is moved out.
-set gate_to_contact 0.42
-
-# inner nets, labelled in the top cell for probes
-set inner_labels {
-    xt      xsa/xt
-    xc      xsa/xc
-    yt      xsa/yt
-    yc      xsa/yc
-    foot    xsa/foot
-    sink    xlat/sink
-    source  xlat/source
+# BL enters on the left and BLB on the right, top to bottom, with the rails
+# beside them on both sides.
+set verticals {
+    bl   metal4  -8.00  0.30     blb  metal4   8.00  0.30
+    vdd  metal4  -6.90  0.30     vdd  metal4   6.90  0.30
+    vss  metal4  -8.90  0.30     vss  metal4   8.90  0.30
 }
 
-set pair_nets {xt xc yt yc}
+# links of the pair nets between their channels, true on the left
+set links {
+    xt      metal2  -1.02   {pair_n pair_p}
+    xc      metal2   1.02   {pair_n pair_p}
+    yt      metal2  -5.10   {control_n inverter_sd control_p}
+    yc      metal2   5.10   {control_n inverter_sd control_p}
+}
 
-set ports {bl blb eq eq_b vblp trim trim_b sense sense_b set lat_en lat_en_b vdd vss}
+# coupling capacitor centres and the islands of their top plates
+set cap_x    3.175
+set island_x 1.9
+
+# Tracks: net, layer, offset from the channel base, and the half span, the
+# two ends or full; "-" holds space. A rail track separates every pair or
+# bitline track from every switching control line, since the extraction
+# couples a track to the first one across a row of devices. The n half
+# mirrors the p half with true and complement swapped. A bitline track
+# reaches from its own trunk only to the last contact on the far side.
+set stack {
+    eq_sd  eq  latch_gate  latch_p  latch_sd  latch_n  set_sd  set_row
+    control_n  switch_n  pair_n  inverter_n  inverter_sd  inverter_p
+    pair_p  switch_p  control_p
+}
+
+set channels {
+    eq_sd {
+        eq_b     metal3 0.00 full           vss      metal3 0.80 full           eq       metal3 1.60 full
+    }
+    latch_gate {
+        vblp     metal3 0.00 full           blb      metal3 0.80 {-5.85 8.15}   bl       metal3 1.60 {-8.15 5.85}
+        vss      metal3 2.40 full           lat_en_b metal3 3.20 full
+    }
+    latch_sd {
+        vdd      metal3 0.00 full           source   metal3 0.45 4.35           vss      metal3 1.25 full
+        bl       metal3 2.05 {-8.15 1.60}   blb      metal3 2.85 {-1.60 8.15}   vss      metal3 3.65 full
+        sink     metal3 4.45 3.35           vss      metal3 4.90 full           set      metal3 5.70 full
+    }
+    set_sd {
+        lat_en   metal3 0.00 full           vss      metal3 0.80 full           bl       metal3 1.60 {-8.15 3.60}
+        blb      metal3 2.40 {-3.60 8.15}   vss      metal3 3.20 full           foot     metal3 3.65 4.80
+        vss      metal3 4.10 full
+    }
+    control_n {
+        yt       metal3 0.00 5.25           yc       metal3 2.20 5.25           vss      metal3 3.30 full
+        sense    metal3 4.30 full           trim     metal3 5.30 full
+    }
+    pair_n {
+        vss      metal3 0.00 full           xt       metal3 1.10 3.97           xc       metal3 2.10 3.97
+        vss      metal3 3.20 full           -        -      3.75 -
+    }
+    inverter_sd {
+        vss      metal3 0.00 full           yt       metal3 1.10 5.25           yc       metal3 3.30 5.25
+        vdd      metal3 4.40 full
+    }
+    pair_p {
+        vdd      metal3 0.55 full           xt       metal3 1.65 3.97           xc       metal3 2.65 3.97
+        vdd      metal3 3.75 full
+    }
+    control_p {
+        trim_b   metal3 0.00 full           sense_b  metal3 1.00 full           vdd      metal3 2.00 full
+        yt       metal3 3.10 5.25           yc       metal3 5.30 5.25
+    }
+}
 
 # ---------------------------------------------------------------------------
-# helpers
+# rows
 # ---------------------------------------------------------------------------
-proc snap {value} {
+# A unit is {centre size count inner gate outer flipped}: one of count equal
+# units of a device, at its distance from the axis, mirrored on the right.
+proc pair {size centre_a nets_a centre_b nets_b} {
+    return [list [list $centre_a $size 2 {*}$nets_a 0] [list $centre_b $size 2 {*}$nets_b 0]]
+}
+
+proc spread {size count centres nets {flipped 0}} {
+    return [lmap centre $centres {list $centre $size $count {*}$nets $flipped}]
+}
+
+proc tap_at {centre} {
+    return [list [list $centre tap 1 {} {} {} 0]]
+}
+
+# name, kind, gate side, side of the rails for taps and dummies, sides of
+# the inputs and outputs in a chain row, units
+proc row {name kind gates rails chain args} {
+    dict set ::rows $name [dict create kind $kind gates $gates rails $rails chain $chain \
+        units [concat {*}$args]]
+}
+
+# A chain row lists its switches from the axis out. Neighbouring contacts
+# of one net are joined on metal1 and leave on one stub, inputs to one side
+# and outputs to the other. Its switches have a short diffusion contact and
+# no vias, since the generator's put 0.24 fF between drain and source.
+# The short keeps 8 um fingers: at ss_cold the split that it leaves rises
+# steeply as the fingers narrow (4 um fingers add about 6 mV of offset).
+row eq n down down {} \
+    [spread eq_short 2 {0.85} {bl eq blb}] \
+    [pair eq_pre 2.04 {blb eq vblp} 3.06 {vblp eq bl}] \
+    [pair eq_dummy 4.08 {bl eq_b bl} 5.40 {blb eq_b blb}] \
+    [spread eq_dummy 2 {6.72} {vss vss vss}] [tap_at 7.775]
+
+row latch_p p down up {} \
+    [pair latch_p 1.785 {bl blb source} 0.595 {source bl blb}] \
+    [spread latch_head 4 {2.89 3.91} {source lat_en_b vdd}] \
+    [spread latch_head 4 {4.93} {vdd vdd vdd}] [tap_at 5.985]
+
+row latch_n n up down {} \
+    [pair latch_n 1.785 {bl blb sink} 0.595 {sink bl blb}] \
+    [spread latch_foot 2 {2.89} {sink lat_en vss}] \
+    [spread set_foot 2 {4.9} {foot set vss} 1] \
+    [spread set_foot 2 {5.92} {vss vss vss}] [tap_at 6.975]
+
+row set_row n up down {} \
+    [pair set 1.02 {foot yt bl} 3.06 {foot yc blb}] \
+    [spread set 2 {4.25} {vss vss vss}] [tap_at 5.6]
+
+# The common-centroid split leaves 1.0 um trim fingers, which conduct about
+# a quarter less near threshold at ss_cold than one 2.0 um device.
+row switch_n n down up {xt up xc up yt down yc down} \
+    [spread cross_n 2 {0.51} {xc sense yt}] \
+    [spread trim_n  2 {1.53} {yt trim xt}] \
+    [spread cross_n 2 {2.55} {xt sense yc}] \
+    [spread trim_n  2 {3.57} {yc trim xc}] \
+    [spread cross_n 2 {4.59} {vss vss vss}] [tap_at 6.0]
+
+row inverter_n n down up {} \
+    [pair inv_n 2.04 {vss xt yt} 3.825 {vss xc yc}] \
+    [spread inv_n 2 {5.35} {vss vss vss}]
+
+row inverter_p p up down {} \
+    [pair inv_p 3.825 {yt xt vdd} 2.04 {vdd xc yc}] \
+    [spread inv_p 2 {5.35} {vdd vdd vdd}]
+
+row switch_p p up down {xt down xc down yt up yc up} \
+    [spread cross_p 2 {0.51} {xt sense_b yc}] \
+    [spread trim_p  2 {1.53} {yc trim_b xc}] \
+    [spread cross_p 2 {2.55} {xc sense_b yt}] \
+    [spread trim_p  2 {3.57} {yt trim_b xt}] \
+    [spread cross_p 2 {4.59} {vdd vdd vdd}] [tap_at 6.0]
+
+# ---------------------------------------------------------------------------
+# drawing
+# ---------------------------------------------------------------------------
+set wire        0.2
+set via         0.2
+set via_end     0.145
+set channel_gap 0.35
+set tap_side    0.6
+set edge_margin 0.4
+
+proc on_grid {value} {
     return [expr {round($value * 200.0) / 200.0}]
 }
 
 proc rect {layer x1 y1 x2 y2} {
-    box values [snap $x1]um [snap $y1]um [snap $x2]um [snap $y2]um
+    box values [on_grid [expr {min($x1, $x2)}]]um [on_grid [expr {min($y1, $y2)}]]um \
+        [on_grid [expr {max($x1, $x2)}]]um [on_grid [expr {max($y1, $y2)}]]um
     paint $layer
 }
 
@@ -78,454 +194,301 @@ proc square {layer x y side} {
     rect $layer [expr {$x - $half}] [expr {$y - $half}] [expr {$x + $half}] [expr {$y + $half}]
 }
 
-proc size_of {name} {
-    return [dict get $::sizes $name]
+proc vwire {layer x y1 y2} {
+    rect $layer [expr {$x - $::wire / 2.0}] $y1 [expr {$x + $::wire / 2.0}] $y2
 }
 
-# Split a width into the fewest equal fingers of at most finger_max that
-# stay on the 5 nm grid.
-proc fingers {width} {
-    set count [expr {int(ceil($width / $::finger_max - 1e-9))}]
-    while {abs(round($width * 200.0) % $count) != 0} {
-        incr count
-    }
-    return [lrepeat $count [expr {$width / $count}]]
+proc is_dummy {unit} {
+    lassign $unit centre size count inner gate outer
+    return [expr {$inner eq $gate && $gate eq $outer}]
 }
 
-# ---------------------------------------------------------------------------
-# device generator cells
-# ---------------------------------------------------------------------------
-# One generator cell for each distinct size and gate side, with its box and
-# the centres of its D, S and G contacts in its own coordinates.
-proc device_cell {kind width length {flip 0}} {
-    set key "$kind $width $length $flip"
-    if {[dict exists $::device_cells $key]} {
-        return [dict get $::device_cells $key]
-    }
-    set generator [dict get {n sg13g2::sg13_lv_nmos p sg13g2::sg13_lv_pmos} $kind]
-    set name [magic::gencell_makecell $generator w $width l $length nf 1 \
-        topc $flip botc [expr {!$flip}] gate_to_polycont $::gate_to_contact]
+# One generator cell for each size, gate side and contact style. The gate
+# contact is moved out, since the generator puts it too close to the drain
+# and source vias of narrow devices. Fingers of 1 um and wider are contacted
+# over part of their width only, since full metal strips couple BL to BLB.
+proc unit_cell {kind unit row} {
+    lassign $unit centre size count inner gate outer flipped
+    lassign [dict get $::sizes $size] width length
+    set width [expr {$width / $count}]
+    set gate_up [expr {([dict get $row gates] eq "up") != $flipped}]
+    set style [expr {[is_dummy $unit] ? "dummy" : ([llength [dict get $row chain]] ? "bare" :
+        ($width >= 1.0 ? "partial" : "full"))}]
+    set key "$kind $width $length $gate_up $style"
+    if {[dict exists $::cells $key]} {return [dict get $::cells $key]}
+    set options [dict get {full {} partial {diffcov 40 viasrc 20 viadrn 20}
+        bare {viasrc 0 viadrn 0 diffcov 40} dummy {viasrc 0 viadrn 0 viagate 0 diffcov 40}} $style]
+    set name [magic::gencell_makecell [dict get {n sg13g2::sg13_lv_nmos p sg13g2::sg13_lv_pmos} $kind] \
+        w $width l $length nf 1 topc $gate_up botc [expr {!$gate_up}] gate_to_polycont 0.42 {*}$options]
     pushstack $name
     box values 0 0 0 0
     select top cell
-    set cell [dict create name $name box [box values]]
-    foreach terminal {D S G} {
+    lassign [box values] x1 y1 x2 y2
+    foreach terminal {D G} {
         findlabel $terminal
-        lassign [box values] x y
-        dict set cell $terminal [list $x $y]
+        set point($terminal) [lrange [box values] 0 1]
     }
     select clear
     popstack
-    dict set ::device_cells $key $cell
+    lassign $point(D) dx dy
+    set cell [dict create name $name offset $dy width $width pad [expr {abs($dx)}] \
+        bottom [expr {$y1 - $dy}] top [expr {$y2 - $dy}] gate [expr {[lindex $point(G) 1] - $dy}]]
+    dict set ::cells $key $cell
     return $cell
 }
 
-# ---------------------------------------------------------------------------
-# rows
-# ---------------------------------------------------------------------------
-# A unit is one finger {kind width length drain gate source} or a body tap
-# {tap kind net}. A row is drawn left to right, centred in the core.
-proc device_units {kind size drain gate source} {
-    lassign [size_of $size] width length
-    set units {}
-    foreach finger [fingers $width] {
-        lappend units [list $kind $finger $length $drain $gate $source]
-    }
-    return $units
-}
-
-proc row {name kind units} {
-    set body [dict get {n vss p vdd} $kind]
-    set units [list [list tap $kind $body] {*}$units [list tap $kind $body]]
-    lappend ::rows [dict create name $name kind $kind units $units \
-        flip [expr {$name in $::flipped_rows}] split [expr {$name in $::split_rows}]]
-}
-
-proc flipped {index} {
-    return [dict get [lindex $::rows $index] flip]
-}
-
-# Sides of the D, S and G stubs. In a split row the source leaves on the
-# gate side, so that a switch's two ends never run side by side.
-proc sides {index} {
-    lassign [expr {[flipped $index] ? {down up} : {up down}}] contacts gates
-    set source [expr {[dict get [lindex $::rows $index] split] ? $gates : $contacts}]
-    return [list $contacts $source $gates]
-}
-
-proc gap_of {index} {
-    return [expr {[dict get [lindex $::rows $index] split] ? $::split_gap : $::device_gap}]
-}
-
-# Common-centroid pair: A B B A between dummies, the row's other device split
-# over both ends.
-proc pair {name kind size a b {outer {}}} {
-    lassign [size_of $size] width length
-    set half [expr {$width / 2.0}]
-    set rail [dict get {n vss p vdd} $kind]
-    set unit_a [list $kind $half $length {*}$a]
-    set unit_b [list $kind $half $length {*}$b]
-    set dummy  [list $kind $half $length $rail $rail $rail]
-    set left {}
-    set right {}
-    if {$outer ne ""} {
-        lassign $outer outer_size drain gate source
-        lassign [size_of $outer_size] outer_width outer_length
-        foreach finger [fingers [expr {$outer_width / 2.0}]] {
-            lappend left  [list $kind $finger $outer_length $drain $gate $source]
-            lappend right [list $kind $finger $outer_length $drain $gate $source]
-        }
-    }
-    row $name $kind [list {*}$left $dummy $unit_a $unit_b $unit_b $unit_a $dummy {*}$right]
-}
-
-proc unit_extent {unit {flip 0}} {
-    if {[lindex $unit 0] eq "tap"} {
-        set half [expr {$::tap_side / 2.0}]
-        return [list [expr {-$half}] $half [expr {-$half}] $half]
-    }
-    lassign $unit kind width length
-    set cell [device_cell $kind $width $length $flip]
-    lassign [dict get $cell box] x1 y1 x2 y2
-    lassign [dict get $cell D] dx dy
-    lassign [dict get $cell S] sx
-    return [list [expr {$dx - 0.15}] [expr {$sx + 0.15}] [expr {$y1 - $dy}] [expr {$y2 - $dy}]]
-}
-
-# ---------------------------------------------------------------------------
-# placement
-# ---------------------------------------------------------------------------
-proc place_row {index centre} {
-    set row [lindex $::rows $index]
-    set flip [flipped $index]
-    set gap [gap_of $index]
-    set length [expr {-$gap}]
-    foreach unit [dict get $row units] {
-        lassign [unit_extent $unit $flip] x1 x2
-        set length [expr {$length + $x2 - $x1 + $gap}]
-    }
-    if {$length > $::core_width - 2 * $::edge_margin} {
-        error "row [dict get $row name] is $length um long"
-    }
-    set cursor [expr {($::core_width - $length) / 2.0}]
-    foreach unit [dict get $row units] {
-        lassign [unit_extent $unit $flip] x1 x2
-        if {[lindex $unit 0] eq "tap"} {
-            draw_tap [expr {$cursor - $x1}] $centre {*}[lrange $unit 1 2] $index
-        } else {
-            draw_device [expr {$cursor - $x1}] $centre $unit $index
-        }
-        set cursor [expr {$cursor + $x2 - $x1 + $gap}]
-    }
-    if {[dict get $row kind] eq "p"} {
-        lassign [dict get $::row_extents $index] bottom top
-        set start [expr {($::core_width - $length) / 2.0 - 0.4}]
-        rect nwell $start [expr {$bottom - 0.1}] [expr {$start + $length + 0.8}] [expr {$top + 0.1}]
-    }
-}
-
-proc draw_device {x centre unit row} {
-    lassign $unit kind width length drain gate source
-    set flip [flipped $row]
-    set cell [device_cell $kind $width $length $flip]
-    lassign [dict get $cell D] dx dy
-    set origin_y [expr {$centre - $dy}]
-    box values 0 0 0 0
-    getcell [dict get $cell name] child 0 0 parent [snap $x]um [snap $origin_y]um
-    lassign [sides $row] drain_side source_side gate_side
-    foreach {terminal net side} [list D $drain $drain_side S $source $source_side G $gate $gate_side] {
-        lassign [dict get $cell $terminal] tx ty
-        set tx [expr {$x + $tx}]
-        set ty [expr {$origin_y + $ty}]
-
-        # source stub moved clear of the gate contact
-        if {$terminal eq "S" && $source_side eq $gate_side} {
-            set half_wire [expr {$::wire / 2.0}]
-            rect metal2 [expr {$tx - 0.1}] [expr {$ty - $half_wire}] \
-                [expr {$tx + $::source_jog + $half_wire}] [expr {$ty + $half_wire}]
-            set tx [expr {$tx + $::source_jog}]
-        }
-        terminal $net $tx $ty $side $row
-    }
-
-    # Metal1 minimum area on the contacts of narrow devices, away from the gate contact
-    lassign [expr {$flip ? {0.27 0.13} : {0.13 0.27}}] below above
-    foreach terminal {D S} {
-        lassign [dict get $cell $terminal] tx ty
-        set cx [expr {$x + $tx}]
-        set cy [expr {$origin_y + $ty}]
-        rect metal1 [expr {$cx - 0.13}] [expr {$cy - $below}] [expr {$cx + 0.13}] [expr {$cy + $above}]
-    }
-}
-
-proc draw_tap {x y kind net row} {
-    lassign [dict get {n {psd psc} p {nsd nsc}} $kind] diffusion contact
-    square $diffusion $x $y $::tap_side
-    square $contact   $x $y 0.16
-    square metal1     $x $y 0.4
-    square via1       $x $y $::via
-    rect metal2 [expr {$x - $::wire / 2.0}] [expr {$y - 0.15}] [expr {$x + $::wire / 2.0}] [expr {$y + 0.15}]
-    terminal $net $x $y [expr {[flipped $row] ? "down" : "up"}] $row
-}
-
-proc terminal {net x y side row} {
-    set channel [expr {$side eq "up" ? $row + 1 : $row}]
-    dict lappend ::terminals $net [list [snap $x] [snap $y] "$channel $side"]
-}
-
-# ---------------------------------------------------------------------------
-# channels
-# ---------------------------------------------------------------------------
-# The inputs take the outer tracks of a channel and the outputs the inner
-# ones, with the other nets between them, because an input beside its own
-# output is multiplied by the inverter gain. In a channel with only inputs
-# or only outputs the other nets go between the two halves instead.
-proc track_order {nets} {
-    set nets [lsort -unique $nets]
-    set middle [lsearch -all -inline -not -regexp $nets {^(bl|blb|xt|xc|yt|yc)$}]
-    set inputs  [expr {"xt" in $nets || "xc" in $nets}]
-    set outputs [expr {"yt" in $nets || "yc" in $nets}]
-    if {$inputs && $outputs} {
-        set order [list bl xt xc {*}$middle yt yc blb]
-    } elseif {$outputs} {
-        set order [list bl yt {*}$middle yc blb]
-    } else {
-        set order [list bl xt {*}$middle xc blb]
-    }
-    return [lmap net $order {expr {$net in $nets ? $net : [continue]}}]
-}
-
-# Channel k lies under row k. It holds one metal3 track for each net with a
-# stub up from row k-1, then one for each net with a stub down from row k.
-# A net on both sides gets two tracks, so that no stub from below crosses
-# one from above.
-proc channel_nets {} {
-    set count [llength $::rows]
-    set channels [lrepeat [expr {$count + 1}] {}]
-    for {set index 0} {$index < $count} {incr index} {
-        set up {}
-        set down {}
-        lassign [sides $index] drain_side source_side gate_side
-        foreach unit [dict get [lindex $::rows $index] units] {
-            if {[lindex $unit 0] eq "tap"} {
-                lappend $drain_side [lindex $unit 2]
-            } else {
-                lassign $unit kind width length drain gate source
-                foreach {net side} [list $drain $drain_side $source $source_side $gate $gate_side] {
-                    lappend $side $net
-                }
-            }
-        }
-        lset channels $index [list {*}[lindex $channels $index] down [lreverse [track_order $down]]]
-        lset channels [expr {$index + 1}] [list up [track_order $up]]
-    }
-    return $channels
-}
-
-# A pair net is spaced one more pitch from any other net in its channel.
 proc floorplan {} {
-    set channels [channel_nets]
     set y $::edge_margin
-    set count [llength $::rows]
-    for {set index 0} {$index <= $count} {incr index} {
-        if {$index > 0} {
-            set y [expr {$y + $::row_margin}]
-        }
-        set previous {}
-        foreach {side nets} [lindex $channels $index] {
-            foreach net $nets {
-                if {$previous ne "" && ($net in $::pair_nets || $previous in $::pair_nets)} {
-                    set y [expr {$y + $::pair_space}]
+    foreach name $::stack {
+        if {[dict exists $::channels $name]} {
+            set base [expr {$y + $::channel_gap}]
+            dict set ::channel_base $name $base
+            foreach {net layer offset span} [dict get $::channels $name] {
+                if {$net ne "-"} {
+                    dict lappend ::track_y $name $net [on_grid [expr {$base + $offset}]]
                 }
-                dict set ::tracks "$index $side" $net [snap $y]
-                set y [expr {$y + $::track_pitch}]
-                set previous $net
+            }
+            set y [expr {$base + $offset + $::channel_gap}]
+            continue
+        }
+        set row [dict get $::rows $name]
+        set bottom [expr {-$::tap_side / 2.0}]
+        set top [expr {$::tap_side / 2.0}]
+        foreach unit [dict get $row units] {
+            if {[lindex $unit 1] ne "tap"} {
+                set cell [unit_cell [dict get $row kind] $unit $row]
+                set bottom [expr {min($bottom, [dict get $cell bottom])}]
+                set top [expr {max($top, [dict get $cell top])}]
             }
         }
-        if {$index == $count} {
-            break
-        }
-        set bottom 0
-        set top 0
-        foreach unit [dict get [lindex $::rows $index] units] {
-            lassign [unit_extent $unit [flipped $index]] x1 x2 y1 y2
-            set bottom [expr {min($bottom, $y1)}]
-            set top    [expr {max($top, $y2)}]
-        }
-        set centre [snap [expr {$y - $::track_pitch + $::row_margin - $bottom}]]
-        dict set ::row_extents $index [list [expr {$centre + $bottom}] [expr {$centre + $top}]]
-        dict set ::row_centres $index $centre
-        set y [expr {$centre + $top}]
+        dict set ::row_y $name [on_grid [expr {$y - $bottom}]]
+        dict set ::row_span $name [list $y [expr {$y - $bottom + $top}]]
+        set y [expr {$y - $bottom + $top}]
     }
-    return [expr {$y - $::track_pitch + $::edge_margin}]
+    return [on_grid [expr {$y + $::edge_margin}]]
 }
 
-# ---------------------------------------------------------------------------
-# routing
-# ---------------------------------------------------------------------------
-# Every terminal has a metal2 stub to its net's track in its channel. A net
-# with tracks in more than one channel, or on a capacitor, gets a metal4
-# trunk across them.
-proc route {net} {
-    set half_wire [expr {$::wire / 2.0}]
-    set spans {}
-    foreach item [dict get $::terminals $net] {
-        lassign $item x y channel
-        set track [dict get $::tracks $channel $net]
-        set end [expr {$track > $y ? $track + 0.15 : $track - 0.15}]
-        rect metal2 [expr {$x - $half_wire}] [expr {min($y, $end)}] [expr {$x + $half_wire}] [expr {max($y, $end)}]
-        square via2 $x $track $::via
-        dict lappend spans $channel $x
-    }
+# A net with two tracks in a channel is reached on the nearer one.
+proc track {channel net {side up}} {
+    if {![dict exists $::track_y $channel $net]} {error "no $net track in channel $channel"}
+    return [lindex [dict get $::track_y $channel $net] [expr {$side eq "up" ? 0 : "end"}]]
+}
 
-    set points {}
-    if {[dict exists $::cap_points $net]} {
-        set points [dict get $::cap_points $net]
-    }
-    set columns {}
-    if {[dict size $spans] > 1 || [llength $points] > 0} {
-        set columns [dict get $::trunks $net]
-    }
+# A stub runs on metal2 from a contact to its net's track in the channel on
+# that side, with a via2 on the track.
+proc stub {x y net name side} {
+    set index [expr {[lsearch $::stack $name] + ($side eq "up" ? 1 : -1)}]
+    set track_y [track [lindex $::stack $index] $net $side]
+    set sign [expr {$side eq "up" ? 1 : -1}]
+    vwire metal2 $x [expr {$y - $sign * $::via_end}] [expr {$track_y + $sign * $::via_end}]
+    square via2 $x $track_y $::via
+}
 
-    dict for {channel xs} $spans {
-        set track [dict get $::tracks $channel $net]
-        foreach column $columns {
-            lappend xs $column
-            square via3 $column $track $::via
+proc via_spot {x y} {
+    rect metal1 [expr {$x - 0.13}] [expr {$y - 0.18}] [expr {$x + 0.13}] [expr {$y + 0.18}]
+    square via1 $x $y $::via
+}
+
+proc draw_row {name} {
+    set row [dict get $::rows $name]
+    set kind [dict get $row kind]
+    set y [dict get $::row_y $name]
+    set rails [dict get $row rails]
+    set rail [dict get {n vss p vdd} $kind]
+    set chained [llength [dict get $row chain]]
+    foreach unit [dict get $row units] {
+        lassign $unit centre size count inner gate outer
+        foreach sign {-1 1} {
+            set x [expr {$::axis + $sign * $centre}]
+            if {$size eq "tap"} {
+                lassign [dict get {n {psd psc} p {nsd nsc}} $kind] diffusion contact
+                foreach {layer side} [list $diffusion $::tap_side $contact 0.16 metal1 0.4 via1 $::via metal2 0.3] {
+                    square $layer $x $y $side
+                }
+                stub $x $y $rail $name $rails
+                continue
+            }
+            set cell [unit_cell $kind $unit $row]
+            box values 0 0 0 0
+            getcell [dict get $cell name] child 0 0 parent [on_grid $x]um [on_grid [expr {$y - [dict get $cell offset]}]]um
+            set pad [dict get $cell pad]
+            set gate_y [expr {$y + [dict get $cell gate]}]
+            set gate_side [expr {[dict get $cell gate] > 0 ? "up" : "down"}]
+            set pad_side [expr {$gate_side eq "up" ? "down" : "up"}]
+            set away [expr {$gate_side eq "up" ? -1 : 1}]
+
+            # Dummies are strapped on metal1, so that an output link can pass
+            # over or beside them. An inverter dummy's via sits outside.
+            if {[is_dummy $unit]} {
+                rect metal1 [expr {$x - $pad - 0.13}] [expr {$y + $away * 0.13}] [expr {$x + $pad + 0.13}] $gate_y
+                set spot [expr {[string match inverter* $name] ? $x + $sign * ($pad + 0.4) : $x}]
+                rect metal1 $x [expr {$y - 0.18}] $spot [expr {$y + 0.18}]
+                via_spot $spot $y
+                stub $spot $y $rail $name $rails
+                continue
+            }
+            stub $x $gate_y $gate $name $gate_side
+            if {$chained} continue
+            foreach {net pad_x} [list $inner [expr {$x - $sign * $pad}] $outer [expr {$x + $sign * $pad}]] {
+                # metal1 area on narrow contacts, away from the gate
+                rect metal1 [expr {$pad_x - 0.13}] [expr {$y - $away * 0.13}] [expr {$pad_x + 0.13}] [expr {$y + $away * 0.27}]
+                stub $pad_x $y $net $name $pad_side
+            }
         }
-        if {[llength $columns] > 0} {
-            lappend points $track
-        }
-        set left  [expr {[tcl::mathfunc::min {*}$xs] - 0.25}]
-        set right [expr {[tcl::mathfunc::max {*}$xs] + 0.25}]
-        rect metal3 $left [expr {$track - $half_wire}] $right [expr {$track + $half_wire}]
-        dict set ::label_points $net [list [expr {$left + 0.12}] $track]
     }
+    if {!$chained} return
 
-    foreach column $columns {
-        set low  [expr {[tcl::mathfunc::min {*}$points] - 0.2}]
-        set high [expr {[tcl::mathfunc::max {*}$points] + 0.2}]
-        rect metal4 [expr {$column - $half_wire}] $low [expr {$column + $half_wire}] $high
+    # chain groups {net x ...} of the left half, from the axis out; the
+    # innermost group spans the axis
+    set groups {}
+    foreach unit [dict get $row units] {
+        lassign $unit centre size count inner gate outer
+        if {$size eq "tap" || [is_dummy $unit]} continue
+        set pad [dict get [unit_cell $kind $unit $row] pad]
+        foreach {net x} [list $inner [expr {$centre - $pad}] $outer [expr {$centre + $pad}]] {
+            if {![llength $groups]} {
+                lappend groups [list $net [expr {-$x}] $x]
+            } elseif {[lindex $groups end 0] eq $net && $x - [lindex $groups end end] < 0.6} {
+                lset groups end [list {*}[lindex $groups end] $x]
+            } else {
+                lappend groups [list $net $x]
+            }
+        }
+    }
+    foreach group $groups {
+        set xs [lassign $group net]
+        foreach sign [expr {[lindex $xs 0] < 0 ? {1} : {-1 1}}] {
+            set x1 [expr {$::axis + $sign * [lindex $xs 0]}]
+            set x2 [expr {$::axis + $sign * [lindex $xs end]}]
+            rect metal1 [expr {min($x1, $x2) - 0.13}] [expr {$y - 0.13}] [expr {max($x1, $x2) + 0.13}] [expr {$y + 0.13}]
+            via_spot [expr {($x1 + $x2) / 2.0}] $y
+            stub [expr {($x1 + $x2) / 2.0}] $y $net $name [dict get $row chain $net]
+        }
     }
 }
 
-# ---------------------------------------------------------------------------
-# coupling capacitors
-# ---------------------------------------------------------------------------
-# The top plate (TopMetal1) reaches the inverter input through a Metal5
-# island beside the bottom plate, and the bottom plate (Metal5) reaches its
-# bitline through a tab. Both land on their trunks by Via4.
-proc capacitor {centre_x centre_y top bottom} {
-    lassign [size_of coupling] width length
-    set name [magic::gencell_makecell sg13g2::cap_cmim w $width l $length]
+# Bottom plate (metal5) on the bitline, reached by a tab to its trunk. The
+# top plate (metal6) rises past the bottom plate to an island, joined on
+# metal3 to its input's link just under the input tracks.
+proc capacitor {sign bitline input island_y} {
+    lassign [dict get $::sizes coupling] width length
+    set half [expr {$width / 2.0 + 0.6}]
+    set x [expr {$::axis + $sign * $::cap_x}]
+    set y [expr {$island_y - 0.6 - $half}]
     box values 0 0 0 0
-    getcell $name child 0 0 parent [snap $centre_x]um [snap $centre_y]um
+    getcell [magic::gencell_makecell sg13g2::cap_cmim w $width l $length] child 0 0 parent [on_grid $x]um [on_grid $y]um
 
-    set plate_right [expr {$centre_x + $width / 2.0 + 0.6}]
-    set plate_half  [expr {$length / 2.0}]
-    set top_x    [dict get $::trunks $top]
-    set bottom_x [dict get $::trunks $bottom]
+    set trunk [expr {$::axis + [dict get $::net_x $bitline]}]
+    set tab_y [expr {$y - $half + 0.6}]
+    rect metal5 [expr {$x + $sign * ($half - 0.1)}] [expr {$tab_y - 0.4}] [expr {$trunk + $sign * 0.15}] [expr {$tab_y + 0.4}]
+    square via4 $trunk $tab_y $::via
 
-    set island_y [expr {$centre_y + $plate_half - 1.2}]
-    rect metal6 [expr {$centre_x}] [expr {$island_y - 0.82}] [expr {$top_x + 0.82}] [expr {$island_y + 0.82}]
-    rect metal5 [expr {$top_x - 0.5}] [expr {$island_y - 0.85}] [expr {$top_x + 0.5}] [expr {$island_y + 0.45}]
-    square via5 $top_x $island_y 0.62
-    square via4 $top_x [expr {$island_y - 0.6}] $::via
-    dict lappend ::cap_points $top [expr {$island_y - 0.6}]
-
-    set tab_y [expr {$centre_y - $plate_half + 0.6}]
-    rect metal5 [expr {$plate_right - 0.1}] [expr {$tab_y - 0.4}] [expr {$bottom_x + 0.4}] [expr {$tab_y + 0.4}]
-    square via4 $bottom_x $tab_y $::via
-    dict lappend ::cap_points $bottom $tab_y
+    set link [expr {$::axis + [dict get $::net_x $input]}]
+    set island [expr {$::axis + $sign * $::island_x}]
+    rect metal6 [expr {$island - 0.82}] $y [expr {$island + 0.82}] [expr {$island_y + 0.82}]
+    foreach {layer side} [list via5 0.62 metal5 0.62 via4 $::via metal4 0.38 via3 $::via] {
+        square $layer $island $island_y $side
+    }
+    rect metal3 [expr {$link - $sign * 0.19}] [expr {$island_y - 0.19}] [expr {$island + $sign * 0.19}] [expr {$island_y + 0.19}]
+    square via2 $link $island_y $::via
+    return [expr {$y - $half}]
 }
 
 # ---------------------------------------------------------------------------
 # sense core
 # ---------------------------------------------------------------------------
-set rows {}
-set flipped_rows {inverter_n switch_p set_pair}   ;# gate contact on top
-set split_rows   {switch_n switch_p}              ;# source stub on the gate side
-set device_cells [dict create]
-set terminals [dict create]
-set tracks [dict create]
-set row_extents [dict create]
-set row_centres [dict create]
-set cap_points [dict create]
-set label_points [dict create]
+set sizes [dict create {*}[concat {*}[lmap {name width length} $sizes {list $name [list $width $length]}]]]
+foreach table {cells track_y channel_base row_y row_span vertical_x net_x} {set $table {}}
 
 cellname create sense_core
 load sense_core
 box values 0 0 0 0
 units microns
 
-# rows, bottom to top
-row  equalizer n [list \
-    {*}[device_units n eq_dummy bl  eq_b bl] \
-    {*}[device_units n eq_pre   bl  eq   vblp] \
-    {*}[device_units n eq_short bl  eq   blb] \
-    {*}[device_units n eq_pre   blb eq   vblp] \
-    {*}[device_units n eq_dummy blb eq_b blb]]
-pair latch_n n latch_n {bl blb sink} {blb bl sink} {latch_foot sink lat_en vss}
-pair latch_p p latch_p {bl blb source} {blb bl source} {latch_head source lat_en_b vdd}
-row  switch_n n [list \
-    {*}[device_units n trim_n  yt trim  xt] \
-    {*}[device_units n cross_n yt sense xc] \
-    {*}[device_units n cross_n yc sense xt] \
-    {*}[device_units n trim_n  yc trim  xc]]
-pair inverter_n n inv_n {yt xt vss} {yc xc vss}
-pair inverter_p p inv_p {yt xt vdd} {yc xc vdd}
-row  switch_p p [list \
-    {*}[device_units p trim_p  yt trim_b  xt] \
-    {*}[device_units p cross_p yt sense_b xc] \
-    {*}[device_units p cross_p yc sense_b xt] \
-    {*}[device_units p trim_p  yc trim_b  xc]]
-pair set_pair n set {bl yt foot} {blb yc foot} {set_foot foot set vss}
-
 set core_height [floorplan]
 
-# trunk columns
-# Only nets with tracks in more than one channel, or on a plate, have one.
-# The pair's trunks lie outside the pair rows, so that none runs over a stub
-# of another pair net. Inputs and bitlines are on the right, where the
-# plates reach, and outputs on the left.
-set trunks {
-    vss       0.6          vdd       1.2          yt        2.0
-    yc        3.8          bl       10.2          xt       11.4
-    xc       12.6          blb      13.8
+foreach name $stack {
+    if {[dict exists $rows $name]} {draw_row $name}
 }
 
-for {set index 0} {$index < [llength $rows]} {incr index} {
-    place_row $index [dict get $row_centres $index]
+# trunks and rails
+foreach {net layer x width} $verticals {
+    dict lappend vertical_x $net $x
+    if {![dict exists $net_x $net]} {dict set net_x $net $x}
+    rect $layer [expr {$axis + $x - $width / 2.0}] 0 [expr {$axis + $x + $width / 2.0}] $core_height
 }
 
-# capacitors over the pair, true half below
-set cap_x [expr {0.4 + [lindex [size_of coupling] 0] / 2.0 + 0.6}]
-set cap_pitch [expr {[lindex [size_of coupling] 1] + 1.2 + 0.6}]
-set cap_y [expr {[lindex [dict get $row_extents 3] 0] + $cap_pitch / 2.0}]
-capacitor $cap_x $cap_y xt bl
-capacitor $cap_x [expr {$cap_y + $cap_pitch}] xc blb
-
-foreach net [dict keys $terminals] {
-    route $net
+# tracks, in table order, with a via3 wherever a trunk or rail of their net
+# crosses them
+foreach name $stack {
+    if {![dict exists $channels $name]} continue
+    foreach {net layer offset span} [dict get $channels $name] {
+        if {$net eq "-"} continue
+        set y [on_grid [expr {[dict get $channel_base $name] + $offset}]]
+        lassign [expr {$span eq "full" ? "-$axis $axis" : ([llength $span] == 2 ? $span : "-$span $span")}] left right
+        rect $layer [expr {$axis + $left}] [expr {$y - $wire / 2.0}] [expr {$axis + $right}] [expr {$y + $wire / 2.0}]
+        foreach x [expr {[dict exists $vertical_x $net] ? [dict get $vertical_x $net] : {}}] {
+            if {$x - $via_end >= $left && $x + $via_end <= $right} {
+                square via3 [expr {$axis + $x}] $y $via
+            }
+        }
+    }
 }
 
-# ports and probe labels
-foreach net $ports {
-    lassign [dict get $label_points $net] x y
-    box values [snap $x]um [snap $y]um [snap $x]um [snap $y]um
-    label $net c metal3
-    select area label
-    port make
-    select clear
-}
-foreach {net text} $inner_labels {
-    lassign [dict get $label_points $net] x y
-    box values [snap $x]um [snap $y]um [snap $x]um [snap $y]um
-    label $text c metal3
+# links between the pair channels
+foreach {net layer x met} $links {
+    dict set net_x $net $x
+    set ys [lmap channel $met {track $channel $net}]
+    vwire $layer [expr {$axis + $x}] [expr {[tcl::mathfunc::min {*}$ys] - $via_end}] [expr {[tcl::mathfunc::max {*}$ys] + $via_end}]
+    foreach y $ys {
+        square via2 [expr {$axis + $x}] $y $via
+    }
 }
 
-set top_of_caps [expr {$cap_y + 1.5 * $cap_pitch}]
-set core_height [snap [expr {max($core_height, $top_of_caps)}]]
+# coupling capacitors over the inverters, true on the left
+set island_y [on_grid [dict get $channel_base pair_p]]
+set cap_bottom [capacitor -1 bl xt $island_y]
+capacitor 1 blb xc $island_y
+if {$cap_bottom < [lindex [dict get $row_span switch_n] 1]} {
+    error "coupling capacitors reach over the n switches"
+}
+
+# wells: the p inverters and switches, and the latch PMOS
+rect nwell 0 [expr {[lindex [dict get $row_span inverter_p] 0] - 0.4}] $core_width $core_height
+rect nwell 0 [expr {[lindex [dict get $row_span latch_p] 0] - 0.4}] $core_width [expr {[lindex [dict get $row_span latch_p] 1] + 0.4}]
+
+# ---------------------------------------------------------------------------
+# ports, in the schematic's order, and probe labels
+# ---------------------------------------------------------------------------
+foreach {text layer where net} {
+    bl           metal4  trunk       bl       blb          metal4  trunk       blb
+    eq           metal3  eq_sd       eq       eq_b         metal3  eq_sd       eq_b
+    vblp         metal3  latch_gate  vblp     trim         metal3  control_n   trim
+    trim_b       metal3  control_p   trim_b   sense        metal3  control_n   sense
+    sense_b      metal3  control_p   sense_b  set          metal3  latch_sd    set
+    lat_en       metal3  set_sd      lat_en   lat_en_b     metal3  latch_gate  lat_en_b
+    vdd          metal3  control_p   vdd      vss          metal3  control_n   vss
+    xsa/xt       metal3  pair_p      xt       xsa/xc       metal3  pair_p      xc
+    xsa/yt       metal3  control_p   yt       xsa/yc       metal3  control_p   yc
+    xsa/foot     metal3  set_sd      foot     xlat/sink    metal3  latch_sd    sink
+    xlat/source  metal3  latch_sd    source
+} {
+    if {$where eq "trunk"} {
+        set x [expr {$axis + [dict get $net_x $net]}]
+        set y [expr {$core_height - 0.3}]
+    } else {
+        set x [expr {[string match */* $text] ? $axis - 0.3 : 0.3}]
+        set y [track $where $net]
+    }
+    box values [on_grid $x]um [on_grid $y]um [on_grid $x]um [on_grid $y]um
+    label $text c $layer
+    if {![string match */* $text]} {
+        select area label
+        port make
+        select clear
+    }
+}
+
 box values 0 0 ${core_width}um ${core_height}um
 units internal
 property FIXED_BBOX [box values]
