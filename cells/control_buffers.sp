@@ -6,12 +6,13 @@
 + eq eq_b trim trim_b sense sense_b set lat_en lat_en_b csl iopre_b write_zero write_one vdd vss
 
 * equalize
-* inv_4 pair for the equalizer gate and its wire, so EQ is down within
-* 0.15 ns and the trim sees the whole tick after it. The lone inv_2 on eq_b
-* carries the injection dummies.
-xeq1       eq_n       eq_in      vdd  vss  sg13g2_inv_4
-xeq2       eq         eq_n       vdd  vss  sg13g2_inv_4
-xeqb       eq_b       eq_in      vdd  vss  sg13g2_inv_2
+* inv_2 pair for the equalizer gate and its wire (about 30 fF), so EQ falls
+* in 0.10 ns at ss_cold, inside the 0.15 ns edge that the trim window is
+* timed with. The lone inv_1 on eq_b is slowed by the injection dummies, so
+* they turn on just after EQ is down.
+xeq1       eq_n       eq_in      vdd  vss  sg13g2_inv_2
+xeq2       eq         eq_n       vdd  vss  sg13g2_inv_2
+xeqb       eq_b       eq_in      vdd  vss  sg13g2_inv_1
 
 * trim switches
 * A complement pair is two inverters against one. The first of the two is
