@@ -30,8 +30,10 @@ xsense2    sense      sense_n    vdd  vss  sg13g2_inv_2
 xsenseb    sense_b    sense_in   vdd  vss  sg13g2_inv_1
 
 * set foot
-* buf_4 for the foot NMOS gate and wire (about 20 fF)
-xset       set        set_in     vdd  vss  sg13g2_buf_4
+* buf_1 for the foot NMOS gate, its wire and the CSL gate (about 12 fF). The
+* pair takes more than a nanosecond to resolve, so the slower edge costs
+* nothing.
+xset       set        set_in     vdd  vss  sg13g2_buf_1
 
 * restore latch enables
 * lat_en_b carries the PMOS enable (about 25 fF against 15 fF on lat_en).
