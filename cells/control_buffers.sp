@@ -45,10 +45,10 @@ xlatb      lat_en_b   lat_en_in  vdd  vss  sg13g2_inv_2
 
 * column select
 * SET falls and CSL rises on the same clock edge, so CSL is gated by the SET
-* line itself and rises only once the foot is off (0.12 ns later at fs_hot).
-* buf_2 for two transfer-gate NMOS (about 12 fF).
-xcslgate   csl_raw    set        csl_in     vdd  vss  sg13g2_nor2b_1
-xcsl       csl        csl_raw    vdd        vss  sg13g2_buf_2
+* line itself and rises only once the foot is off. The gate drives the two
+* transfer-gate NMOS (about 12 fF) without a buffer, whose delay it makes up
+* with its slower edge.
+xcslgate   csl        set        csl_in     vdd  vss  sg13g2_nor2b_1
 
 * I/O precharge
 * inv_2 for the precharge and equalize PMOS (about 15 fF)
