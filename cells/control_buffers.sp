@@ -36,12 +36,12 @@ xsenseb    sense_b    sense_in   vdd  vss  sg13g2_inv_1
 xset       set        set_in     vdd  vss  sg13g2_buf_1
 
 * restore latch enables
-* lat_en_b carries the PMOS enable (about 25 fF against 15 fF on lat_en).
-* That extra load slows the one-stage path enough with inv_2 throughout,
-* within 18 ps of lat_en at ss_cold.
-xlat1      lat_n      lat_en_in  vdd  vss  sg13g2_inv_2
-xlat2      lat_en     lat_n      vdd  vss  sg13g2_inv_2
-xlatb      lat_en_b   lat_en_in  vdd  vss  sg13g2_inv_2
+* lat_en_b carries the PMOS enable (about 14 fF against 11 fF on lat_en).
+* That extra load slows the one-stage path enough with inv_1 throughout,
+* within 21 ps of lat_en at ss_cold.
+xlat1      lat_n      lat_en_in  vdd  vss  sg13g2_inv_1
+xlat2      lat_en     lat_n      vdd  vss  sg13g2_inv_1
+xlatb      lat_en_b   lat_en_in  vdd  vss  sg13g2_inv_1
 
 * column select
 * SET falls and CSL rises on the same clock edge, so CSL is gated by the SET
