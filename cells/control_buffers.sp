@@ -51,8 +51,8 @@ xlatb      lat_en_b   lat_en_in  vdd  vss  sg13g2_inv_1
 xcslgate   csl        set        csl_in     vdd  vss  sg13g2_nor2b_1
 
 * I/O precharge
-* inv_2 for the precharge and equalize PMOS (about 15 fF)
-xiopre     iopre_b    iopre_in   vdd  vss  sg13g2_inv_2
+* inv_1 for the precharge and equalize PMOS (about 6 fF)
+xiopre     iopre_b    iopre_in   vdd  vss  sg13g2_inv_1
 
 * write driver gates
 * The data bit is combined with wen here, so it may change at any time while
