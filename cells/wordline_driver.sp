@@ -10,11 +10,12 @@ xinvn    in_b      in        vss      vss  sg13_lv_nmos  w=1.00u   l=0.13u
 
 * cross-coupled loads
 * Narrow so that the cascoded pull-downs win at sf_cold with a 3.6 V rail.
-* 0.15 by 0.6 um has a third of the gate of 0.25 by 1.0 um at the same
-* strength, so a falling select node kicks the other one less far below
-* ground through the load's gate, and each edge draws less from VPP.
-xloada   select_b  select    vpp      vpp  sg13_hv_pmos  w=0.15u   l=0.60u
-xloadb   select    select_b  vpp      vpp  sg13_hv_pmos  w=0.15u   l=0.60u
+* Short, so that little gate hangs on the select nodes: a falling select
+* node kicks the other one less far below ground through the load's gate,
+* and select_b rises sooner as WL falls, which cuts the output stage's
+* crowbar current.
+xloada   select_b  select    vpp      vpp  sg13_hv_pmos  w=0.15u   l=0.50u
+xloadb   select    select_b  vpp      vpp  sg13_hv_pmos  w=0.15u   l=0.50u
 
 * cascoded pull-downs
 * The input devices are lv because the cascode gates at VDD hold their drains
