@@ -31,8 +31,10 @@ xinb     footb     in_b      vss      vss  sg13_lv_nmos  w=1.50u   l=0.13u
 * The pull-down is driven from in_b, so it turns on before select_b has risen
 * and WL falls one level-shifter delay earlier. The pull-up is kept at 0.4 um,
 * enough for one cell and 20 fF, because it conducts until select_b has risen.
+* The output cascode is two fingers on one drain, which halves its junction
+* on WL.
 xoutp    wl        select_b  vpp      vpp  sg13_hv_pmos  w=0.40u   l=0.50u
-xoutc    wl        vdd       outfoot  vss  sg13_hv_nmos  w=2.00u   l=0.50u
+xoutc    wl        vdd       outfoot  vss  sg13_hv_nmos  w=2.00u   l=0.50u  ng=2
 xoutn    outfoot   in_b      vss      vss  sg13_lv_nmos  w=1.00u   l=0.13u
 
 .ends wordline_driver
