@@ -21,8 +21,11 @@ xloadb   select    select_b  vpp      vpp  sg13_hv_pmos  w=0.15u   l=0.50u
 * The input devices are lv because the cascode gates at VDD hold their drains
 * below VDD less one hv threshold. The cascodes carry only VDD of gate drive.
 * Two fingers share one drain, which halves the junction on the select nodes
-* that swing to VPP, and 2.5 um still holds WL to 50 % within 1 ns at fs_hot.
-xcasa    select_b  vdd       foota    vss  sg13_hv_nmos  w=2.50u   l=0.50u  ng=2
+* that swing to VPP. The select_b side at 2.0 um still holds WL to 50 % within
+* 1 ns at fs_hot. The select side is kept at 2.5 um because it turns the
+* output pull-up off as WL falls, and a narrower one leaves the pull-up on
+* long enough for EQ to lift a stored 0.
+xcasa    select_b  vdd       foota    vss  sg13_hv_nmos  w=2.00u   l=0.50u  ng=2
 xina     foota     in        vss      vss  sg13_lv_nmos  w=1.50u   l=0.13u
 xcasb    select    vdd       footb    vss  sg13_hv_nmos  w=2.50u   l=0.50u  ng=2
 xinb     footb     in_b      vss      vss  sg13_lv_nmos  w=1.50u   l=0.13u
