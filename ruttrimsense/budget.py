@@ -495,13 +495,15 @@ def timing_items(design, corner, offsets):
 # ---------------------------------------------------------------------------
 # energy
 # ---------------------------------------------------------------------------
-GATE_F_PER_UM = 1.7e-15         # lv gate, 0.13 um, with overlaps
+GATE_F_PER_UM = 1.3e-15         # lv gate, 0.13 um, charge switched per um
 LINE_WIRE_F = 5e-15             # each control line (estimate)
 IO_DEVICE_F = 10e-15            # transfer-gate and precharge drains on each I/O line
 ROW_BUFFER_F = 10e-15           # row-enable buf_1 and its wire
-# Kit buffers' own input and internal capacitance, about a third of the line
-# load they drive (energy bench split by block at tt, first-cut column).
-BUFFER_SHARE = 0.35
+# Kit cells' own switching against the line and gate load they drive. Both
+# this share and the gate figure come from a copy of the energy bench whose
+# column fed every kit cell and line through its own ammeter (read of a 0,
+# tt): 86 fJ of the cells' own against 198 fJ into the lines.
+BUFFER_SHARE = 0.44
 
 
 def control_lines_f(design):

@@ -200,9 +200,23 @@ def test_restore_is_half_cbl_vdd_squared():
 
 
 def test_control_lines_follow_the_gate_widths():
+    # EQ drives the short and both precharge devices: 16 + 2 x 2 um against 16 + 2 x 4 um
     small = budget.control_lines_f(budget.DESIGN)["eq"]
     large = budget.control_lines_f(budget.FIRST_CUT)["eq"]
-    assert large - small == pytest.approx((24.0 - 13.0) * budget.GATE_F_PER_UM, rel=1e-9)
+    assert 1e15 * small == pytest.approx(1e15 * (20.0 * budget.GATE_F_PER_UM + budget.LINE_WIRE_F), rel=1e-9)
+    assert 1e15 * (large - small) == pytest.approx(1e15 * 4.0 * budget.GATE_F_PER_UM, rel=1e-9)
+
+
+def test_control_item_books_lines_and_kit_cells():
+    # a read toggles eleven lines once, each charged from VDD with its kit cells' share on top
+    corner = budget.corners()["tt"]
+    lines = budget.control_lines_f(budget.DESIGN)
+    read = budget.toggled_lines(False)
+    expected = (1 + budget.BUFFER_SHARE) * sum(lines[name] for name in read) * 1.2 * 1.2
+    items = budget.energy_items(budget.DESIGN, corner, energy_figures())
+    assert len(read) == 11
+    assert items["control_pj"] == pytest.approx(1e12 * expected, rel=1e-9)
+    assert 0.2 < items["control_pj"] < 0.4
 
 
 def test_missing_simulation_output_fails():
