@@ -10,18 +10,22 @@ xinvn    in_b      in        vss      vss  sg13_lv_nmos  w=1.00u   l=0.13u
 
 * cross-coupled loads
 * Narrow so that the cascoded pull-downs win at sf_cold with a 3.6 V rail.
-* 0.15 by 0.6 um has a third of the gate of 0.25 by 1.0 um at the same
-* strength, so a falling select node kicks the other one less far below
-* ground through the load's gate, and each edge draws less from VPP.
-xloada   select_b  select    vpp      vpp  sg13_hv_pmos  w=0.15u   l=0.60u
-xloadb   select    select_b  vpp      vpp  sg13_hv_pmos  w=0.15u   l=0.60u
+* Short, so that little gate hangs on the select nodes: a falling select
+* node kicks the other one less far below ground through the load's gate,
+* and select_b rises sooner as WL falls, which cuts the output stage's
+* crowbar current.
+xloada   select_b  select    vpp      vpp  sg13_hv_pmos  w=0.15u   l=0.50u
+xloadb   select    select_b  vpp      vpp  sg13_hv_pmos  w=0.15u   l=0.50u
 
 * cascoded pull-downs
 * The input devices are lv because the cascode gates at VDD hold their drains
 * below VDD less one hv threshold. The cascodes carry only VDD of gate drive.
 * Two fingers share one drain, which halves the junction on the select nodes
-* that swing to VPP, and 2.5 um still holds WL to 50 % within 1 ns at fs_hot.
-xcasa    select_b  vdd       foota    vss  sg13_hv_nmos  w=2.50u   l=0.50u  ng=2
+* that swing to VPP. The select_b side at 2.0 um still holds WL to 50 % within
+* 1 ns at fs_hot. The select side is kept at 2.5 um because it turns the
+* output pull-up off as WL falls, and a narrower one leaves the pull-up on
+* long enough for EQ to lift a stored 0.
+xcasa    select_b  vdd       foota    vss  sg13_hv_nmos  w=2.00u   l=0.50u  ng=2
 xina     foota     in        vss      vss  sg13_lv_nmos  w=1.50u   l=0.13u
 xcasb    select    vdd       footb    vss  sg13_hv_nmos  w=2.50u   l=0.50u  ng=2
 xinb     footb     in_b      vss      vss  sg13_lv_nmos  w=1.50u   l=0.13u
@@ -30,8 +34,10 @@ xinb     footb     in_b      vss      vss  sg13_lv_nmos  w=1.50u   l=0.13u
 * The pull-down is driven from in_b, so it turns on before select_b has risen
 * and WL falls one level-shifter delay earlier. The pull-up is kept at 0.4 um,
 * enough for one cell and 20 fF, because it conducts until select_b has risen.
+* The output cascode is two fingers on one drain, which halves its junction
+* on WL.
 xoutp    wl        select_b  vpp      vpp  sg13_hv_pmos  w=0.40u   l=0.50u
-xoutc    wl        vdd       outfoot  vss  sg13_hv_nmos  w=2.00u   l=0.50u
+xoutc    wl        vdd       outfoot  vss  sg13_hv_nmos  w=2.00u   l=0.50u  ng=2
 xoutn    outfoot   in_b      vss      vss  sg13_lv_nmos  w=1.00u   l=0.13u
 
 .ends wordline_driver
