@@ -36,9 +36,11 @@ xmn   out   in       vss   vss  sg13_lv_nmos  w=0.4u  l=0.3u
 * trim switch
 * Sized for settling at ss_cold, where both devices sit near threshold at
 * the trip point. On the drawn core 0.8 um left the trim 7 mV short of its
-* trip point, and 3.2 um or more settled worse again.
-xtn   out   trim     fb    vss  sg13_lv_nmos  w=2.0u  l=0.13u
-xtp   out   trim_b   fb    vdd  sg13_lv_pmos  w=2.0u  l=0.13u
+* trip point. The layout splits each device into two 1.3 um fingers for its
+* common-centroid row, since 1.0 um fingers of a 2.0 um switch conduct
+* about a quarter less there and left the trim 2.1 mV short.
+xtn   out   trim     fb    vss  sg13_lv_nmos  w=2.6u  l=0.13u
+xtp   out   trim_b   fb    vdd  sg13_lv_pmos  w=2.6u  l=0.13u
 
 * cross-couple switch
 * Not scaled with the pair, because it holds each input while a write

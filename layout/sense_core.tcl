@@ -11,8 +11,8 @@ set axis [expr {$core_width / 2.0}]
 set sizes {
     eq_short     16.0  0.13     eq_pre        2.0  0.13
     eq_dummy      9.0  0.13     inv_n         0.4  0.3
-    inv_p         0.8  0.3      trim_n        2.0  0.13
-    trim_p        2.0  0.13     cross_n       1.0  0.13
+    inv_p         0.8  0.3      trim_n        2.6  0.13
+    trim_p        2.6  0.13     cross_n       1.0  0.13
     cross_p       1.0  0.13     set           1.0  0.3
     set_foot      2.0  0.13     coupling     4.75  4.75
     latch_n       2.0  0.3      latch_p       3.0  0.3
@@ -20,14 +20,66 @@ set sizes {
 }
 
 # ---------------------------------------------------------------------------
-# floorplan, bottom to top; vertical lines at their distance from the axis
+# floorplan
 # ---------------------------------------------------------------------------
-# BL enters on the left and BLB on the right, top to bottom, with the rails
-# beside them on both sides.
+# Trunks and rails run the full height, at their distance from the axis.
+# The rails keep a micron from the bitline trunks, since a trunk's
+# sidewall coupling to them is most of its wire.
 set verticals {
-    bl   metal4  -8.00  0.30     blb  metal4   8.00  0.30
-    vdd  metal4  -6.90  0.30     vdd  metal4   6.90  0.30
-    vss  metal4  -8.90  0.30     vss  metal4   8.90  0.30
+    bl   metal4  -7.90  0.30     blb  metal4   7.90  0.30
+    vdd  metal4  -6.60  0.30     vdd  metal4   6.60  0.30
+    vss  metal4  -9.05  0.30     vss  metal4   9.05  0.30
+}
+
+# Rows and channels, bottom to top
+set stack {
+    eq_sd  eq  bit_lo  latch_p  latch_sd  latch_n  set_sd  set_row  control_n  switch_n
+    pair_n  inverter_n  inverter_sd  inverter_p  pair_p  switch_p  control_p
+}
+
+# Tracks: net, layer, offset from the channel base, and span, the two ends
+# or full; "-" holds space. A rail track separates every pair or bitline
+# track from every switching control line, and true and complement pair
+# tracks alternate so that no net lies beside its own complement or its
+# own inverter's other side. A bitline track reaches from its trunk as far
+# past the axis as its complement's does.
+set channels {
+    eq_sd {
+        eq_b     metal3 0.00 full           vss      metal3 0.80 full           eq       metal3 1.60 full
+    }
+    bit_lo {
+        blb      metal3 0.00 {-5.40 8.05}   vblp     metal3 0.80 full           bl       metal3 1.60 {-8.05 5.40}
+        vdd      metal3 2.40 full           lat_en_b metal3 3.20 full
+    }
+    latch_sd {
+        vdd      metal3 0.00 full           source   metal3 0.80 3.80           bl       metal3 1.60 {-8.05 1.60}
+        vss      metal3 2.40 full           blb      metal3 3.20 {-1.60 8.05}   sink     metal3 4.00 2.75
+        vss      metal3 4.80 full           set      metal3 5.60 full
+    }
+    set_sd {
+        lat_en   metal3 0.00 full           vss      metal3 0.80 full           bl       metal3 1.60 {-8.05 3.55}
+        foot     metal3 2.40 4.35           blb      metal3 3.20 {-3.55 8.05}   vss      metal3 4.00 full
+    }
+    control_n {
+        yt       metal3 0.00 {-5.25 3.25}   yc       metal3 2.20 {-3.25 5.25}   vss      metal3 3.30 full
+        sense    metal3 4.30 full           trim     metal3 5.30 full
+    }
+    pair_n {
+        vss      metal3 0.00 full           xt       metal3 1.10 2.20           xc       metal3 2.10 3.97
+        vss      metal3 3.20 full           -        -      3.75 -
+    }
+    inverter_sd {
+        vss      metal3 0.00 full           yt       metal3 1.10 {-5.25 4.35}   yc       metal3 3.30 {-4.35 5.25}
+        vdd      metal3 4.40 full
+    }
+    pair_p {
+        vdd      metal3 0.55 full           xt       metal3 1.65 3.97           xc       metal3 2.65 2.20
+        vdd      metal3 3.75 full
+    }
+    control_p {
+        trim_b   metal3 0.00 full           sense_b  metal3 1.00 full           vdd      metal3 2.00 full
+        yt       metal3 3.10 {-5.25 3.25}   yc       metal3 5.30 {-3.25 5.25}
+    }
 }
 
 # links of the pair nets between their channels, true on the left
@@ -39,66 +91,15 @@ set links {
 }
 
 # coupling capacitor centres and the islands of their top plates
-set cap_x    3.175
-set island_x 1.9
-
-# Tracks: net, layer, offset from the channel base, and the half span, the
-# two ends or full; "-" holds space. A rail track separates every pair or
-# bitline track from every switching control line, since the extraction
-# couples a track to the first one across a row of devices. The n half
-# mirrors the p half with true and complement swapped. A bitline track
-# reaches from its own trunk only to the last contact on the far side.
-set stack {
-    eq_sd  eq  latch_gate  latch_p  latch_sd  latch_n  set_sd  set_row
-    control_n  switch_n  pair_n  inverter_n  inverter_sd  inverter_p
-    pair_p  switch_p  control_p
-}
-
-set channels {
-    eq_sd {
-        eq_b     metal3 0.00 full           vss      metal3 0.80 full           eq       metal3 1.60 full
-    }
-    latch_gate {
-        vblp     metal3 0.00 full           blb      metal3 0.80 {-5.85 8.15}   bl       metal3 1.60 {-8.15 5.85}
-        vss      metal3 2.40 full           lat_en_b metal3 3.20 full
-    }
-    latch_sd {
-        vdd      metal3 0.00 full           source   metal3 0.45 4.35           vss      metal3 1.25 full
-        bl       metal3 2.05 {-8.15 1.60}   blb      metal3 2.85 {-1.60 8.15}   vss      metal3 3.65 full
-        sink     metal3 4.45 3.35           vss      metal3 4.90 full           set      metal3 5.70 full
-    }
-    set_sd {
-        lat_en   metal3 0.00 full           vss      metal3 0.80 full           bl       metal3 1.60 {-8.15 3.60}
-        blb      metal3 2.40 {-3.60 8.15}   vss      metal3 3.20 full           foot     metal3 3.65 4.80
-        vss      metal3 4.10 full
-    }
-    control_n {
-        yt       metal3 0.00 5.25           yc       metal3 2.20 5.25           vss      metal3 3.30 full
-        sense    metal3 4.30 full           trim     metal3 5.30 full
-    }
-    pair_n {
-        vss      metal3 0.00 full           xt       metal3 1.10 3.97           xc       metal3 2.10 3.97
-        vss      metal3 3.20 full           -        -      3.75 -
-    }
-    inverter_sd {
-        vss      metal3 0.00 full           yt       metal3 1.10 5.25           yc       metal3 3.30 5.25
-        vdd      metal3 4.40 full
-    }
-    pair_p {
-        vdd      metal3 0.55 full           xt       metal3 1.65 3.97           xc       metal3 2.65 3.97
-        vdd      metal3 3.75 full
-    }
-    control_p {
-        trim_b   metal3 0.00 full           sense_b  metal3 1.00 full           vdd      metal3 2.00 full
-        yt       metal3 3.10 5.25           yc       metal3 5.30 5.25
-    }
-}
+set cap_x    3.60
+set island_x 1.90
 
 # ---------------------------------------------------------------------------
 # rows
 # ---------------------------------------------------------------------------
 # A unit is {centre size count inner gate outer flipped}: one of count equal
 # units of a device, at its distance from the axis, mirrored on the right.
+# A flipped unit has its gate on the other side of the row.
 proc pair {size centre_a nets_a centre_b nets_b} {
     return [list [list $centre_a $size 2 {*}$nets_a 0] [list $centre_b $size 2 {*}$nets_b 0]]
 }
@@ -111,43 +112,40 @@ proc tap_at {centre} {
     return [list [list $centre tap 1 {} {} {} 0]]
 }
 
-# name, kind, gate side, side of the rails for taps and dummies, sides of
-# the inputs and outputs in a chain row, units
-proc row {name kind gates rails chain args} {
-    dict set ::rows $name [dict create kind $kind gates $gates rails $rails chain $chain \
-        units [concat {*}$args]]
+# name, kind, gate side, side of the rails for taps and dummies, nets whose
+# contacts leave on the gate side, units
+proc row {name kind gates rails with_gates args} {
+    dict set ::rows $name [dict create kind $kind gates $gates rails $rails \
+        with_gates $with_gates units [concat {*}$args]]
 }
 
-# A chain row lists its switches from the axis out. Neighbouring contacts
-# of one net are joined on metal1 and leave on one stub, inputs to one side
-# and outputs to the other. Its switches have a short diffusion contact and
-# no vias, since the generator's put 0.24 fF between drain and source.
 # The short keeps 8 um fingers: at ss_cold the split that it leaves rises
 # steeply as the fingers narrow (4 um fingers add about 6 mV of offset).
 row eq n down down {} \
     [spread eq_short 2 {0.85} {bl eq blb}] \
-    [pair eq_pre 2.04 {blb eq vblp} 3.06 {vblp eq bl}] \
-    [pair eq_dummy 4.08 {bl eq_b bl} 5.40 {blb eq_b blb}] \
-    [spread eq_dummy 2 {6.72} {vss vss vss}] [tap_at 7.775]
+    [pair eq_pre 1.87 {blb eq vblp} 2.89 {vblp eq bl}] \
+    [pair eq_dummy 3.91 {bl eq_b bl} 5.23 {blb eq_b blb}] \
+    [spread eq_dummy 2 {6.55} {vss vss vss}] [tap_at 7.6]
 
 row latch_p p down up {} \
-    [pair latch_p 1.785 {bl blb source} 0.595 {source bl blb}] \
+    [pair latch_p 0.595 {source bl blb} 1.785 {bl blb source}] \
     [spread latch_head 4 {2.89 3.91} {source lat_en_b vdd}] \
     [spread latch_head 4 {4.93} {vdd vdd vdd}] [tap_at 5.985]
 
 row latch_n n up down {} \
-    [pair latch_n 1.785 {bl blb sink} 0.595 {sink bl blb}] \
+    [pair latch_n 0.595 {sink bl blb} 1.785 {bl blb sink}] \
     [spread latch_foot 2 {2.89} {sink lat_en vss}] \
-    [spread set_foot 2 {4.9} {foot set vss} 1] \
-    [spread set_foot 2 {5.92} {vss vss vss}] [tap_at 6.975]
+    [spread set_foot 2 {3.91} {vss set foot} 1] \
+    [spread set_foot 2 {4.93} {vss vss vss}] [tap_at 5.98]
 
 row set_row n up down {} \
     [pair set 1.02 {foot yt bl} 3.06 {foot yc blb}] \
     [spread set 2 {4.25} {vss vss vss}] [tap_at 5.6]
 
-# The common-centroid split leaves 1.0 um trim fingers, which conduct about
-# a quarter less near threshold at ss_cold than one 2.0 um device.
-row switch_n n down up {xt up xc up yt down yc down} \
+# Trim switches of 1.3 um fingers: the common-centroid split of a 2.0 um
+# switch left 1.0 um fingers, which conduct about a quarter less near
+# threshold at ss_cold, and the trim no longer settled.
+row switch_n n down up {yt yc} \
     [spread cross_n 2 {0.51} {xc sense yt}] \
     [spread trim_n  2 {1.53} {yt trim xt}] \
     [spread cross_n 2 {2.55} {xt sense yc}] \
@@ -159,10 +157,10 @@ row inverter_n n down up {} \
     [spread inv_n 2 {5.35} {vss vss vss}]
 
 row inverter_p p up down {} \
-    [pair inv_p 3.825 {yt xt vdd} 2.04 {vdd xc yc}] \
+    [pair inv_p 2.04 {vdd xc yc} 3.825 {yt xt vdd}] \
     [spread inv_p 2 {5.35} {vdd vdd vdd}]
 
-row switch_p p up down {xt down xc down yt up yc up} \
+row switch_p p up down {yt yc} \
     [spread cross_p 2 {0.51} {xt sense_b yc}] \
     [spread trim_p  2 {1.53} {yc trim_b xc}] \
     [spread cross_p 2 {2.55} {xc sense_b yt}] \
@@ -178,6 +176,7 @@ set via_end     0.145
 set channel_gap 0.35
 set tap_side    0.6
 set edge_margin 0.4
+set gate_clear  0.47
 
 proc on_grid {value} {
     return [expr {round($value * 200.0) / 200.0}]
@@ -198,28 +197,33 @@ proc vwire {layer x y1 y2} {
     rect $layer [expr {$x - $::wire / 2.0}] $y1 [expr {$x + $::wire / 2.0}] $y2
 }
 
+proc via_spot {x y} {
+    rect metal1 [expr {$x - 0.13}] [expr {$y - 0.18}] [expr {$x + 0.13}] [expr {$y + 0.18}]
+    square via1 $x $y $::via
+}
+
 proc is_dummy {unit} {
     lassign $unit centre size count inner gate outer
     return [expr {$inner eq $gate && $gate eq $outer}]
 }
 
-# One generator cell for each size, gate side and contact style. The gate
-# contact is moved out, since the generator puts it too close to the drain
-# and source vias of narrow devices. Fingers of 1 um and wider are contacted
-# over part of their width only, since full metal strips couple BL to BLB.
-proc unit_cell {kind unit row} {
-    lassign $unit centre size count inner gate outer flipped
+proc gate_up {row unit} {
+    return [expr {([dict get $row gates] eq "up") != [lindex $unit 6]}]
+}
+
+# One generator cell for each size, gate side and dummy style. Contacts
+# carry no vias of the generator's, and the gate contact is moved out,
+# since the generator puts it too close to the contacts of narrow devices.
+proc unit_cell {kind unit gate_up} {
+    lassign $unit centre size count
     lassign [dict get $::sizes $size] width length
     set width [expr {$width / $count}]
-    set gate_up [expr {([dict get $row gates] eq "up") != $flipped}]
-    set style [expr {[is_dummy $unit] ? "dummy" : ([llength [dict get $row chain]] ? "bare" :
-        ($width >= 1.0 ? "partial" : "full"))}]
-    set key "$kind $width $length $gate_up $style"
+    set dummy [is_dummy $unit]
+    set key "$kind $width $length $gate_up $dummy"
     if {[dict exists $::cells $key]} {return [dict get $::cells $key]}
-    set options [dict get {full {} partial {diffcov 40 viasrc 20 viadrn 20}
-        bare {viasrc 0 viadrn 0 diffcov 40} dummy {viasrc 0 viadrn 0 viagate 0 diffcov 40}} $style]
     set name [magic::gencell_makecell [dict get {n sg13g2::sg13_lv_nmos p sg13g2::sg13_lv_pmos} $kind] \
-        w $width l $length nf 1 topc $gate_up botc [expr {!$gate_up}] gate_to_polycont 0.42 {*}$options]
+        w $width l $length nf 1 topc $gate_up botc [expr {!$gate_up}] gate_to_polycont 0.42 \
+        viasrc 0 viadrn 0 diffcov 40 {*}[expr {$dummy ? {viagate 0} : {}}]]
     pushstack $name
     box values 0 0 0 0
     select top cell
@@ -231,7 +235,7 @@ proc unit_cell {kind unit row} {
     select clear
     popstack
     lassign $point(D) dx dy
-    set cell [dict create name $name offset $dy width $width pad [expr {abs($dx)}] \
+    set cell [dict create name $name offset $dy pad [expr {abs($dx)}] \
         bottom [expr {$y1 - $dy}] top [expr {$y2 - $dy}] gate [expr {[lindex $point(G) 1] - $dy}]]
     dict set ::cells $key $cell
     return $cell
@@ -244,9 +248,7 @@ proc floorplan {} {
             set base [expr {$y + $::channel_gap}]
             dict set ::channel_base $name $base
             foreach {net layer offset span} [dict get $::channels $name] {
-                if {$net ne "-"} {
-                    dict lappend ::track_y $name $net [on_grid [expr {$base + $offset}]]
-                }
+                if {$net ne "-"} {dict lappend ::track_y $name/$net [on_grid [expr {$base + $offset}]]}
             }
             set y [expr {$base + $offset + $::channel_gap}]
             continue
@@ -255,11 +257,10 @@ proc floorplan {} {
         set bottom [expr {-$::tap_side / 2.0}]
         set top [expr {$::tap_side / 2.0}]
         foreach unit [dict get $row units] {
-            if {[lindex $unit 1] ne "tap"} {
-                set cell [unit_cell [dict get $row kind] $unit $row]
-                set bottom [expr {min($bottom, [dict get $cell bottom])}]
-                set top [expr {max($top, [dict get $cell top])}]
-            }
+            if {[lindex $unit 1] eq "tap"} continue
+            set cell [unit_cell [dict get $row kind] $unit [gate_up $row $unit]]
+            set bottom [expr {min($bottom, [dict get $cell bottom])}]
+            set top [expr {max($top, [dict get $cell top])}]
         }
         dict set ::row_y $name [on_grid [expr {$y - $bottom}]]
         dict set ::row_span $name [list $y [expr {$y - $bottom + $top}]]
@@ -270,8 +271,8 @@ proc floorplan {} {
 
 # A net with two tracks in a channel is reached on the nearer one.
 proc track {channel net {side up}} {
-    if {![dict exists $::track_y $channel $net]} {error "no $net track in channel $channel"}
-    return [lindex [dict get $::track_y $channel $net] [expr {$side eq "up" ? 0 : "end"}]]
+    if {![dict exists $::track_y $channel/$net]} {error "no $net track in channel $channel"}
+    return [lindex [dict get $::track_y $channel/$net] [expr {$side eq "up" ? 0 : "end"}]]
 }
 
 # A stub runs on metal2 from a contact to its net's track in the channel on
@@ -284,18 +285,16 @@ proc stub {x y net name side} {
     square via2 $x $track_y $::via
 }
 
-proc via_spot {x y} {
-    rect metal1 [expr {$x - 0.13}] [expr {$y - 0.18}] [expr {$x + 0.13}] [expr {$y + 0.18}]
-    square via1 $x $y $::via
-}
-
+# Devices, then the contacts of the left half from the axis out, joined on
+# metal1 where neighbours share a net and a side; the innermost group spans
+# the axis. Each group leaves on one stub.
 proc draw_row {name} {
     set row [dict get $::rows $name]
     set kind [dict get $row kind]
     set y [dict get $::row_y $name]
     set rails [dict get $row rails]
     set rail [dict get {n vss p vdd} $kind]
-    set chained [llength [dict get $row chain]]
+    set groups {}
     foreach unit [dict get $row units] {
         lassign $unit centre size count inner gate outer
         foreach sign {-1 1} {
@@ -308,18 +307,16 @@ proc draw_row {name} {
                 stub $x $y $rail $name $rails
                 continue
             }
-            set cell [unit_cell $kind $unit $row]
+            set cell [unit_cell $kind $unit [gate_up $row $unit]]
             box values 0 0 0 0
             getcell [dict get $cell name] child 0 0 parent [on_grid $x]um [on_grid [expr {$y - [dict get $cell offset]}]]um
             set pad [dict get $cell pad]
             set gate_y [expr {$y + [dict get $cell gate]}]
             set gate_side [expr {[dict get $cell gate] > 0 ? "up" : "down"}]
-            set pad_side [expr {$gate_side eq "up" ? "down" : "up"}]
-            set away [expr {$gate_side eq "up" ? -1 : 1}]
-
-            # Dummies are strapped on metal1, so that an output link can pass
-            # over or beside them. An inverter dummy's via sits outside.
+            # Dummies are strapped on metal1, so that a link can pass over
+            # or beside them. An inverter dummy's via sits outside.
             if {[is_dummy $unit]} {
+                set away [expr {$gate_side eq "up" ? -1 : 1}]
                 rect metal1 [expr {$x - $pad - 0.13}] [expr {$y + $away * 0.13}] [expr {$x + $pad + 0.13}] $gate_y
                 set spot [expr {[string match inverter* $name] ? $x + $sign * ($pad + 0.4) : $x}]
                 rect metal1 $x [expr {$y - 0.18}] $spot [expr {$y + 0.18}]
@@ -328,41 +325,36 @@ proc draw_row {name} {
                 continue
             }
             stub $x $gate_y $gate $name $gate_side
-            if {$chained} continue
-            foreach {net pad_x} [list $inner [expr {$x - $sign * $pad}] $outer [expr {$x + $sign * $pad}]] {
-                # metal1 area on narrow contacts, away from the gate
-                rect metal1 [expr {$pad_x - 0.13}] [expr {$y - $away * 0.13}] [expr {$pad_x + 0.13}] [expr {$y + $away * 0.27}]
-                stub $pad_x $y $net $name $pad_side
-            }
         }
-    }
-    if {!$chained} return
-
-    # chain groups {net x ...} of the left half, from the axis out; the
-    # innermost group spans the axis
-    set groups {}
-    foreach unit [dict get $row units] {
-        lassign $unit centre size count inner gate outer
         if {$size eq "tap" || [is_dummy $unit]} continue
-        set pad [dict get [unit_cell $kind $unit $row] pad]
+        set pad [dict get [unit_cell $kind $unit [gate_up $row $unit]] pad]
+        set gate_side [expr {[gate_up $row $unit] ? "up" : "down"}]
         foreach {net x} [list $inner [expr {$centre - $pad}] $outer [expr {$centre + $pad}]] {
+            set with_gate [expr {$net in [dict get $row with_gates]}]
+            set side [expr {$with_gate == ($gate_side eq "up") ? "up" : "down"}]
             if {![llength $groups]} {
-                lappend groups [list $net [expr {-$x}] $x]
-            } elseif {[lindex $groups end 0] eq $net && $x - [lindex $groups end end] < 0.6} {
+                lappend groups [list $net $side $centre $with_gate [expr {-$x}] $x]
+            } elseif {[lrange [lindex $groups end] 0 1] eq [list $net $side] && $x - [lindex $groups end end] < 0.6} {
                 lset groups end [list {*}[lindex $groups end] $x]
             } else {
-                lappend groups [list $net $x]
+                lappend groups [list $net $side $centre $with_gate $x]
             }
         }
     }
     foreach group $groups {
-        set xs [lassign $group net]
+        set xs [lassign $group net side centre with_gate]
+        set spot [expr {([lindex $xs 0] + [lindex $xs end]) / 2.0}]
+        # a lone contact on the gate side moves clear of its gate's stub
+        if {[llength $xs] == 1 && $with_gate} {
+            set spot [expr {$centre + ($spot > $centre ? 1 : -1) * $::gate_clear}]
+            lappend xs $spot
+        }
         foreach sign [expr {[lindex $xs 0] < 0 ? {1} : {-1 1}}] {
-            set x1 [expr {$::axis + $sign * [lindex $xs 0]}]
-            set x2 [expr {$::axis + $sign * [lindex $xs end]}]
-            rect metal1 [expr {min($x1, $x2) - 0.13}] [expr {$y - 0.13}] [expr {max($x1, $x2) + 0.13}] [expr {$y + 0.13}]
-            via_spot [expr {($x1 + $x2) / 2.0}] $y
-            stub [expr {($x1 + $x2) / 2.0}] $y $net $name [dict get $row chain $net]
+            set left [expr {$::axis + $sign * [tcl::mathfunc::min {*}$xs]}]
+            set right [expr {$::axis + $sign * [tcl::mathfunc::max {*}$xs]}]
+            rect metal1 [expr {min($left, $right) - 0.13}] [expr {$y - 0.13}] [expr {max($left, $right) + 0.13}] [expr {$y + 0.13}]
+            via_spot [expr {$::axis + $sign * $spot}] $y
+            stub [expr {$::axis + $sign * $spot}] $y $net $name $side
         }
     }
 }
@@ -463,10 +455,10 @@ rect nwell 0 [expr {[lindex [dict get $row_span latch_p] 0] - 0.4}] $core_width 
 foreach {text layer where net} {
     bl           metal4  trunk       bl       blb          metal4  trunk       blb
     eq           metal3  eq_sd       eq       eq_b         metal3  eq_sd       eq_b
-    vblp         metal3  latch_gate  vblp     trim         metal3  control_n   trim
+    vblp         metal3  bit_lo      vblp     trim         metal3  control_n   trim
     trim_b       metal3  control_p   trim_b   sense        metal3  control_n   sense
     sense_b      metal3  control_p   sense_b  set          metal3  latch_sd    set
-    lat_en       metal3  set_sd      lat_en   lat_en_b     metal3  latch_gate  lat_en_b
+    lat_en       metal3  set_sd      lat_en   lat_en_b     metal3  bit_lo      lat_en_b
     vdd          metal3  control_p   vdd      vss          metal3  control_n   vss
     xsa/xt       metal3  pair_p      xt       xsa/xc       metal3  pair_p      xc
     xsa/yt       metal3  control_p   yt       xsa/yc       metal3  control_p   yc

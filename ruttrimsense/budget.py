@@ -117,7 +117,7 @@ DESIGN = replace(
     eq_short_w_um=16.0, eq_precharge_w_um=2.0, eq_dummy_w_um=9.0,
     # the cross-couple switches hold the pair inputs while a write swings the
     # bitlines, and the trim switches settle the trim on the drawn core
-    cross_w_um=FIRST_CUT.cross_w_um, switch_w_um=2.0,
+    cross_w_um=FIRST_CUT.cross_w_um, switch_w_um=2.6,
 )
 
 OFFSET_BUDGET_V = 6e-3                # half the 12 mV limit
