@@ -39,14 +39,11 @@ set stack {
 
 # Tracks: net, layer, offset from the channel base, and span, the two ends
 # or full; "-" holds space. A rail track separates every pair or bitline
-# track from every switching control line, and true and complement pair
-# tracks alternate so that no net lies beside its own complement or its
-# own inverter's other side. A bitline track reaches from its trunk as far
-# past the axis as its complement's does.
+# track from every switching control line, and BL and BLB never lie side
+# by side. A bitline track reaches as far past the axis as its
+# complement's, and a y track only as far as its contacts and link.
 set channels {
-    eq_sd {
-        eq_b     metal3 0.00 full           vss      metal3 0.80 full           eq       metal3 1.60 full
-    }
+    eq_sd {eq_b  metal3 0.00 full           vss      metal3 0.80 full           eq       metal3 1.60 full}
     bit_lo {
         blb      metal3 0.00 {-5.40 8.05}   vblp     metal3 0.80 full           bl       metal3 1.60 {-8.05 5.40}
         vdd      metal3 2.40 full           lat_en_b metal3 3.20 full
@@ -108,9 +105,7 @@ proc spread {size count centres nets {flipped 0}} {
     return [lmap centre $centres {list $centre $size $count {*}$nets $flipped}]
 }
 
-proc tap_at {centre} {
-    return [list [list $centre tap 1 {} {} {} 0]]
-}
+proc tap_at {centre} {return [list [list $centre tap 1 {} {} {} 0]]}
 
 # name, kind, gate side, side of the rails for taps and dummies, nets whose
 # contacts leave on the gate side, units
@@ -122,50 +117,35 @@ proc row {name kind gates rails with_gates args} {
 # The short keeps 8 um fingers: at ss_cold the split that it leaves rises
 # steeply as the fingers narrow (4 um fingers add about 6 mV of offset).
 row eq n down down {} \
-    [spread eq_short 2 {0.85} {bl eq blb}] \
-    [pair eq_pre 1.87 {blb eq vblp} 2.89 {vblp eq bl}] \
-    [pair eq_dummy 3.91 {bl eq_b bl} 5.23 {blb eq_b blb}] \
-    [spread eq_dummy 2 {6.55} {vss vss vss}] [tap_at 7.6]
+    [spread eq_short 2 {0.85} {bl eq blb}]    [pair eq_pre 1.87 {blb eq vblp} 2.89 {vblp eq bl}] \
+    [pair eq_dummy 3.91 {bl eq_b bl} 5.23 {blb eq_b blb}]    [spread eq_dummy 2 {6.55} {vss vss vss}] [tap_at 7.6]
 
 row latch_p p down up {} \
-    [pair latch_p 0.595 {source bl blb} 1.785 {bl blb source}] \
-    [spread latch_head 4 {2.89 3.91} {source lat_en_b vdd}] \
-    [spread latch_head 4 {4.93} {vdd vdd vdd}] [tap_at 5.985]
+    [pair latch_p 0.595 {source bl blb} 1.785 {bl blb source}]    [spread latch_head 4 {2.89 3.91} {source lat_en_b vdd}] \
+    [spread latch_head 4 {4.93} {vdd vdd vdd}]    [tap_at 5.985]
 
 row latch_n n up down {} \
-    [pair latch_n 0.595 {sink bl blb} 1.785 {bl blb sink}] \
-    [spread latch_foot 2 {2.89} {sink lat_en vss}] \
-    [spread set_foot 2 {3.91} {vss set foot} 1] \
-    [spread set_foot 2 {4.93} {vss vss vss}] [tap_at 5.98]
+    [pair latch_n 0.595 {sink bl blb} 1.785 {bl blb sink}]    [spread latch_foot 2 {2.89} {sink lat_en vss}] \
+    [spread set_foot 2 {3.91} {vss set foot} 1]    [spread set_foot 2 {4.93} {vss vss vss}] [tap_at 5.98]
 
-row set_row n up down {} \
-    [pair set 1.02 {foot yt bl} 3.06 {foot yc blb}] \
-    [spread set 2 {4.25} {vss vss vss}] [tap_at 5.6]
+row set_row n up down {} [pair set 1.02 {foot yt bl} 3.06 {foot yc blb}] [spread set 2 {4.25} {vss vss vss}] [tap_at 5.6]
 
 # Trim switches of 1.3 um fingers: the common-centroid split of a 2.0 um
 # switch left 1.0 um fingers, which conduct about a quarter less near
 # threshold at ss_cold, and the trim no longer settled.
 row switch_n n down up {yt yc} \
-    [spread cross_n 2 {0.51} {xc sense yt}] \
-    [spread trim_n  2 {1.53} {yt trim xt}] \
-    [spread cross_n 2 {2.55} {xt sense yc}] \
-    [spread trim_n  2 {3.57} {yc trim xc}] \
-    [spread cross_n 2 {4.59} {vss vss vss}] [tap_at 6.0]
+    [spread cross_n 2 {0.51} {xc sense yt}]    [spread trim_n 2 {1.53} {yt trim xt}] \
+    [spread cross_n 2 {2.55} {xt sense yc}]    [spread trim_n 2 {3.57} {yc trim xc}] \
+    [spread cross_n 2 {4.59} {vss vss vss}]    [tap_at 6.0]
 
-row inverter_n n down up {} \
-    [pair inv_n 2.04 {vss xt yt} 3.825 {vss xc yc}] \
-    [spread inv_n 2 {5.35} {vss vss vss}]
+row inverter_n n down up {} [pair inv_n 2.04 {vss xt yt} 3.825 {vss xc yc}] [spread inv_n 2 {5.35} {vss vss vss}]
 
-row inverter_p p up down {} \
-    [pair inv_p 2.04 {vdd xc yc} 3.825 {yt xt vdd}] \
-    [spread inv_p 2 {5.35} {vdd vdd vdd}]
+row inverter_p p up down {} [pair inv_p 2.04 {vdd xc yc} 3.825 {yt xt vdd}] [spread inv_p 2 {5.35} {vdd vdd vdd}]
 
 row switch_p p up down {yt yc} \
-    [spread cross_p 2 {0.51} {xt sense_b yc}] \
-    [spread trim_p  2 {1.53} {yc trim_b xc}] \
-    [spread cross_p 2 {2.55} {xc sense_b yt}] \
-    [spread trim_p  2 {3.57} {yt trim_b xt}] \
-    [spread cross_p 2 {4.59} {vdd vdd vdd}] [tap_at 6.0]
+    [spread cross_p 2 {0.51} {xt sense_b yc}]  [spread trim_p 2 {1.53} {yc trim_b xc}] \
+    [spread cross_p 2 {2.55} {xc sense_b yt}]  [spread trim_p 2 {3.57} {yt trim_b xt}] \
+    [spread cross_p 2 {4.59} {vdd vdd vdd}]    [tap_at 6.0]
 
 # ---------------------------------------------------------------------------
 # drawing
@@ -176,11 +156,8 @@ set via_end     0.145
 set channel_gap 0.35
 set tap_side    0.6
 set edge_margin 0.4
-set gate_clear  0.47
 
-proc on_grid {value} {
-    return [expr {round($value * 200.0) / 200.0}]
-}
+proc on_grid {value} {return [expr {round($value * 200.0) / 200.0}]}
 
 proc rect {layer x1 y1 x2 y2} {
     box values [on_grid [expr {min($x1, $x2)}]]um [on_grid [expr {min($y1, $y2)}]]um \
@@ -189,27 +166,19 @@ proc rect {layer x1 y1 x2 y2} {
 }
 
 proc square {layer x y side} {
-    set half [expr {$side / 2.0}]
-    rect $layer [expr {$x - $half}] [expr {$y - $half}] [expr {$x + $half}] [expr {$y + $half}]
+    rect $layer [expr {$x - $side / 2.0}] [expr {$y - $side / 2.0}] [expr {$x + $side / 2.0}] [expr {$y + $side / 2.0}]
 }
 
-proc vwire {layer x y1 y2} {
-    rect $layer [expr {$x - $::wire / 2.0}] $y1 [expr {$x + $::wire / 2.0}] $y2
-}
+proc vwire {layer x y1 y2} {rect $layer [expr {$x - $::wire / 2.0}] $y1 [expr {$x + $::wire / 2.0}] $y2}
 
 proc via_spot {x y} {
     rect metal1 [expr {$x - 0.13}] [expr {$y - 0.18}] [expr {$x + 0.13}] [expr {$y + 0.18}]
     square via1 $x $y $::via
 }
 
-proc is_dummy {unit} {
-    lassign $unit centre size count inner gate outer
-    return [expr {$inner eq $gate && $gate eq $outer}]
-}
+proc is_dummy {unit} {return [expr {[lindex $unit 3] eq [lindex $unit 4] && [lindex $unit 4] eq [lindex $unit 5]}]}
 
-proc gate_up {row unit} {
-    return [expr {([dict get $row gates] eq "up") != [lindex $unit 6]}]
-}
+proc gate_up {row unit} {return [expr {([dict get $row gates] eq "up") != [lindex $unit 6]}]}
 
 # One generator cell for each size, gate side and dummy style. Contacts
 # carry no vias of the generator's, and the gate contact is moved out,
@@ -328,33 +297,25 @@ proc draw_row {name} {
         }
         if {$size eq "tap" || [is_dummy $unit]} continue
         set pad [dict get [unit_cell $kind $unit [gate_up $row $unit]] pad]
-        set gate_side [expr {[gate_up $row $unit] ? "up" : "down"}]
         foreach {net x} [list $inner [expr {$centre - $pad}] $outer [expr {$centre + $pad}]] {
-            set with_gate [expr {$net in [dict get $row with_gates]}]
-            set side [expr {$with_gate == ($gate_side eq "up") ? "up" : "down"}]
+            set side [expr {($net in [dict get $row with_gates]) == [gate_up $row $unit] ? "up" : "down"}]
             if {![llength $groups]} {
-                lappend groups [list $net $side $centre $with_gate [expr {-$x}] $x]
+                lappend groups [list $net $side [expr {-$x}] $x]
             } elseif {[lrange [lindex $groups end] 0 1] eq [list $net $side] && $x - [lindex $groups end end] < 0.6} {
                 lset groups end [list {*}[lindex $groups end] $x]
             } else {
-                lappend groups [list $net $side $centre $with_gate $x]
+                lappend groups [list $net $side $x]
             }
         }
     }
     foreach group $groups {
-        set xs [lassign $group net side centre with_gate]
-        set spot [expr {([lindex $xs 0] + [lindex $xs end]) / 2.0}]
-        # a lone contact on the gate side moves clear of its gate's stub
-        if {[llength $xs] == 1 && $with_gate} {
-            set spot [expr {$centre + ($spot > $centre ? 1 : -1) * $::gate_clear}]
-            lappend xs $spot
-        }
+        set xs [lassign $group net side]
         foreach sign [expr {[lindex $xs 0] < 0 ? {1} : {-1 1}}] {
-            set left [expr {$::axis + $sign * [tcl::mathfunc::min {*}$xs]}]
-            set right [expr {$::axis + $sign * [tcl::mathfunc::max {*}$xs]}]
+            set left [expr {$::axis + $sign * [lindex $xs 0]}]
+            set right [expr {$::axis + $sign * [lindex $xs end]}]
             rect metal1 [expr {min($left, $right) - 0.13}] [expr {$y - 0.13}] [expr {max($left, $right) + 0.13}] [expr {$y + 0.13}]
-            via_spot [expr {$::axis + $sign * $spot}] $y
-            stub [expr {$::axis + $sign * $spot}] $y $net $name $side
+            via_spot [expr {($left + $right) / 2.0}] $y
+            stub [expr {($left + $right) / 2.0}] $y $net $name $side
         }
     }
 }
