@@ -49,8 +49,8 @@ set channels {
         vdd      metal3 2.40 full           lat_en_b metal3 3.20 full
     }
     latch_sd {
-        vdd      metal3 0.00 full           source   metal3 0.80 3.80           bl       metal3 1.60 {-8.05 1.60}
-        vss      metal3 2.40 full           blb      metal3 3.20 {-1.60 8.05}   sink     metal3 4.00 2.75
+        vdd      metal3 0.00 full           source   metal3 0.80 3.80           bl       metal3 1.60 {-8.05 2.25}
+        vss      metal3 2.40 full           blb      metal3 3.20 {-2.25 8.05}   sink     metal3 4.00 2.75
         vss      metal3 4.80 full           set      metal3 5.60 full
     }
     set_sd {
@@ -120,12 +120,14 @@ row eq n down down {} \
     [spread eq_short 2 {0.85} {bl eq blb}]    [pair eq_pre 1.87 {blb eq vblp} 2.89 {vblp eq bl}] \
     [pair eq_dummy 3.91 {bl eq_b bl} 5.23 {blb eq_b blb}]    [spread eq_dummy 2 {6.55} {vss vss vss}] [tap_at 7.6]
 
+# Each latch device's drain is innermost or outermost, so that the BL and
+# BLB drains of the pair never sit side by side.
 row latch_p p down up {} \
-    [pair latch_p 0.595 {source bl blb} 1.785 {bl blb source}]    [spread latch_head 4 {2.89 3.91} {source lat_en_b vdd}] \
+    [pair latch_p 0.595 {blb bl source} 1.785 {source blb bl}]    [spread latch_head 4 {2.89 3.91} {source lat_en_b vdd}] \
     [spread latch_head 4 {4.93} {vdd vdd vdd}]    [tap_at 5.985]
 
 row latch_n n up down {} \
-    [pair latch_n 0.595 {sink bl blb} 1.785 {bl blb sink}]    [spread latch_foot 2 {2.89} {sink lat_en vss}] \
+    [pair latch_n 0.595 {blb bl sink} 1.785 {sink blb bl}]    [spread latch_foot 2 {2.89} {sink lat_en vss}] \
     [spread set_foot 2 {3.91} {vss set foot} 1]    [spread set_foot 2 {4.93} {vss vss vss}] [tap_at 5.98]
 
 row set_row n up down {} [pair set 1.02 {foot yt bl} 3.06 {foot yc blb}] [spread set 2 {4.25} {vss vss vss}] [tap_at 5.6]
