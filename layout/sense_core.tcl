@@ -49,8 +49,8 @@ set channels {
         vdd      metal3 2.40 full           lat_en_b metal3 3.20 full
     }
     latch_sd {
-        vdd      metal3 0.00 full           source   metal3 0.80 3.80           bl       metal3 1.60 {-8.05 2.25}
-        vss      metal3 2.40 full           blb      metal3 3.20 {-2.25 8.05}   sink     metal3 4.00 2.75
+        vdd      metal3 0.00 full           source   metal3 0.80 3.80           bl       metal3 1.60 {-8.05 2.30}
+        vss      metal3 2.40 full           blb      metal3 3.20 {-2.30 8.05}   sink     metal3 4.00 2.80
         vss      metal3 4.80 full           set      metal3 5.60 full
     }
     set_sd {
