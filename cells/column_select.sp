@@ -12,10 +12,12 @@ xpass    io     csl      bl     vss  sg13_lv_nmos  w=3.00u  l=0.13u
 xpassb   iob    csl      blb    vss  sg13_lv_nmos  w=3.00u  l=0.13u
 
 * I/O precharge and equalize
-* 1 um recharges 50 fF of I/O line well within the 13.75 ns precharge window
-xpre     io     iopre_b  vdd    vdd  sg13_lv_pmos  w=1.00u  l=0.13u
-xpreb    iob    iopre_b  vdd    vdd  sg13_lv_pmos  w=1.00u  l=0.13u
-xequ     io     iopre_b  iob    vdd  sg13_lv_pmos  w=1.00u  l=0.13u
+* 0.5 um still recharges 50 fF of I/O line well within the 13.75 ns precharge
+* window. Its gates kick the floating lines less far above VDD as they turn
+* off, which costs about 40 ps of sense time at ss_cold against 1 um.
+xpre     io     iopre_b  vdd    vdd  sg13_lv_pmos  w=0.50u  l=0.13u
+xpreb    iob    iopre_b  vdd    vdd  sg13_lv_pmos  w=0.50u  l=0.13u
+xequ     io     iopre_b  iob    vdd  sg13_lv_pmos  w=0.50u  l=0.13u
 
 * write driver, io low for a 0 and iob low for a 1
 * Single devices whose gates combine wen and the data bit. A wen and data
