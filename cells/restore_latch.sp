@@ -18,6 +18,6 @@ xpb   blb    bl        source  vdd  sg13_lv_pmos  w=3.0u  l=0.3u
 * enables
 * twice the pair widths, so the pair and not its enable sets the restore rate
 xfoot sink   lat_en    vss     vss  sg13_lv_nmos  w=4.0u  l=0.13u
-xhead source lat_en_b  vdd     vdd  sg13_lv_pmos  w=6.0u  l=0.13u
+xhead source lat_en_b  vdd     vdd  sg13_lv_pmos  w=8.0u  l=0.13u
 
 .ends restore_latch

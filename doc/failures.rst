@@ -136,18 +136,15 @@ Trim settling on the drawn core
       ticks of trim after EQ.
 
    The error budget carries neither the drawn wiring nor the split that
-   the latch sees, so it does not predict this case. About 1.7 mV of the
-   remaining mean at ss_cold is the set line's coupling, whose track lies
-   next to the true output's track only (0.42 fF against 0.09 fF in the
-   extraction), as a trial run with the two couplings made equal showed.
+   the latch sees, so it did not predict this case. The core has since been
+   redrawn (Redrawn sense core below).
 
 Pair slow on the first drawn core
-   [sense at ss_cold, extracted] The first layout put 21 to 24 fF of wiring
-   on the pair outputs and 1.9 to 3.6 fF between each inverter's input and
-   output, which the inverter gain multiplies. The pair resolved in 3.2 to
-   3.7 ns against 1.26 ns on the schematic. Inputs and outputs now run in
-   separate channels, with the trunks outside the pair rows, which gives
-   0.7 to 0.8 fF between them and 12 fF on each pair net.
+   [sense at ss_cold, extracted] The first layout's pair resolved in 3.2 to
+   3.7 ns at ss_cold against 1.26 ns on the schematic, because its pair nets
+   carried long Metal4 trunks. A routing pass that separated the pair's
+   inputs from its outputs brought it to about 3 ns. The redraw removes the
+   trunks (Redrawn sense core below).
 
 Split left by the equalizer on the drawn core
    [sense_core_read at ss_cold, extracted] With a 10 um short device the
@@ -159,36 +156,125 @@ Split left by the equalizer on the drawn core
 
 
 
-Sense core layout
------------------
+Redrawn sense core
+------------------
 
-These notes come from `signoff extract signoff/sense_core.toml` and
-`signoff run signoff/sense_core.toml` while the layout script was written.
+The core was redrawn at the 18.4 um column pitch by the layout rules of
+the Ruttrimsense column architecture, Section 6. These notes come from
+`make layout` (the pair-net table), `signoff run signoff/sense_core.toml`,
+and `signoff sim signoff/ruttrimsense.toml BENCH --corner CORNER` runs on
+the column with the extracted core, and from trial runs on copies of the
+extracted netlist, which were not kept.
 
-Shorted bitlines in the first LVS
-   A net on the drains of one row and the gates of the next was given one
-   shared track, so stubs from below and above crossed in Metal2 and shorted
-   BL to BLB and XT to XC. Each side of a channel now has its own tracks,
-   joined by the net's trunk.
+Pair wire set the gain
+   [offset at ss_cold, nominal] The first drawing of the redraw put 16.5 fF
+   on each pair input and 18.8 fF on each output, so k was 0.46, the gain
+   at the trip point 6.2 and the nominal offset 11.3 mV. The tracks were
+   0.5 um apart, the inputs coupled to their own outputs, and the
+   generator's via stacks put 0.24 fF between the drain and source of every
+   switch. The switches are now chained on Metal1 with partial contacts and
+   no vias (0.05 fF across each), and the pair channels are wider, which
+   gives 9.1 fF on each input and 12.6 fF on each output.
 
-Coupling between the halves
-   The two halves' tracks and trunks ran side by side (BL to BLB 14.9 fF,
-   YT to YC 9.9 fF). The true half's nets take the first tracks of a channel
-   and the complement's the last, with other nets between them.
+Coupling across a device row
+   [make layout] The extraction couples a track to the first track beyond
+   a row of devices when no metal of the same layer lies between them, so
+   xt saw 0.18 fF of TRIM against 0.04 fF on xc. Rail tracks on Metal3 now
+   shield every pair and bitline track from the control lines.
 
-Gate contacts of narrow devices
-   The kit's Magic MOS generator places the gate contact too close to the
-   drain and source contacts of narrow short devices (M1.d, M1.b, M2.b). The
-   gate contact is moved out and Metal1 patches bring the contacts to
-   minimum area.
+Crossed control couplings
+   [make layout] With true and complement swapped between the n and p
+   halves, yt coupled 0.73 fF to TRIM_B against 0.37 fF on yc. The control
+   tracks now lie nearest the switch rows, so that every output stub passes
+   them alike.
 
-Tap and top-plate vias
-   Tap vias lacked Metal2 end enclosure (M2.c1) and the TopVia1 sat off
-   centre in its TopMetal1 (TV1.d). Both are drawn centred with end caps.
+Split trim fingers
+   [trim_settle at ss_cold] The common-centroid rows split each 2.0 um trim
+   switch into two 1.0 um fingers, which conduct about a quarter less near
+   threshold at ss and -40 C (1.17 against 1.58 uA for the NMOS in a DC
+   run). The trim ended 1.30 and 2.13 mV from its trip points against the
+   1 mV row. Two 1.3 um fingers a side (2.6 um) give 0.66 mV.
 
-Metal2 notch in the equalizer row
-   A 16 um short device in four 4 um fingers left a 0.2 um Metal2 notch
-   (M2.b) beside the equalizer row. The device now has two 8 um fingers.
+Split equalizer short
+   [offset at ss_cold, nominal] A 16 um short device drawn as four 4 um
+   fingers added about 6 mV of offset at ss_cold, because the split that it
+   leaves at EQ fall rises steeply as its fingers narrow. It is drawn as two
+   8 um fingers.
+
+Bitline neighbours
+   [make layout, offset at tt] BL and BLB passed different nets in the
+   lower channels (BL to the latch sink 3.09 fF against 0.79 fF on BLB),
+   which gave -1.17 mV at tt without mismatch. The bitline tracks now lie
+   between rails, and the latch contacts are ordered so that BL and BLB see
+   the same neighbours (-0.23 mV).
+
+Bitline wire and access energy
+   [energy at tt] The redraw's dense full-width tracks and bitline tracks
+   in four channels gave 69 and 71 fF of wire on BL and BLB, and the worst
+   access rose to 1.596 pJ against the 1.5 pJ limit. Trials that removed
+   parts of it gave 1.66 fJ for every fF between BL and BLB. Partial
+   contacts on wide fingers, one stub a contact group, rails 1 um off the
+   bitline trunks, bitline tracks that end at their last contact, and the
+   latch drains innermost and outermost bring BL and BLB to 27.3 and
+   25.7 fF with 4.1 fF between them, and the worst access to 1.499 pJ with
+   the 2.6 um trim switches.
+
+Mixed pair channels
+   [make layout] Trim and set rows facing cross-couple and inverter rows,
+   so that each pair net had tracks in two channels, gave 14 to 18 fF on
+   every pair net and 3.5 to 4.7 fF from each input to its own output,
+   because sidewall coupling between neighbouring wires dominates the
+   extraction (0.15 fF/um at 0.3 um). It was not kept.
+
+Track table short
+   [signoff run sense_core, LVS] The script's track table was keyed by
+   channel alone, so a net with two tracks in one channel was always
+   reached on the last one, and BL was shorted to VSS. It is keyed by
+   channel and net.
+
+Track ends at vias
+   [signoff run sense_core, DRC] Metal3 track ends less than 0.145 um past
+   their last via failed M3.c1 twice. They now end clear of it.
+
+Nominal offset of the redrawn core
+   [offset --samples 0 at every corner] The nominal offset is under 1 mV at
+   tt, ff_hot, sf_cold and fs_hot (0.87 mV), and missed at ss_cold after
+   three attempts.
+
+   1. The first redraw: 4.30 mV at ss_cold (k 0.61, gain 7.0, history
+      term 3.2 mV), 0.55 mV or less elsewhere.
+   2. Trim switches of 2.6 um, so that the trim settles from the previous
+      rails: 2.50 mV.
+   3. The bitline section and the latch drains above, and a 6 um latch
+      head: 2.07 mV.
+
+   Trials on copies of the extracted netlist show the cause. With every
+   wire capacitor of the two output nets removed the offset is 0.23 mV and
+   the gain 17, and with half of it the trim settles to 0.98 mV. The
+   outputs carry 12.6 fF of wire against about 9 fF of devices, so at
+   ss_cold the pair has split the bitlines by only about 160 mV when the
+   untrimmed latch is enabled, and the latch shares the decision. The
+   attempts to shorten the output tracks within these floorplans saved
+   under 1 fF. The warm corners' 0.87 mV is about 0.6 mV more than the
+   first redraw read there, from the bitline section or the moved rails,
+   which was not isolated.
+
+Offset spread at ss_cold
+   [offset, 30 samples, and make latch-share] The offset after trim meets
+   its 12 mV row at every corner, but its sigma misses the 2 mV stretch row
+   at ss_cold, and |mean| + 3 sigma misses the 6 mV aim there (Results
+   gives the CI seed and two more). With mismatch on the restore latch
+   alone the sigma is 1.59 mV, and with mismatch on every other device
+   1.73 mV, against 2.23 mV with all of it. Three attempts were made.
+
+   1. The first redraw: sigma 2.17 mV, 11.3 mV.
+   2. Trim switches of 2.6 um and the bitline section: sigma 2.23 mV,
+      8.4 mV.
+   3. SET held 0.5 ns past LAT_EN rise (a trial of the offset bench's
+      control sources on the first redraw, not kept): sigma 2.17 to
+      2.09 mV and the latch-only sigma 1.39 to 1.08 mV, with the mean
+      unchanged. It would add 0.5 ns to the sense time through the CSL
+      gate, which the small gain did not justify.
 
 Bitcell
 -------
@@ -201,6 +287,23 @@ Wordline coupling against a stored 0
    on the bitline and the cell. The access device is now 0.5 um wide instead
    of 0.6 um and the equalizer dummies remove the common-mode step, which
    gives 62.2 mV (the README's hold run with --at preset=1).
+
+Presets on the extracted cell
+   [hold at ff_hot, extracted cell] The column benches set each cell's
+   storage node and the MIM's inner node behind its series resistor,
+   because they start from their initial values. In the extracted cell the
+   MIM is renamed (x0), and with both the schematic's and the extracted
+   name on one .ic line ngspice stopped with an .ic syntax error and gave no
+   figure. The presets now name the extracted MIM alone.
+
+Bitline wire counted twice on BL
+   [hold at ff_hot, extracted cell] Each drawn cell brings 0.89 fF of its
+   own bitline wire, and bitline_load still spans the whole 953.6 um on
+   both sides, so BL carries 14.2 fF (16 rows) that BLB does not. The
+   signal at ff_hot fell from 73.8 to 71.3 mV, most of it from this. It is
+   left until the bitline load is recalibrated from a drawn strip of cells,
+   since the load's 0.2 fF/um estimate is itself above the single cell's
+   extracted 0.12 fF/um.
 
 Wordline driver
 ---------------
@@ -237,6 +340,14 @@ Level-shifter node below ground
    strength, bring it to 0.13 V below ground and 3.75 V. The rest is left,
    since a clamp on the select nodes would slow the wordline.
 
+Narrow cascodes lift a stored 0
+   [wordline, hold and cycle at sf_cold] With both level-shifter cascodes
+   at 2.0 um, WL fell up to 58 ps later, because the select side's cascode
+   turns the output pull-up off and the crowbar lasted longer, so EQ rose
+   before the access device was off. The stored 0's signal fell from 92.2
+   to 87.2 mV and restore from 97.8 to 96.7 %. Only the select_b cascode,
+   which sets the WL rise, is narrowed to 2.0 um.
+
 Column select
 -------------
 
@@ -256,6 +367,13 @@ Write lost at sf_cold
    3 um device a side of the same strength (see Floating write stack node),
    and writes now reach
    the pair before the latch is enabled.
+
+I/O line kick and sense time
+   [sense at ss_cold] I/O precharge and equalize PMOS of 0.5 um kick the
+   floating I/O lines less far above VDD as they turn off (1.108 against
+   1.119 V at CSL rise), which costs about 40 ps of sense time. They were
+   first left at 1 um for this, and are now 0.5 um for the access energy
+   (Access energy, second closure).
 
 Sequencer and control lines
 ---------------------------
@@ -374,6 +492,27 @@ Operating point of the column
    supplies from 0 V over 2 ns, so the operating point is the trivial one and
    every latch settles in transient before the first access.
 
+Breakpoint edges in the column decks
+   [sense at ss_cold] The co-simulation breakpoint source had 1 ps edges,
+   which forced 1341 of the sense deck's 5877 time steps below 1 ps. It is
+   now a triangle whose first corner falls where the edge did, and the
+   checkerboard, cycle and energy decks cap the step at 1 ns like the hold
+   deck. Every figure of the checkerboard, cycle, hold, sense and energy
+   decks moved by under 0.5 mV, 0.1 ps or 0.3 fJ at the corners run.
+
+Half-width cascode fault with no figure
+   [wordline at every corner, planted fault] With the select_b cascode at
+   2.0 um, entering it as one 1.0 um finger left the level shifter unable to
+   flip at sf_cold, 1.08 V and VPP 3.6 V, so the run gave no figure rather
+   than a miss, and a crash is no catch. The fault now enters both
+   cascodes as one 1.25 um finger, which misses the wordline delay in 8 of
+   20 conditions (2.98 ns at sf_cold).
+
+Budget test that could not fail
+   [make test] A test of the control lines' capacitance compared farads
+   with pytest's default absolute tolerance of 1e-12, so any difference
+   passed. It now compares femtofarads.
+
 Print step as time-step limit
    ngspice caps the time step at the print step when no maximum is given, so a
    1 ms retention deck with a 20 ps print step and the 10 us hold ran for many
@@ -475,3 +614,116 @@ The level shifter's own switching (about 0.34 pJ), the trim bias (0.3 to
 three attempts showed that resizing alone does not reach 1.5 pJ, which led
 to the change of architecture of attempts 4 and 5: a write that does not
 sense, so the pair draws its bias only in reads.
+
+Access energy, second closure
+-----------------------------
+
+With the drawn bitcell and the first core the worst access, a read of a 0,
+was 1.503 pJ at tt. The aim is 1.40 pJ, so that 0.1 pJ of the limit is left
+(project row access_energy_margin). A copy of the energy bench at tt whose
+column fed each block and each control line from its own source (not kept)
+gave the split in the first table for a read of a 0. The kit cells of the
+control buffers spent 155 fJ on their own switching against 202 fJ into the
+lines they drive, because their first stages had been sized for edges that
+the loads do not need.
+
+.. list-table:: Read of a 0 by block, tt, before and after the periphery changes (fJ)
+   :header-rows: 1
+   :widths: 50 15 15
+
+   * - Block
+     - Before
+     - After
+   * - Control buffers, line and gate load
+     - 202
+     - 198
+   * - Control buffers, kit cells' own switching
+     - 155
+     - 86
+   * - Row buffers (16 buf_1)
+     - 24
+     - 24
+   * - Wordline drivers from VDD
+     - 12
+     - 12
+   * - VPP, level-shifter loads
+     - 148
+     - 140
+   * - VPP, output stage (crowbar and drains)
+     - 52
+     - 37
+   * - VPP, wordline (cell and 20 fF)
+     - 259
+     - 259
+   * - Column select and I/O precharge
+     - 88
+     - 87
+   * - Sense core
+     - 558
+     - 559
+   * - VBLP
+     - 6
+     - 6
+
+The attempts below were each run on `signoff sim signoff/ruttrimsense.toml
+energy --corner tt` and give the read of a 0, with the rows that each change
+could move rerun at their worst corner.
+
+.. list-table:: Access energy attempts, second closure (read of a 0, pJ)
+   :header-rows: 1
+   :widths: 8 52 12 28
+
+   * - Attempt
+     - Change
+     - After
+     - Kept, and why
+   * - 6
+     - EQ from an inv_2 pair (was inv_4), eq_b from inv_1 (was inv_2)
+     - 1.484
+     - kept, EQ still falls in 0.10 ns at ss_cold
+   * - 7
+     - SET from buf_1 (was buf_4)
+     - 1.465
+     - kept, SET still falls 0.13 ns or more before CSL
+   * - 8
+     - CSL straight from its nor2b_1 gate, without the buf_2
+     - 1.442
+     - kept, set_csl_gap 0.124 ns at fs_hot as before
+   * - 9
+     - Latch enables and iopre_b from inv_1 (were inv_2)
+     - 1.431
+     - kept, lat_en skew 20 ps at ss_cold
+   * - 10
+     - Level-shifter loads 0.15 by 0.5 um (were 0.6 um long), output
+       pull-down cascode in two fingers on one drain
+     - 1.419
+     - kept, wordline delay 0.927 ns at fs_hot
+   * - 11
+     - select_b cascode 2.0 um, select cascode kept at 2.5 um
+     - 1.409
+     - kept (see Narrow cascodes lift a stored 0)
+   * - 12
+     - Driver input inverter 1.5 and 0.75 um
+     - 1.420
+     - not kept, hv stress 3.757 V
+   * - 13
+     - trim and sense first stages inv_2 (were inv_4)
+     - 1.416
+     - not kept, complement skew 17.7 ps at ss_cold against 8 ps
+   * - 14
+     - The redrawn core with 2.6 um trim switches and its bitline section
+       (Redrawn sense core), on the periphery of attempt 5
+     - 1.499
+     - kept, the core's own change
+   * - 15
+     - Latch head at twice the PMOS pair's width (6 um, was 8 um) and I/O
+       precharge PMOS of 0.5 um, on attempts 6 to 11 and 14
+     - 1.395
+     - kept, restore 98.5 % at fs_hot and sf_cold, sense time at ss_cold
+       40 ps longer
+
+A trial of the phase table (not kept) moved TRIM's rise one and two half
+ticks later, which saves 27 fJ a half tick on a read that follows another
+access. On the first redraw trim_startup then rose from 0.85 to 1.71 and
+7.90 mV at ss_cold, on the bench's entry with the inputs a rail from their
+bitlines, so the change was not taken further.

@@ -16,7 +16,7 @@ set sizes {
     cross_p       1.0  0.13     set           1.0  0.3
     set_foot      2.0  0.13     coupling     4.75  4.75
     latch_n       2.0  0.3      latch_p       3.0  0.3
-    latch_foot    4.0  0.13     latch_head    6.0  0.13
+    latch_foot    4.0  0.13     latch_head    8.0  0.13
 }
 
 # ---------------------------------------------------------------------------

@@ -513,7 +513,7 @@ def control_lines_f(design):
         "eq_b": 2 * design.eq_dummy_w_um,
         "trim": 2 * design.switch_w_um, "trim_b": 2 * design.switch_w_um,
         "sense": 2 * design.cross_w_um, "sense_b": 2 * design.cross_w_um,
-        "set": 2.0, "lat_en": 4.0, "lat_en_b": 6.0, "csl": 6.0, "iopre_b": 1.5, "write": 3.0,
+        "set": 2.0, "lat_en": 4.0, "lat_en_b": 8.0, "csl": 6.0, "iopre_b": 1.5, "write": 3.0,
     }
     return {name: width * GATE_F_PER_UM + LINE_WIRE_F for name, width in gates.items()}
 
