@@ -245,8 +245,9 @@ Nominal offset of the redrawn core
       term 3.2 mV), 0.55 mV or less elsewhere.
    2. Trim switches of 2.6 um, so that the trim settles from the previous
       rails: 2.50 mV.
-   3. The bitline section and the latch drains above, and a 6 um latch
-      head: 2.07 mV.
+   3. The bitline section and the latch drains above: 2.22 mV. A latch
+      head of 6 um in place of 8 um gave 2.07 mV but raised the offset
+      spread (Offset spread at ss_cold), and was not kept.
 
    Trials on copies of the extracted netlist show the cause. With every
    wire capacitor of the two output nets removed the offset is 0.23 mV and
@@ -269,7 +270,8 @@ Offset spread at ss_cold
 
    1. The first redraw: sigma 2.17 mV, 11.3 mV.
    2. Trim switches of 2.6 um and the bitline section: sigma 2.23 mV,
-      8.4 mV.
+      8.4 mV. A 6 um latch head, tried for the access energy, raised it to
+      2.54 mV and 10.3 mV.
    3. SET held 0.5 ns past LAT_EN rise (a trial of the offset bench's
       control sources on the first redraw, not kept): sigma 2.17 to
       2.09 mV and the latch-only sigma 1.39 to 1.08 mV, with the mean
@@ -716,11 +718,15 @@ could move rerun at their worst corner.
      - 1.499
      - kept, the core's own change
    * - 15
-     - Latch head at twice the PMOS pair's width (6 um, was 8 um) and I/O
-       precharge PMOS of 0.5 um, on attempts 6 to 11 and 14
+     - I/O precharge and equalize PMOS of 0.5 um (were 1 um), on attempts
+       6 to 11 and 14
+     - 1.399
+     - kept, sense time at ss_cold 40 ps longer
+   * - 16
+     - Latch head at twice the PMOS pair's width (6 um, was 8 um)
      - 1.395
-     - kept, restore 98.5 % at fs_hot and sf_cold, sense time at ss_cold
-       40 ps longer
+     - not kept, the offset after trim at ss_cold rose from 8.4 to
+       10.3 mV (sigma 2.23 to 2.54 mV); restore was 98.5 % at fs_hot
 
 A trial of the phase table (not kept) moved TRIM's rise one and two half
 ticks later, which saves 27 fJ a half tick on a read that follows another
