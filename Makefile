@@ -154,21 +154,13 @@ layout: $(LAYOUT_BUILD)/sense_core.gds $(LAYOUT_BUILD)/bitcell.gds
 	signoff extract signoff/sense_core.toml
 	$(PYTHON) -m ruttrimsense.pair_nets build/extracted/sense_core.spice
 
-$(LAYOUT_BUILD)/sense_core.gds: layout/sense_core.tcl
+$(LAYOUT_BUILD)/%.gds: layout/%.tcl
 	@mkdir -p $(LAYOUT_BUILD)
 	rm -f $@
 	cd $(LAYOUT_BUILD) && $(MAGIC) -dnull -noconsole -rcfile $(MAGICRC) \
-	    ../../layout/sense_core.tcl > sense_core.log 2>&1
-	@test -f $@ || { cat $(LAYOUT_BUILD)/sense_core.log; exit 1; }
-	@grep '^sense_core:' $(LAYOUT_BUILD)/sense_core.log
-
-$(LAYOUT_BUILD)/bitcell.gds: layout/bitcell.tcl
-	@mkdir -p $(LAYOUT_BUILD)
-	rm -f $@
-	cd $(LAYOUT_BUILD) && $(MAGIC) -dnull -noconsole -rcfile $(MAGICRC) \
-	    ../../layout/bitcell.tcl > bitcell.log 2>&1
-	@test -f $@ || { cat $(LAYOUT_BUILD)/bitcell.log; exit 1; }
-	@grep '^bitcell:' $(LAYOUT_BUILD)/bitcell.log
+	    ../../layout/$*.tcl > $*.log 2>&1
+	@test -f $@ || { cat $(LAYOUT_BUILD)/$*.log; exit 1; }
+	@grep '^$*:' $(LAYOUT_BUILD)/$*.log
 
 # ---------------------------------------------------------------------------
 # model parameters and bit-error rate
