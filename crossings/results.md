@@ -22,63 +22,63 @@ over every corner at once. Stretch rows gate nothing.
 
 | Row | Status | Judgement |
 |---|---|---|
-| wordline_delay | met | 0.906963 ns (at most 1) at fs_hot_vpp30; 10 values from 0.63905 to 0.90696 |
-| wordline_lv_stress | met | 1.16177 V (at most 1.5) at ss_cold_vpp30; 10 values from 1.1085 to 1.1618 |
-| trim_stability | met | 76.7599 deg (at least 60) at ss_bcs_cold; 10 values from 76.76 to 90.103 |
-| trim_startup | met | 0.852383 mV (at most 1) at ss_cold_vpp30; 20 values from 0.019386 to 0.85238 |
-| set_csl_gap | met | 0.13547 ns (at least 0) at ff_hot_vpp30; 10 values from 0.13547 to 0.22251 |
-| trim_sense_gap | met | 1.23877 ns (at least 0) at fs_hot_vpp30; 10 values from 1.2388 to 1.2464 |
-| sense_time | met | 5.38796 ns (at most 6) at fs_hot_vpp30; 20 values from 3.7972 to 5.388 |
-| bitline_signal | met | 70.3202 mV (at least 60) at fs_hot_vpp36; 20 values from 70.32 to 100.21 |
-| row_cycle | met | 20.0067 ns (at most 25) at fs_hot_vpp30; 30 values from 19.994 to 20.007 |
-| restore_level | met | 98.5678 % (at least 90) at fs_hot_vpp36; 40 values from 98.568 to 100.83 |
-| lv_stress | met | 1.21267 V (at most 1.5) at ss_bcs_cold; 10 values from 1.1892 to 1.2127 |
-| retention_1ms | stretch | met on the schematic: 2 bits (at least 2) at ss_cold_vpp30; 10 values from 2 to 2 |
-| retention_signal | stretch | measured on the schematic: 114.123 mV (no limit) at ss_cold_vpp30; 20 values from 73.633 to 116.42 |
-| wordline_fall | stretch | measured on the schematic: 0.949123 ns (no limit) at ss_cold_vpp30; 10 values from 0.82608 to 1.0842 |
-| wordline_hv_stress | stretch | measured on the schematic: 3.11391 V (no limit) at ss_cold_vpp30; 10 values from 3.1128 to 3.7298 |
-| wordline_idle | stretch | measured on the schematic: 3.95101e-05 nA (no limit) at ss_cold_vpp30; 10 values from 3.9504e-05 to 4.0128 |
-| eq_trim_gap | stretch | measured on the schematic: 2.47837 ns (no limit) at ss_cold_vpp30; 10 values from 2.4784 to 2.4855 |
-| control_delay | stretch | measured on the schematic: 0.41194 ns (no limit) at ss_cold_vpp30; 10 values from 0.28718 to 0.41194 |
+| wordline_delay | met | 0.94958 ns (at most 1) at fs_hot_vpp30; 10 values from 0.7277 to 0.94958 |
+| wordline_lv_stress | met | 1.16174 V (at most 1.5) at ss_cold_vpp30; 10 values from 1.1085 to 1.1617 |
+| trim_stability | met | 80.1114 deg (at least 60) at ss_bcs_cold; 10 values from 80.111 to 90.59 |
+| trim_startup | met | 0.661675 mV (at most 1) at ss_cold_vpp30; 20 values from 0.01843 to 0.66168 |
+| set_csl_gap | met | 0.12432 ns (at least 0) at ff_hot_vpp30; 10 values from 0.12432 to 0.20804 |
+| trim_sense_gap | met | 1.23722 ns (at least 0) at fs_hot_vpp30; 10 values from 1.2372 to 1.2464 |
+| sense_time | met | 5.09028 ns (at most 6) at ss_bcs_cold; 20 values from 3.6392 to 5.0903 |
+| bitline_signal | met | 73.7366 mV (at least 60) at fs_hot_vpp36; 20 values from 73.737 to 102.89 |
+| row_cycle | met | 20.0063 ns (at most 25) at fs_hot_vpp30; 30 values from 19.994 to 20.006 |
+| restore_level | met | 98.5603 % (at least 90) at fs_hot_vpp36; 40 values from 98.56 to 100.85 |
+| lv_stress | met | 1.20165 V (at most 1.5) at ff_wcs_hot; 10 values from 1.1761 to 1.2017 |
+| retention_1ms | stretch | met: 2 bits (at least 2) at ss_cold_vpp30; 10 values from 2 to 2 |
+| retention_signal | stretch | measured: 115.719 mV (no limit) at ss_cold_vpp30; 20 values from 74.867 to 118.16 |
+| wordline_fall | stretch | measured on the schematic: 0.971738 ns (no limit) at ss_cold_vpp30; 10 values from 0.83009 to 1.1163 |
+| wordline_hv_stress | stretch | measured on the schematic: 3.1117 V (no limit) at ss_cold_vpp30; 10 values from 3.1094 to 3.7356 |
+| wordline_idle | stretch | measured on the schematic: 3.87024e-05 nA (no limit) at ss_cold_vpp30; 10 values from 3.8702e-05 to 4.0511 |
+| eq_trim_gap | stretch | measured on the schematic: 2.45375 ns (no limit) at ss_cold_vpp30; 10 values from 2.4537 to 2.4695 |
+| control_delay | stretch | measured on the schematic: 0.41685 ns (no limit) at ss_cold_vpp30; 10 values from 0.29156 to 0.41685 |
 | trim_skew | stretch | measured on the schematic: 8.47 ps (no limit) at ss_cold_vpp30; 10 values from 4.58 to 11.15 |
 | sense_skew | stretch | measured on the schematic: 8.47 ps (no limit) at ss_cold_vpp30; 10 values from 4.59 to 11.17 |
-| lat_en_skew | stretch | measured on the schematic: 22.03 ps (no limit) at ss_cold_vpp30; 10 values from 13.56 to 23.59 |
+| lat_en_skew | stretch | measured on the schematic: 20.42 ps (no limit) at ss_cold_vpp30; 10 values from 10.97 to 27.55 |
 | read_wen_peak | stretch | measured on the schematic: 23.1545 mV (no limit) at ss_cold_vpp30; 10 values from 22.724 to 23.316 |
-| write_set_peak | stretch | measured on the schematic: 7.19607 mV (no limit) at ss_cold_vpp30; 10 values from 7.1961 to 11.403 |
-| resolve_time | stretch | measured on the schematic: 2.97336 ns (no limit) at ss_cold_vpp30; 20 values from 1.5125 to 3.2995 |
-| io_at_csl | stretch | measured on the schematic: 1.11956 V (no limit) at ss_cold_vpp30; 15 values from 1.1196 to 1.1216 |
-| hv_stress | stretch | measured on the schematic: 3.1407 V (no limit) at ss_cold_vpp30; 10 values from 3.1407 to 3.7953 |
+| write_set_peak | stretch | measured on the schematic: 18.485 mV (no limit) at ss_cold_vpp30; 10 values from 18.485 to 27.252 |
+| resolve_time | stretch | measured on the schematic: 2.76276 ns (no limit) at ss_cold_vpp30; 20 values from 1.3358 to 3.0115 |
+| io_at_csl | stretch | measured on the schematic: 1.10776 V (no limit) at ss_cold_vpp30; 21 values from 1.1078 to 1.1089 |
+| hv_stress | stretch | measured on the schematic: 3.15193 V (no limit) at ss_cold_vpp30; 10 values from 3.1517 to 3.7997 |
 
 The row table below is copied from the run's spec/table.md.
 
 | Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
 |---|---|---|---|---|---|---|---|
-| stored 0 and 1 read correctly after a 1 ms hold, single-cell bench | at least 2 | 2 | bits | ss_cold_vpp30 | 2 | 2 | met on the schematic (stretch) |
-| retention bench signal of a 1 and a 0 against the reference bitline, printed only | no limit | 114.12 | mV | ss_cold_vpp30 | 73.633 | 116.42 | measured on the schematic (stretch) |
-| wordline driver input at 50 % of VDD to WL at 50 % of VPP, one cell and 20 fF of wire | at most 1 | 0.90696 | ns | fs_hot_vpp30 | 0.63905 | 0.90696 | met on the schematic |
-| largest voltage across any lv device of the wordline driver, held as row lv_stress | at most 1.5 | 1.1618 | V | ss_cold_vpp30 | 1.1085 | 1.1618 | met on the schematic |
-| wordline driver input fall to WL at 50 % of VPP, printed only | no limit | 0.94912 | ns | ss_cold_vpp30 | 0.82608 | 1.0842 | measured on the schematic (stretch) |
-| largest voltage across any hv device of the driver and cell, printed only | no limit | 3.1139 | V | ss_cold_vpp30 | 3.1128 | 3.7298 | measured on the schematic (stretch) |
-| idle VPP current of one driver, printed only | no limit | 3.951e-05 | nA | ss_cold_vpp30 | 3.9504e-05 | 4.0128 | measured on the schematic (stretch) |
-| phase margin of each sense inverter closed on its own feedback switch, loaded as in the column | at least 60 | 76.76 | deg | ss_bcs_cold | 76.76 | 90.103 | met |
-| distance of each sense inverter input from its trip point at the end of trim, starting from the opposite rail | at most 1 | 0.85238 | mV | ss_cold_vpp30 | 0.019386 | 0.85238 | met |
-| CSL rise after SET fall on the column's control lines, co-simulated sequencer and kit-cell buffers | at least 0 | 0.13547 | ns | ff_hot_vpp30 | 0.13547 | 0.22251 | met on the schematic |
-| cross-couple switches on after the trim switches are off, co-simulated sequencer and kit-cell buffers | at least 0 | 1.2388 | ns | fs_hot_vpp30 | 1.2388 | 1.2464 | met on the schematic |
-| TRIM fall after EQ fall, printed only | no limit | 2.4784 | ns | ss_cold_vpp30 | 2.4784 | 2.4855 | measured on the schematic (stretch) |
-| largest control-line edge distance from the phase table, printed only | no limit | 0.41194 | ns | ss_cold_vpp30 | 0.28718 | 0.41194 | measured on the schematic (stretch) |
+| stored 0 and 1 read correctly after a 1 ms hold, single-cell bench | at least 2 | 2 | bits | ss_cold_vpp30 | 2 | 2 | met (stretch) |
+| retention bench signal of a 1 and a 0 against the reference bitline, printed only | no limit | 115.72 | mV | ss_cold_vpp30 | 74.867 | 118.16 | measured (stretch) |
+| wordline driver input at 50 % of VDD to WL at 50 % of VPP, one cell and 20 fF of wire | at most 1 | 0.94958 | ns | fs_hot_vpp30 | 0.7277 | 0.94958 | met on the schematic |
+| largest voltage across any lv device of the wordline driver, held as row lv_stress | at most 1.5 | 1.1617 | V | ss_cold_vpp30 | 1.1085 | 1.1617 | met on the schematic |
+| wordline driver input fall to WL at 50 % of VPP, printed only | no limit | 0.97174 | ns | ss_cold_vpp30 | 0.83009 | 1.1163 | measured on the schematic (stretch) |
+| largest voltage across any hv device of the driver and cell, printed only | no limit | 3.1117 | V | ss_cold_vpp30 | 3.1094 | 3.7356 | measured on the schematic (stretch) |
+| idle VPP current of one driver, printed only | no limit | 3.8702e-05 | nA | ss_cold_vpp30 | 3.8702e-05 | 4.0511 | measured on the schematic (stretch) |
+| phase margin of each sense inverter closed on its own feedback switch, loaded as in the column | at least 60 | 80.111 | deg | ss_bcs_cold | 80.111 | 90.59 | met |
+| distance of each sense inverter input from its trip point at the end of trim, starting from the opposite rail | at most 1 | 0.66168 | mV | ss_cold_vpp30 | 0.01843 | 0.66168 | met |
+| CSL rise after SET fall on the column's control lines, co-simulated sequencer and kit-cell buffers | at least 0 | 0.12432 | ns | ff_hot_vpp30 | 0.12432 | 0.20804 | met on the schematic |
+| cross-couple switches on after the trim switches are off, co-simulated sequencer and kit-cell buffers | at least 0 | 1.2372 | ns | fs_hot_vpp30 | 1.2372 | 1.2464 | met on the schematic |
+| TRIM fall after EQ fall, printed only | no limit | 2.4537 | ns | ss_cold_vpp30 | 2.4537 | 2.4695 | measured on the schematic (stretch) |
+| largest control-line edge distance from the phase table, printed only | no limit | 0.41685 | ns | ss_cold_vpp30 | 0.29156 | 0.41685 | measured on the schematic (stretch) |
 | skew between trim and trim_b, printed only | no limit | 8.47 | ps | ss_cold_vpp30 | 4.58 | 11.15 | measured on the schematic (stretch) |
 | skew between sense and sense_b, printed only | no limit | 8.47 | ps | ss_cold_vpp30 | 4.59 | 11.17 | measured on the schematic (stretch) |
-| skew between lat_en and lat_en_b, printed only | no limit | 22.03 | ps | ss_cold_vpp30 | 13.56 | 23.59 | measured on the schematic (stretch) |
+| skew between lat_en and lat_en_b, printed only | no limit | 20.42 | ps | ss_cold_vpp30 | 10.97 | 27.55 | measured on the schematic (stretch) |
 | largest write pull-down gate level during a read, printed only | no limit | 23.154 | mV | ss_cold_vpp30 | 22.724 | 23.316 | measured on the schematic (stretch) |
-| largest SET level during a write, printed only | no limit | 7.1961 | mV | ss_cold_vpp30 | 7.1961 | 11.403 | measured on the schematic (stretch) |
-| wordline 50% to an I/O line differential of 80% of VDD | at most 6 | 5.388 | ns | fs_hot_vpp30 | 3.7972 | 5.388 | met on the schematic |
-| sense tick at 50 % to the pair split by 80 % of VDD, printed only; the latch is enabled 1.25 ns after the tick | no limit | 2.9734 | ns | ss_cold_vpp30 | 1.5125 | 3.2995 | measured on the schematic (stretch) |
-| higher I/O line at CSL rise, printed only | no limit | 1.1196 | V | ss_cold_vpp30 | 1.1196 | 1.1216 | measured on the schematic (stretch) |
-| bitline differential at sense enable in the direction of the stored data, stored 0 and 1, after a 10 us hold | at least 60 | 70.32 | mV | fs_hot_vpp36 | 70.32 | 100.21 | met on the schematic |
-| one activate to the next | at most 25 | 20.007 | ns | fs_hot_vpp30 | 19.994 | 20.007 | met on the schematic |
-| cell level at wordline fall as a share of its rail, worst of a read and of a write over the opposite data, for 0 and 1 | at least 90 | 98.568 | % | fs_hot_vpp36 | 98.568 | 100.83 | met on the schematic |
-| largest voltage across any lv device over read and write accesses | at most 1.5 | 1.2127 | V | ss_bcs_cold | 1.1892 | 1.2127 | met on the schematic |
-| largest voltage between hv nodes of the driver and cells over read and write accesses, printed only | no limit | 3.1407 | V | ss_cold_vpp30 | 3.1407 | 3.7953 | measured on the schematic (stretch) |
+| largest SET level during a write, printed only | no limit | 18.485 | mV | ss_cold_vpp30 | 18.485 | 27.252 | measured on the schematic (stretch) |
+| wordline 50% to an I/O line differential of 80% of VDD | at most 6 | 5.0903 | ns | ss_bcs_cold | 3.6392 | 5.0903 | met on the schematic |
+| sense tick at 50 % to the pair split by 80 % of VDD, printed only; the latch is enabled 1.25 ns after the tick | no limit | 2.7628 | ns | ss_cold_vpp30 | 1.3358 | 3.0115 | measured on the schematic (stretch) |
+| higher I/O line at CSL rise, printed only | no limit | 1.1078 | V | ss_cold_vpp30 | 1.1078 | 1.1089 | measured on the schematic (stretch) |
+| bitline differential at sense enable in the direction of the stored data, stored 0 and 1, after a 10 us hold | at least 60 | 73.737 | mV | fs_hot_vpp36 | 73.737 | 102.89 | met on the schematic |
+| one activate to the next | at most 25 | 20.006 | ns | fs_hot_vpp30 | 19.994 | 20.006 | met on the schematic |
+| cell level at wordline fall as a share of its rail, worst of a read and of a write over the opposite data, for 0 and 1 | at least 90 | 98.56 | % | fs_hot_vpp36 | 98.56 | 100.85 | met on the schematic |
+| largest voltage across any lv device over read and write accesses | at most 1.5 | 1.2017 | V | ff_wcs_hot | 1.1761 | 1.2017 | met on the schematic |
+| largest voltage between hv nodes of the driver and cells over read and write accesses, printed only | no limit | 3.1519 | V | ss_cold_vpp30 | 3.1517 | 3.7997 | measured on the schematic (stretch) |
 
 ## 3 Figures
 
@@ -89,156 +89,156 @@ fall outside.
 
 | Row | Corner | Value | Unit | Netlist | Row status |
 |---|---|---|---|---|---|
-| retention_1ms | ss_cold_vpp30 | 2.0 | bits | schematic | stretch |
-| retention_1ms | ss_cold_vpp36 | 2.0 | bits | schematic | stretch |
-| retention_1ms | sf_cold_vpp30 | 2.0 | bits | schematic | stretch |
-| retention_1ms | sf_cold_vpp36 | 2.0 | bits | schematic | stretch |
-| retention_1ms | ff_hot_vpp30 | 2.0 | bits | schematic | stretch |
-| retention_1ms | ff_hot_vpp36 | 2.0 | bits | schematic | stretch |
-| retention_1ms | fs_hot_vpp30 | 2.0 | bits | schematic | stretch |
-| retention_1ms | fs_hot_vpp36 | 2.0 | bits | schematic | stretch |
-| retention_1ms | ss_bcs_cold | 2.0 | bits | schematic | stretch |
-| retention_1ms | ff_wcs_hot | 2.0 | bits | schematic | stretch |
-| retention_signal | ss_cold_vpp30 | 114.123 | mV | schematic | stretch |
-| retention_signal | ss_cold_vpp30 | 104.592 | mV | schematic | stretch |
-| retention_signal | ss_cold_vpp36 | 116.255 | mV | schematic | stretch |
-| retention_signal | ss_cold_vpp36 | 102.976 | mV | schematic | stretch |
-| retention_signal | sf_cold_vpp30 | 114.457 | mV | schematic | stretch |
-| retention_signal | sf_cold_vpp30 | 104.443 | mV | schematic | stretch |
-| retention_signal | sf_cold_vpp36 | 116.424 | mV | schematic | stretch |
-| retention_signal | sf_cold_vpp36 | 102.789 | mV | schematic | stretch |
-| retention_signal | ff_hot_vpp30 | 97.0503 | mV | schematic | stretch |
-| retention_signal | ff_hot_vpp30 | 76.1652 | mV | schematic | stretch |
-| retention_signal | ff_hot_vpp36 | 100.141 | mV | schematic | stretch |
-| retention_signal | ff_hot_vpp36 | 73.6329 | mV | schematic | stretch |
-| retention_signal | fs_hot_vpp30 | 96.5364 | mV | schematic | stretch |
-| retention_signal | fs_hot_vpp30 | 79.8118 | mV | schematic | stretch |
-| retention_signal | fs_hot_vpp36 | 99.8352 | mV | schematic | stretch |
-| retention_signal | fs_hot_vpp36 | 77.4237 | mV | schematic | stretch |
-| retention_signal | ss_bcs_cold | 98.2684 | mV | schematic | stretch |
-| retention_signal | ss_bcs_cold | 88.6071 | mV | schematic | stretch |
-| retention_signal | ff_wcs_hot | 115.898 | mV | schematic | stretch |
-| retention_signal | ff_wcs_hot | 89.4333 | mV | schematic | stretch |
-| wordline_delay | ss_cold_vpp30 | 0.777864 | ns | schematic | met |
-| wordline_delay | ss_cold_vpp36 | 0.765191 | ns | schematic | met |
-| wordline_delay | sf_cold_vpp30 | 0.63905 | ns | schematic | met |
-| wordline_delay | sf_cold_vpp36 | 0.653017 | ns | schematic | met |
-| wordline_delay | ff_hot_vpp30 | 0.751579 | ns | schematic | met |
-| wordline_delay | ff_hot_vpp36 | 0.670871 | ns | schematic | met |
-| wordline_delay | fs_hot_vpp30 | 0.906963 | ns | schematic | met |
-| wordline_delay | fs_hot_vpp36 | 0.806244 | ns | schematic | met |
-| wordline_delay | ss_bcs_cold | 0.777716 | ns | schematic | met |
-| wordline_delay | ff_wcs_hot | 0.671032 | ns | schematic | met |
-| wordline_lv_stress | ss_cold_vpp30 | 1.16177 | V | schematic | met |
-| wordline_lv_stress | ss_cold_vpp36 | 1.16177 | V | schematic | met |
-| wordline_lv_stress | sf_cold_vpp30 | 1.13724 | V | schematic | met |
-| wordline_lv_stress | sf_cold_vpp36 | 1.13724 | V | schematic | met |
-| wordline_lv_stress | ff_hot_vpp30 | 1.10853 | V | schematic | met |
-| wordline_lv_stress | ff_hot_vpp36 | 1.10852 | V | schematic | met |
-| wordline_lv_stress | fs_hot_vpp30 | 1.12001 | V | schematic | met |
-| wordline_lv_stress | fs_hot_vpp36 | 1.12001 | V | schematic | met |
-| wordline_lv_stress | ss_bcs_cold | 1.16177 | V | schematic | met |
-| wordline_lv_stress | ff_wcs_hot | 1.10852 | V | schematic | met |
-| wordline_fall | ss_cold_vpp30 | 0.949123 | ns | schematic | stretch |
-| wordline_fall | ss_cold_vpp36 | 1.08421 | ns | schematic | stretch |
-| wordline_fall | sf_cold_vpp30 | 0.82608 | ns | schematic | stretch |
-| wordline_fall | sf_cold_vpp36 | 0.965305 | ns | schematic | stretch |
-| wordline_fall | ff_hot_vpp30 | 0.873405 | ns | schematic | stretch |
-| wordline_fall | ff_hot_vpp36 | 0.96344 | ns | schematic | stretch |
-| wordline_fall | fs_hot_vpp30 | 0.969478 | ns | schematic | stretch |
-| wordline_fall | fs_hot_vpp36 | 1.06585 | ns | schematic | stretch |
-| wordline_fall | ss_bcs_cold | 0.949114 | ns | schematic | stretch |
-| wordline_fall | ff_wcs_hot | 0.963449 | ns | schematic | stretch |
-| wordline_hv_stress | ss_cold_vpp30 | 3.11391 | V | schematic | stretch |
-| wordline_hv_stress | ss_cold_vpp36 | 3.71563 | V | schematic | stretch |
-| wordline_hv_stress | sf_cold_vpp30 | 3.11285 | V | schematic | stretch |
-| wordline_hv_stress | sf_cold_vpp36 | 3.71366 | V | schematic | stretch |
-| wordline_hv_stress | ff_hot_vpp30 | 3.12899 | V | schematic | stretch |
-| wordline_hv_stress | ff_hot_vpp36 | 3.72978 | V | schematic | stretch |
-| wordline_hv_stress | fs_hot_vpp30 | 3.1209 | V | schematic | stretch |
-| wordline_hv_stress | fs_hot_vpp36 | 3.72112 | V | schematic | stretch |
-| wordline_hv_stress | ss_bcs_cold | 3.11391 | V | schematic | stretch |
-| wordline_hv_stress | ff_wcs_hot | 3.72978 | V | schematic | stretch |
-| wordline_idle | ss_cold_vpp30 | 3.95101e-05 | nA | schematic | stretch |
-| wordline_idle | ss_cold_vpp36 | 4.28154e-05 | nA | schematic | stretch |
-| wordline_idle | sf_cold_vpp30 | 0.000163605 | nA | schematic | stretch |
-| wordline_idle | sf_cold_vpp36 | 0.000321098 | nA | schematic | stretch |
-| wordline_idle | ff_hot_vpp30 | 3.94586 | nA | schematic | stretch |
-| wordline_idle | ff_hot_vpp36 | 4.01283 | nA | schematic | stretch |
-| wordline_idle | fs_hot_vpp30 | 1.86136 | nA | schematic | stretch |
-| wordline_idle | fs_hot_vpp36 | 1.88944 | nA | schematic | stretch |
-| wordline_idle | ss_bcs_cold | 3.95039e-05 | nA | schematic | stretch |
-| wordline_idle | ff_wcs_hot | 4.01283 | nA | schematic | stretch |
-| trim_stability | ss_cold_vpp30 | 78.1406 | deg | configured | met |
-| trim_stability | ss_cold_vpp36 | 78.1406 | deg | configured | met |
-| trim_stability | sf_cold_vpp30 | 82.2828 | deg | configured | met |
-| trim_stability | sf_cold_vpp36 | 82.2828 | deg | configured | met |
-| trim_stability | ff_hot_vpp30 | 89.8115 | deg | configured | met |
-| trim_stability | ff_hot_vpp36 | 89.8115 | deg | configured | met |
-| trim_stability | fs_hot_vpp30 | 89.6961 | deg | configured | met |
-| trim_stability | fs_hot_vpp36 | 89.6961 | deg | configured | met |
-| trim_stability | ss_bcs_cold | 76.7599 | deg | configured | met |
-| trim_stability | ff_wcs_hot | 90.1032 | deg | configured | met |
-| trim_startup | ss_cold_vpp30 | 0.852383 | mV | configured | met |
-| trim_startup | ss_cold_vpp30 | 0.229037 | mV | configured | met |
-| trim_startup | ss_cold_vpp36 | 0.852383 | mV | configured | met |
-| trim_startup | ss_cold_vpp36 | 0.229037 | mV | configured | met |
-| trim_startup | sf_cold_vpp30 | 0.147672 | mV | configured | met |
-| trim_startup | sf_cold_vpp30 | 0.0424775 | mV | configured | met |
-| trim_startup | sf_cold_vpp36 | 0.147672 | mV | configured | met |
-| trim_startup | sf_cold_vpp36 | 0.0424775 | mV | configured | met |
-| trim_startup | ff_hot_vpp30 | 0.0626372 | mV | configured | met |
-| trim_startup | ff_hot_vpp30 | 0.0193857 | mV | configured | met |
-| trim_startup | ff_hot_vpp36 | 0.0626372 | mV | configured | met |
-| trim_startup | ff_hot_vpp36 | 0.0193857 | mV | configured | met |
-| trim_startup | fs_hot_vpp30 | 0.174278 | mV | configured | met |
-| trim_startup | fs_hot_vpp30 | 0.0469988 | mV | configured | met |
-| trim_startup | fs_hot_vpp36 | 0.174278 | mV | configured | met |
-| trim_startup | fs_hot_vpp36 | 0.0469988 | mV | configured | met |
-| trim_startup | ss_bcs_cold | 0.359761 | mV | configured | met |
-| trim_startup | ss_bcs_cold | 0.240979 | mV | configured | met |
-| trim_startup | ff_wcs_hot | 0.103627 | mV | configured | met |
-| trim_startup | ff_wcs_hot | 0.02877 | mV | configured | met |
-| set_csl_gap | ss_cold_vpp30 | 0.22251 | ns | schematic | met |
-| set_csl_gap | ss_cold_vpp36 | 0.22251 | ns | schematic | met |
-| set_csl_gap | sf_cold_vpp30 | 0.16761 | ns | schematic | met |
-| set_csl_gap | sf_cold_vpp36 | 0.16761 | ns | schematic | met |
-| set_csl_gap | ff_hot_vpp30 | 0.13547 | ns | schematic | met |
-| set_csl_gap | ff_hot_vpp36 | 0.13547 | ns | schematic | met |
-| set_csl_gap | fs_hot_vpp30 | 0.18166 | ns | schematic | met |
-| set_csl_gap | fs_hot_vpp36 | 0.18166 | ns | schematic | met |
-| set_csl_gap | ss_bcs_cold | 0.22251 | ns | schematic | met |
-| set_csl_gap | ff_wcs_hot | 0.13547 | ns | schematic | met |
+| retention_1ms | ss_cold_vpp30 | 2.0 | bits | configured | stretch |
+| retention_1ms | ss_cold_vpp36 | 2.0 | bits | configured | stretch |
+| retention_1ms | sf_cold_vpp30 | 2.0 | bits | configured | stretch |
+| retention_1ms | sf_cold_vpp36 | 2.0 | bits | configured | stretch |
+| retention_1ms | ff_hot_vpp30 | 2.0 | bits | configured | stretch |
+| retention_1ms | ff_hot_vpp36 | 2.0 | bits | configured | stretch |
+| retention_1ms | fs_hot_vpp30 | 2.0 | bits | configured | stretch |
+| retention_1ms | fs_hot_vpp36 | 2.0 | bits | configured | stretch |
+| retention_1ms | ss_bcs_cold | 2.0 | bits | configured | stretch |
+| retention_1ms | ff_wcs_hot | 2.0 | bits | configured | stretch |
+| retention_signal | ss_cold_vpp30 | 115.719 | mV | configured | stretch |
+| retention_signal | ss_cold_vpp30 | 105.81 | mV | configured | stretch |
+| retention_signal | ss_cold_vpp36 | 117.953 | mV | configured | stretch |
+| retention_signal | ss_cold_vpp36 | 104.142 | mV | configured | stretch |
+| retention_signal | sf_cold_vpp30 | 116.026 | mV | configured | stretch |
+| retention_signal | sf_cold_vpp30 | 105.666 | mV | configured | stretch |
+| retention_signal | sf_cold_vpp36 | 118.16 | mV | configured | stretch |
+| retention_signal | sf_cold_vpp36 | 103.964 | mV | configured | stretch |
+| retention_signal | ff_hot_vpp30 | 98.7249 | mV | configured | stretch |
+| retention_signal | ff_hot_vpp30 | 77.4633 | mV | configured | stretch |
+| retention_signal | ff_hot_vpp36 | 101.985 | mV | configured | stretch |
+| retention_signal | ff_hot_vpp36 | 74.8667 | mV | configured | stretch |
+| retention_signal | fs_hot_vpp30 | 98.2043 | mV | configured | stretch |
+| retention_signal | fs_hot_vpp30 | 81.1486 | mV | configured | stretch |
+| retention_signal | fs_hot_vpp36 | 101.629 | mV | configured | stretch |
+| retention_signal | fs_hot_vpp36 | 78.6978 | mV | configured | stretch |
+| retention_signal | ss_bcs_cold | 100.052 | mV | configured | stretch |
+| retention_signal | ss_bcs_cold | 89.958 | mV | configured | stretch |
+| retention_signal | ff_wcs_hot | 117.467 | mV | configured | stretch |
+| retention_signal | ff_wcs_hot | 90.5476 | mV | configured | stretch |
+| wordline_delay | ss_cold_vpp30 | 0.86564 | ns | schematic | met |
+| wordline_delay | ss_cold_vpp36 | 0.922873 | ns | schematic | met |
+| wordline_delay | sf_cold_vpp30 | 0.734311 | ns | schematic | met |
+| wordline_delay | sf_cold_vpp36 | 0.857966 | ns | schematic | met |
+| wordline_delay | ff_hot_vpp30 | 0.791614 | ns | schematic | met |
+| wordline_delay | ff_hot_vpp36 | 0.7277 | ns | schematic | met |
+| wordline_delay | fs_hot_vpp30 | 0.94958 | ns | schematic | met |
+| wordline_delay | fs_hot_vpp36 | 0.863121 | ns | schematic | met |
+| wordline_delay | ss_bcs_cold | 0.865491 | ns | schematic | met |
+| wordline_delay | ff_wcs_hot | 0.727862 | ns | schematic | met |
+| wordline_lv_stress | ss_cold_vpp30 | 1.16174 | V | schematic | met |
+| wordline_lv_stress | ss_cold_vpp36 | 1.16174 | V | schematic | met |
+| wordline_lv_stress | sf_cold_vpp30 | 1.13719 | V | schematic | met |
+| wordline_lv_stress | sf_cold_vpp36 | 1.13718 | V | schematic | met |
+| wordline_lv_stress | ff_hot_vpp30 | 1.10851 | V | schematic | met |
+| wordline_lv_stress | ff_hot_vpp36 | 1.10851 | V | schematic | met |
+| wordline_lv_stress | fs_hot_vpp30 | 1.11999 | V | schematic | met |
+| wordline_lv_stress | fs_hot_vpp36 | 1.11999 | V | schematic | met |
+| wordline_lv_stress | ss_bcs_cold | 1.16174 | V | schematic | met |
+| wordline_lv_stress | ff_wcs_hot | 1.10851 | V | schematic | met |
+| wordline_fall | ss_cold_vpp30 | 0.971738 | ns | schematic | stretch |
+| wordline_fall | ss_cold_vpp36 | 1.11626 | ns | schematic | stretch |
+| wordline_fall | sf_cold_vpp30 | 0.842426 | ns | schematic | stretch |
+| wordline_fall | sf_cold_vpp36 | 0.991495 | ns | schematic | stretch |
+| wordline_fall | ff_hot_vpp30 | 0.830091 | ns | schematic | stretch |
+| wordline_fall | ff_hot_vpp36 | 0.933459 | ns | schematic | stretch |
+| wordline_fall | fs_hot_vpp30 | 0.928978 | ns | schematic | stretch |
+| wordline_fall | fs_hot_vpp36 | 1.03974 | ns | schematic | stretch |
+| wordline_fall | ss_bcs_cold | 0.971728 | ns | schematic | stretch |
+| wordline_fall | ff_wcs_hot | 0.933469 | ns | schematic | stretch |
+| wordline_hv_stress | ss_cold_vpp30 | 3.1117 | V | schematic | stretch |
+| wordline_hv_stress | ss_cold_vpp36 | 3.71347 | V | schematic | stretch |
+| wordline_hv_stress | sf_cold_vpp30 | 3.10942 | V | schematic | stretch |
+| wordline_hv_stress | sf_cold_vpp36 | 3.71027 | V | schematic | stretch |
+| wordline_hv_stress | ff_hot_vpp30 | 3.1351 | V | schematic | stretch |
+| wordline_hv_stress | ff_hot_vpp36 | 3.73558 | V | schematic | stretch |
+| wordline_hv_stress | fs_hot_vpp30 | 3.12903 | V | schematic | stretch |
+| wordline_hv_stress | fs_hot_vpp36 | 3.72912 | V | schematic | stretch |
+| wordline_hv_stress | ss_bcs_cold | 3.1117 | V | schematic | stretch |
+| wordline_hv_stress | ff_wcs_hot | 3.73558 | V | schematic | stretch |
+| wordline_idle | ss_cold_vpp30 | 3.87024e-05 | nA | schematic | stretch |
+| wordline_idle | ss_cold_vpp36 | 4.19699e-05 | nA | schematic | stretch |
+| wordline_idle | sf_cold_vpp30 | 0.000162087 | nA | schematic | stretch |
+| wordline_idle | sf_cold_vpp36 | 0.000319745 | nA | schematic | stretch |
+| wordline_idle | ff_hot_vpp30 | 3.97261 | nA | schematic | stretch |
+| wordline_idle | ff_hot_vpp36 | 4.05115 | nA | schematic | stretch |
+| wordline_idle | fs_hot_vpp30 | 1.85125 | nA | schematic | stretch |
+| wordline_idle | fs_hot_vpp36 | 1.88033 | nA | schematic | stretch |
+| wordline_idle | ss_bcs_cold | 3.87025e-05 | nA | schematic | stretch |
+| wordline_idle | ff_wcs_hot | 4.05115 | nA | schematic | stretch |
+| trim_stability | ss_cold_vpp30 | 81.1567 | deg | configured | met |
+| trim_stability | ss_cold_vpp36 | 81.1567 | deg | configured | met |
+| trim_stability | sf_cold_vpp30 | 84.0415 | deg | configured | met |
+| trim_stability | sf_cold_vpp36 | 84.0415 | deg | configured | met |
+| trim_stability | ff_hot_vpp30 | 90.3669 | deg | configured | met |
+| trim_stability | ff_hot_vpp36 | 90.3669 | deg | configured | met |
+| trim_stability | fs_hot_vpp30 | 90.212 | deg | configured | met |
+| trim_stability | fs_hot_vpp36 | 90.212 | deg | configured | met |
+| trim_stability | ss_bcs_cold | 80.1114 | deg | configured | met |
+| trim_stability | ff_wcs_hot | 90.5901 | deg | configured | met |
+| trim_startup | ss_cold_vpp30 | 0.661675 | mV | configured | met |
+| trim_startup | ss_cold_vpp30 | 0.236727 | mV | configured | met |
+| trim_startup | ss_cold_vpp36 | 0.661675 | mV | configured | met |
+| trim_startup | ss_cold_vpp36 | 0.236727 | mV | configured | met |
+| trim_startup | sf_cold_vpp30 | 0.170352 | mV | configured | met |
+| trim_startup | sf_cold_vpp30 | 0.0347642 | mV | configured | met |
+| trim_startup | sf_cold_vpp36 | 0.170352 | mV | configured | met |
+| trim_startup | sf_cold_vpp36 | 0.0347642 | mV | configured | met |
+| trim_startup | ff_hot_vpp30 | 0.0568245 | mV | configured | met |
+| trim_startup | ff_hot_vpp30 | 0.0184295 | mV | configured | met |
+| trim_startup | ff_hot_vpp36 | 0.0568245 | mV | configured | met |
+| trim_startup | ff_hot_vpp36 | 0.0184295 | mV | configured | met |
+| trim_startup | fs_hot_vpp30 | 0.164757 | mV | configured | met |
+| trim_startup | fs_hot_vpp30 | 0.0442503 | mV | configured | met |
+| trim_startup | fs_hot_vpp36 | 0.164757 | mV | configured | met |
+| trim_startup | fs_hot_vpp36 | 0.0442503 | mV | configured | met |
+| trim_startup | ss_bcs_cold | 0.194994 | mV | configured | met |
+| trim_startup | ss_bcs_cold | 0.243788 | mV | configured | met |
+| trim_startup | ff_wcs_hot | 0.0965476 | mV | configured | met |
+| trim_startup | ff_wcs_hot | 0.0272736 | mV | configured | met |
+| set_csl_gap | ss_cold_vpp30 | 0.20804 | ns | schematic | met |
+| set_csl_gap | ss_cold_vpp36 | 0.20804 | ns | schematic | met |
+| set_csl_gap | sf_cold_vpp30 | 0.1454 | ns | schematic | met |
+| set_csl_gap | sf_cold_vpp36 | 0.1454 | ns | schematic | met |
+| set_csl_gap | ff_hot_vpp30 | 0.12432 | ns | schematic | met |
+| set_csl_gap | ff_hot_vpp36 | 0.12432 | ns | schematic | met |
+| set_csl_gap | fs_hot_vpp30 | 0.1799 | ns | schematic | met |
+| set_csl_gap | fs_hot_vpp36 | 0.1799 | ns | schematic | met |
+| set_csl_gap | ss_bcs_cold | 0.20804 | ns | schematic | met |
+| set_csl_gap | ff_wcs_hot | 0.12432 | ns | schematic | met |
 | trim_sense_gap | ss_cold_vpp30 | 1.23956 | ns | schematic | met |
 | trim_sense_gap | ss_cold_vpp36 | 1.23956 | ns | schematic | met |
 | trim_sense_gap | sf_cold_vpp30 | 1.24639 | ns | schematic | met |
 | trim_sense_gap | sf_cold_vpp36 | 1.24639 | ns | schematic | met |
 | trim_sense_gap | ff_hot_vpp30 | 1.24507 | ns | schematic | met |
 | trim_sense_gap | ff_hot_vpp36 | 1.24507 | ns | schematic | met |
-| trim_sense_gap | fs_hot_vpp30 | 1.23877 | ns | schematic | met |
-| trim_sense_gap | fs_hot_vpp36 | 1.23877 | ns | schematic | met |
+| trim_sense_gap | fs_hot_vpp30 | 1.23722 | ns | schematic | met |
+| trim_sense_gap | fs_hot_vpp36 | 1.23722 | ns | schematic | met |
 | trim_sense_gap | ss_bcs_cold | 1.23956 | ns | schematic | met |
 | trim_sense_gap | ff_wcs_hot | 1.24507 | ns | schematic | met |
-| eq_trim_gap | ss_cold_vpp30 | 2.47837 | ns | schematic | stretch |
-| eq_trim_gap | ss_cold_vpp36 | 2.47837 | ns | schematic | stretch |
-| eq_trim_gap | sf_cold_vpp30 | 2.48205 | ns | schematic | stretch |
-| eq_trim_gap | sf_cold_vpp36 | 2.48205 | ns | schematic | stretch |
-| eq_trim_gap | ff_hot_vpp30 | 2.48546 | ns | schematic | stretch |
-| eq_trim_gap | ff_hot_vpp36 | 2.48546 | ns | schematic | stretch |
-| eq_trim_gap | fs_hot_vpp30 | 2.48237 | ns | schematic | stretch |
-| eq_trim_gap | fs_hot_vpp36 | 2.48237 | ns | schematic | stretch |
-| eq_trim_gap | ss_bcs_cold | 2.47837 | ns | schematic | stretch |
-| eq_trim_gap | ff_wcs_hot | 2.48546 | ns | schematic | stretch |
-| control_delay | ss_cold_vpp30 | 0.41194 | ns | schematic | stretch |
-| control_delay | ss_cold_vpp36 | 0.41194 | ns | schematic | stretch |
-| control_delay | sf_cold_vpp30 | 0.33588 | ns | schematic | stretch |
-| control_delay | sf_cold_vpp36 | 0.33588 | ns | schematic | stretch |
-| control_delay | ff_hot_vpp30 | 0.28718 | ns | schematic | stretch |
-| control_delay | ff_hot_vpp36 | 0.28718 | ns | schematic | stretch |
-| control_delay | fs_hot_vpp30 | 0.35317 | ns | schematic | stretch |
-| control_delay | fs_hot_vpp36 | 0.35317 | ns | schematic | stretch |
-| control_delay | ss_bcs_cold | 0.41194 | ns | schematic | stretch |
-| control_delay | ff_wcs_hot | 0.28718 | ns | schematic | stretch |
+| eq_trim_gap | ss_cold_vpp30 | 2.45375 | ns | schematic | stretch |
+| eq_trim_gap | ss_cold_vpp36 | 2.45375 | ns | schematic | stretch |
+| eq_trim_gap | sf_cold_vpp30 | 2.46073 | ns | schematic | stretch |
+| eq_trim_gap | sf_cold_vpp36 | 2.46073 | ns | schematic | stretch |
+| eq_trim_gap | ff_hot_vpp30 | 2.46945 | ns | schematic | stretch |
+| eq_trim_gap | ff_hot_vpp36 | 2.46945 | ns | schematic | stretch |
+| eq_trim_gap | fs_hot_vpp30 | 2.46395 | ns | schematic | stretch |
+| eq_trim_gap | fs_hot_vpp36 | 2.46395 | ns | schematic | stretch |
+| eq_trim_gap | ss_bcs_cold | 2.45375 | ns | schematic | stretch |
+| eq_trim_gap | ff_wcs_hot | 2.46945 | ns | schematic | stretch |
+| control_delay | ss_cold_vpp30 | 0.41685 | ns | schematic | stretch |
+| control_delay | ss_cold_vpp36 | 0.41685 | ns | schematic | stretch |
+| control_delay | sf_cold_vpp30 | 0.33228 | ns | schematic | stretch |
+| control_delay | sf_cold_vpp36 | 0.33228 | ns | schematic | stretch |
+| control_delay | ff_hot_vpp30 | 0.29156 | ns | schematic | stretch |
+| control_delay | ff_hot_vpp36 | 0.29156 | ns | schematic | stretch |
+| control_delay | fs_hot_vpp30 | 0.36559 | ns | schematic | stretch |
+| control_delay | fs_hot_vpp36 | 0.36559 | ns | schematic | stretch |
+| control_delay | ss_bcs_cold | 0.41685 | ns | schematic | stretch |
+| control_delay | ff_wcs_hot | 0.29156 | ns | schematic | stretch |
 | trim_skew | ss_cold_vpp30 | 8.47 | ps | schematic | stretch |
 | trim_skew | ss_cold_vpp36 | 8.47 | ps | schematic | stretch |
 | trim_skew | sf_cold_vpp30 | 8.47 | ps | schematic | stretch |
@@ -259,16 +259,16 @@ fall outside.
 | sense_skew | fs_hot_vpp36 | 11.17 | ps | schematic | stretch |
 | sense_skew | ss_bcs_cold | 8.47 | ps | schematic | stretch |
 | sense_skew | ff_wcs_hot | 4.59 | ps | schematic | stretch |
-| lat_en_skew | ss_cold_vpp30 | 22.03 | ps | schematic | stretch |
-| lat_en_skew | ss_cold_vpp36 | 22.03 | ps | schematic | stretch |
-| lat_en_skew | sf_cold_vpp30 | 20.28 | ps | schematic | stretch |
-| lat_en_skew | sf_cold_vpp36 | 20.28 | ps | schematic | stretch |
-| lat_en_skew | ff_hot_vpp30 | 13.56 | ps | schematic | stretch |
-| lat_en_skew | ff_hot_vpp36 | 13.56 | ps | schematic | stretch |
-| lat_en_skew | fs_hot_vpp30 | 23.59 | ps | schematic | stretch |
-| lat_en_skew | fs_hot_vpp36 | 23.59 | ps | schematic | stretch |
-| lat_en_skew | ss_bcs_cold | 22.03 | ps | schematic | stretch |
-| lat_en_skew | ff_wcs_hot | 13.56 | ps | schematic | stretch |
+| lat_en_skew | ss_cold_vpp30 | 20.42 | ps | schematic | stretch |
+| lat_en_skew | ss_cold_vpp36 | 20.42 | ps | schematic | stretch |
+| lat_en_skew | sf_cold_vpp30 | 17.15 | ps | schematic | stretch |
+| lat_en_skew | sf_cold_vpp36 | 17.15 | ps | schematic | stretch |
+| lat_en_skew | ff_hot_vpp30 | 10.97 | ps | schematic | stretch |
+| lat_en_skew | ff_hot_vpp36 | 10.97 | ps | schematic | stretch |
+| lat_en_skew | fs_hot_vpp30 | 27.55 | ps | schematic | stretch |
+| lat_en_skew | fs_hot_vpp36 | 27.55 | ps | schematic | stretch |
+| lat_en_skew | ss_bcs_cold | 20.42 | ps | schematic | stretch |
+| lat_en_skew | ff_wcs_hot | 10.97 | ps | schematic | stretch |
 | read_wen_peak | ss_cold_vpp30 | 23.1545 | mV | schematic | stretch |
 | read_wen_peak | ss_cold_vpp36 | 23.1545 | mV | schematic | stretch |
 | read_wen_peak | sf_cold_vpp30 | 22.7238 | mV | schematic | stretch |
@@ -279,178 +279,184 @@ fall outside.
 | read_wen_peak | fs_hot_vpp36 | 23.3163 | mV | schematic | stretch |
 | read_wen_peak | ss_bcs_cold | 23.1545 | mV | schematic | stretch |
 | read_wen_peak | ff_wcs_hot | 23.22 | mV | schematic | stretch |
-| write_set_peak | ss_cold_vpp30 | 7.19607 | mV | schematic | stretch |
-| write_set_peak | ss_cold_vpp36 | 7.19607 | mV | schematic | stretch |
-| write_set_peak | sf_cold_vpp30 | 9.15716 | mV | schematic | stretch |
-| write_set_peak | sf_cold_vpp36 | 9.15716 | mV | schematic | stretch |
-| write_set_peak | ff_hot_vpp30 | 11.4034 | mV | schematic | stretch |
-| write_set_peak | ff_hot_vpp36 | 11.4034 | mV | schematic | stretch |
-| write_set_peak | fs_hot_vpp30 | 8.84782 | mV | schematic | stretch |
-| write_set_peak | fs_hot_vpp36 | 8.84782 | mV | schematic | stretch |
-| write_set_peak | ss_bcs_cold | 7.19607 | mV | schematic | stretch |
-| write_set_peak | ff_wcs_hot | 11.4034 | mV | schematic | stretch |
-| sense_time | ss_cold_vpp30 | 4.91188 | ns | schematic | met |
-| sense_time | ss_cold_vpp30 | 5.0158 | ns | schematic | met |
-| sense_time | ss_cold_vpp36 | 4.84148 | ns | schematic | met |
-| sense_time | ss_cold_vpp36 | 5.02516 | ns | schematic | met |
-| sense_time | sf_cold_vpp30 | 4.09296 | ns | schematic | met |
-| sense_time | sf_cold_vpp30 | 4.15056 | ns | schematic | met |
-| sense_time | sf_cold_vpp36 | 4.03918 | ns | schematic | met |
-| sense_time | sf_cold_vpp36 | 4.1462 | ns | schematic | met |
-| sense_time | ff_hot_vpp30 | 3.90835 | ns | schematic | met |
-| sense_time | ff_hot_vpp30 | 4.42198 | ns | schematic | met |
-| sense_time | ff_hot_vpp36 | 3.91959 | ns | schematic | met |
-| sense_time | ff_hot_vpp36 | 4.48207 | ns | schematic | met |
-| sense_time | fs_hot_vpp30 | 4.38015 | ns | schematic | met |
-| sense_time | fs_hot_vpp30 | 5.38796 | ns | schematic | met |
-| sense_time | fs_hot_vpp36 | 4.28913 | ns | schematic | met |
-| sense_time | fs_hot_vpp36 | 5.33318 | ns | schematic | met |
-| sense_time | ss_bcs_cold | 5.17119 | ns | schematic | met |
-| sense_time | ss_bcs_cold | 5.32125 | ns | schematic | met |
-| sense_time | ff_wcs_hot | 3.79717 | ns | schematic | met |
-| sense_time | ff_wcs_hot | 4.22647 | ns | schematic | met |
-| resolve_time | ss_cold_vpp30 | 2.97336 | ns | schematic | stretch |
-| resolve_time | ss_cold_vpp30 | 3.09367 | ns | schematic | stretch |
-| resolve_time | ss_cold_vpp36 | 2.85546 | ns | schematic | stretch |
-| resolve_time | ss_cold_vpp36 | 3.0634 | ns | schematic | stretch |
-| resolve_time | sf_cold_vpp30 | 1.80441 | ns | schematic | stretch |
-| resolve_time | sf_cold_vpp30 | 1.82306 | ns | schematic | stretch |
-| resolve_time | sf_cold_vpp36 | 1.74426 | ns | schematic | stretch |
-| resolve_time | sf_cold_vpp36 | 1.81991 | ns | schematic | stretch |
-| resolve_time | ff_hot_vpp30 | 1.59748 | ns | schematic | stretch |
-| resolve_time | ff_hot_vpp30 | 1.65617 | ns | schematic | stretch |
-| resolve_time | ff_hot_vpp36 | 1.52396 | ns | schematic | stretch |
-| resolve_time | ff_hot_vpp36 | 1.6387 | ns | schematic | stretch |
-| resolve_time | fs_hot_vpp30 | 2.11293 | ns | schematic | stretch |
-| resolve_time | fs_hot_vpp30 | 2.16071 | ns | schematic | stretch |
-| resolve_time | fs_hot_vpp36 | 1.99424 | ns | schematic | stretch |
-| resolve_time | fs_hot_vpp36 | 2.11208 | ns | schematic | stretch |
-| resolve_time | ss_bcs_cold | 3.16141 | ns | schematic | stretch |
-| resolve_time | ss_bcs_cold | 3.29952 | ns | schematic | stretch |
-| resolve_time | ff_wcs_hot | 1.51247 | ns | schematic | stretch |
-| resolve_time | ff_wcs_hot | 1.61076 | ns | schematic | stretch |
-| io_at_csl | ss_cold_vpp30 | 1.11956 | V | schematic | stretch |
-| io_at_csl | ss_cold_vpp30 | 1.11957 | V | schematic | stretch |
-| io_at_csl | ss_cold_vpp36 | 1.11956 | V | schematic | stretch |
-| io_at_csl | ss_cold_vpp36 | 1.11958 | V | schematic | stretch |
-| io_at_csl | sf_cold_vpp30 | 1.1216 | V | schematic | stretch |
-| io_at_csl | sf_cold_vpp36 | 1.1216 | V | schematic | stretch |
-| io_at_csl | ff_hot_vpp30 | 1.12163 | V | schematic | stretch |
-| io_at_csl | ff_hot_vpp36 | 1.12163 | V | schematic | stretch |
-| io_at_csl | fs_hot_vpp30 | 1.12007 | V | schematic | stretch |
-| io_at_csl | fs_hot_vpp30 | 1.12008 | V | schematic | stretch |
-| io_at_csl | fs_hot_vpp36 | 1.12007 | V | schematic | stretch |
-| io_at_csl | fs_hot_vpp36 | 1.12008 | V | schematic | stretch |
-| io_at_csl | ss_bcs_cold | 1.11956 | V | schematic | stretch |
-| io_at_csl | ss_bcs_cold | 1.11957 | V | schematic | stretch |
-| io_at_csl | ff_wcs_hot | 1.12163 | V | schematic | stretch |
-| bitline_signal | ss_cold_vpp30 | 98.4973 | mV | schematic | met |
-| bitline_signal | ss_cold_vpp30 | 94.4486 | mV | schematic | met |
-| bitline_signal | ss_cold_vpp36 | 100.208 | mV | schematic | met |
-| bitline_signal | ss_cold_vpp36 | 84.7342 | mV | schematic | met |
-| bitline_signal | sf_cold_vpp30 | 98.92 | mV | schematic | met |
-| bitline_signal | sf_cold_vpp30 | 97.6756 | mV | schematic | met |
-| bitline_signal | sf_cold_vpp36 | 99.8385 | mV | schematic | met |
-| bitline_signal | sf_cold_vpp36 | 94.2187 | mV | schematic | met |
-| bitline_signal | ff_hot_vpp30 | 83.2312 | mV | schematic | met |
-| bitline_signal | ff_hot_vpp30 | 77.6496 | mV | schematic | met |
-| bitline_signal | ff_hot_vpp36 | 85.1095 | mV | schematic | met |
-| bitline_signal | ff_hot_vpp36 | 73.8178 | mV | schematic | met |
-| bitline_signal | fs_hot_vpp30 | 79.4514 | mV | schematic | met |
-| bitline_signal | fs_hot_vpp30 | 76.7935 | mV | schematic | met |
-| bitline_signal | fs_hot_vpp36 | 84.0614 | mV | schematic | met |
-| bitline_signal | fs_hot_vpp36 | 70.3202 | mV | schematic | met |
-| bitline_signal | ss_bcs_cold | 85.4723 | mV | schematic | met |
-| bitline_signal | ss_bcs_cold | 79.9793 | mV | schematic | met |
-| bitline_signal | ff_wcs_hot | 97.9263 | mV | schematic | met |
-| bitline_signal | ff_wcs_hot | 87.4333 | mV | schematic | met |
-| row_cycle | ss_cold_vpp30 | 20.0047 | ns | schematic | met |
-| row_cycle | ss_cold_vpp30 | 20.0001 | ns | schematic | met |
-| row_cycle | ss_cold_vpp30 | 19.9954 | ns | schematic | met |
+| write_set_peak | ss_cold_vpp30 | 18.485 | mV | schematic | stretch |
+| write_set_peak | ss_cold_vpp36 | 18.485 | mV | schematic | stretch |
+| write_set_peak | sf_cold_vpp30 | 22.7868 | mV | schematic | stretch |
+| write_set_peak | sf_cold_vpp36 | 22.7868 | mV | schematic | stretch |
+| write_set_peak | ff_hot_vpp30 | 27.2517 | mV | schematic | stretch |
+| write_set_peak | ff_hot_vpp36 | 27.2517 | mV | schematic | stretch |
+| write_set_peak | fs_hot_vpp30 | 22.5258 | mV | schematic | stretch |
+| write_set_peak | fs_hot_vpp36 | 22.5258 | mV | schematic | stretch |
+| write_set_peak | ss_bcs_cold | 18.485 | mV | schematic | stretch |
+| write_set_peak | ff_wcs_hot | 27.2517 | mV | schematic | stretch |
+| sense_time | ss_cold_vpp30 | 4.72512 | ns | schematic | met |
+| sense_time | ss_cold_vpp30 | 4.82224 | ns | schematic | met |
+| sense_time | ss_cold_vpp36 | 4.6026 | ns | schematic | met |
+| sense_time | ss_cold_vpp36 | 4.78313 | ns | schematic | met |
+| sense_time | sf_cold_vpp30 | 3.9113 | ns | schematic | met |
+| sense_time | sf_cold_vpp30 | 3.99945 | ns | schematic | met |
+| sense_time | sf_cold_vpp36 | 3.7664 | ns | schematic | met |
+| sense_time | sf_cold_vpp36 | 3.91213 | ns | schematic | met |
+| sense_time | ff_hot_vpp30 | 3.70027 | ns | schematic | met |
+| sense_time | ff_hot_vpp30 | 4.11612 | ns | schematic | met |
+| sense_time | ff_hot_vpp36 | 3.7113 | ns | schematic | met |
+| sense_time | ff_hot_vpp36 | 4.16433 | ns | schematic | met |
+| sense_time | fs_hot_vpp30 | 4.02813 | ns | schematic | met |
+| sense_time | fs_hot_vpp30 | 4.76452 | ns | schematic | met |
+| sense_time | fs_hot_vpp36 | 3.96915 | ns | schematic | met |
+| sense_time | fs_hot_vpp36 | 4.74169 | ns | schematic | met |
+| sense_time | ss_bcs_cold | 4.96145 | ns | schematic | met |
+| sense_time | ss_bcs_cold | 5.09028 | ns | schematic | met |
+| sense_time | ff_wcs_hot | 3.63917 | ns | schematic | met |
+| sense_time | ff_wcs_hot | 3.97736 | ns | schematic | met |
+| resolve_time | ss_cold_vpp30 | 2.76276 | ns | schematic | stretch |
+| resolve_time | ss_cold_vpp30 | 2.85167 | ns | schematic | stretch |
+| resolve_time | ss_cold_vpp36 | 2.66893 | ns | schematic | stretch |
+| resolve_time | ss_cold_vpp36 | 2.84933 | ns | schematic | stretch |
+| resolve_time | sf_cold_vpp30 | 1.62613 | ns | schematic | stretch |
+| resolve_time | sf_cold_vpp30 | 1.6489 | ns | schematic | stretch |
+| resolve_time | sf_cold_vpp36 | 1.59722 | ns | schematic | stretch |
+| resolve_time | sf_cold_vpp36 | 1.67931 | ns | schematic | stretch |
+| resolve_time | ff_hot_vpp30 | 1.39988 | ns | schematic | stretch |
+| resolve_time | ff_hot_vpp30 | 1.49263 | ns | schematic | stretch |
+| resolve_time | ff_hot_vpp36 | 1.33585 | ns | schematic | stretch |
+| resolve_time | ff_hot_vpp36 | 1.46569 | ns | schematic | stretch |
+| resolve_time | fs_hot_vpp30 | 1.94999 | ns | schematic | stretch |
+| resolve_time | fs_hot_vpp30 | 2.00797 | ns | schematic | stretch |
+| resolve_time | fs_hot_vpp36 | 1.82921 | ns | schematic | stretch |
+| resolve_time | fs_hot_vpp36 | 1.95498 | ns | schematic | stretch |
+| resolve_time | ss_bcs_cold | 2.92426 | ns | schematic | stretch |
+| resolve_time | ss_bcs_cold | 3.01152 | ns | schematic | stretch |
+| resolve_time | ff_wcs_hot | 1.33758 | ns | schematic | stretch |
+| resolve_time | ff_wcs_hot | 1.44124 | ns | schematic | stretch |
+| io_at_csl | ss_cold_vpp30 | 1.10776 | V | schematic | stretch |
+| io_at_csl | ss_cold_vpp30 | 1.10777 | V | schematic | stretch |
+| io_at_csl | ss_cold_vpp36 | 1.10776 | V | schematic | stretch |
+| io_at_csl | ss_cold_vpp36 | 1.10777 | V | schematic | stretch |
+| io_at_csl | sf_cold_vpp30 | 1.10891 | V | schematic | stretch |
+| io_at_csl | sf_cold_vpp30 | 1.10892 | V | schematic | stretch |
+| io_at_csl | sf_cold_vpp36 | 1.10891 | V | schematic | stretch |
+| io_at_csl | sf_cold_vpp36 | 1.10892 | V | schematic | stretch |
+| io_at_csl | ff_hot_vpp30 | 1.10892 | V | schematic | stretch |
+| io_at_csl | ff_hot_vpp30 | 1.10893 | V | schematic | stretch |
+| io_at_csl | ff_hot_vpp36 | 1.10892 | V | schematic | stretch |
+| io_at_csl | ff_hot_vpp36 | 1.10893 | V | schematic | stretch |
+| io_at_csl | fs_hot_vpp30 | 1.1081 | V | schematic | stretch |
+| io_at_csl | fs_hot_vpp30 | 1.10811 | V | schematic | stretch |
+| io_at_csl | fs_hot_vpp36 | 1.1081 | V | schematic | stretch |
+| io_at_csl | fs_hot_vpp36 | 1.10811 | V | schematic | stretch |
+| io_at_csl | ss_bcs_cold | 1.10776 | V | schematic | stretch |
+| io_at_csl | ss_bcs_cold | 1.10777 | V | schematic | stretch |
+| io_at_csl | ff_wcs_hot | 1.10892 | V | schematic | stretch |
+| io_at_csl | ff_wcs_hot | 1.10894 | V | schematic | stretch |
+| io_at_csl | ff_wcs_hot | 1.10893 | V | schematic | stretch |
+| bitline_signal | ss_cold_vpp30 | 100.537 | mV | schematic | met |
+| bitline_signal | ss_cold_vpp30 | 96.6683 | mV | schematic | met |
+| bitline_signal | ss_cold_vpp36 | 102.861 | mV | schematic | met |
+| bitline_signal | ss_cold_vpp36 | 86.3734 | mV | schematic | met |
+| bitline_signal | sf_cold_vpp30 | 101.727 | mV | schematic | met |
+| bitline_signal | sf_cold_vpp30 | 100.7 | mV | schematic | met |
+| bitline_signal | sf_cold_vpp36 | 102.891 | mV | schematic | met |
+| bitline_signal | sf_cold_vpp36 | 96.2418 | mV | schematic | met |
+| bitline_signal | ff_hot_vpp30 | 85.5417 | mV | schematic | met |
+| bitline_signal | ff_hot_vpp30 | 78.9328 | mV | schematic | met |
+| bitline_signal | ff_hot_vpp36 | 87.8613 | mV | schematic | met |
+| bitline_signal | ff_hot_vpp36 | 75.8197 | mV | schematic | met |
+| bitline_signal | fs_hot_vpp30 | 80.6117 | mV | schematic | met |
+| bitline_signal | fs_hot_vpp30 | 78.8272 | mV | schematic | met |
+| bitline_signal | fs_hot_vpp36 | 86.4219 | mV | schematic | met |
+| bitline_signal | fs_hot_vpp36 | 73.7366 | mV | schematic | met |
+| bitline_signal | ss_bcs_cold | 87.7769 | mV | schematic | met |
+| bitline_signal | ss_bcs_cold | 82.2745 | mV | schematic | met |
+| bitline_signal | ff_wcs_hot | 100.64 | mV | schematic | met |
+| bitline_signal | ff_wcs_hot | 89.4575 | mV | schematic | met |
+| row_cycle | ss_cold_vpp30 | 20.0045 | ns | schematic | met |
+| row_cycle | ss_cold_vpp30 | 20.0002 | ns | schematic | met |
+| row_cycle | ss_cold_vpp30 | 19.9956 | ns | schematic | met |
 | row_cycle | ss_cold_vpp36 | 20.0035 | ns | schematic | met |
-| row_cycle | ss_cold_vpp36 | 20.0 | ns | schematic | met |
-| row_cycle | ss_cold_vpp36 | 19.9966 | ns | schematic | met |
-| row_cycle | sf_cold_vpp30 | 20.0039 | ns | schematic | met |
-| row_cycle | sf_cold_vpp30 | 20.0001 | ns | schematic | met |
-| row_cycle | sf_cold_vpp30 | 19.9964 | ns | schematic | met |
-| row_cycle | sf_cold_vpp36 | 20.0028 | ns | schematic | met |
-| row_cycle | sf_cold_vpp36 | 20.0 | ns | schematic | met |
-| row_cycle | sf_cold_vpp36 | 19.9972 | ns | schematic | met |
-| row_cycle | ff_hot_vpp30 | 20.0056 | ns | schematic | met |
-| row_cycle | ff_hot_vpp30 | 20.0001 | ns | schematic | met |
-| row_cycle | ff_hot_vpp30 | 19.9947 | ns | schematic | met |
-| row_cycle | ff_hot_vpp36 | 20.0042 | ns | schematic | met |
+| row_cycle | ss_cold_vpp36 | 20.0002 | ns | schematic | met |
+| row_cycle | ss_cold_vpp36 | 19.9963 | ns | schematic | met |
+| row_cycle | sf_cold_vpp30 | 20.0038 | ns | schematic | met |
+| row_cycle | sf_cold_vpp30 | 20.0002 | ns | schematic | met |
+| row_cycle | sf_cold_vpp30 | 19.9965 | ns | schematic | met |
+| row_cycle | sf_cold_vpp36 | 20.003 | ns | schematic | met |
+| row_cycle | sf_cold_vpp36 | 20.0003 | ns | schematic | met |
+| row_cycle | sf_cold_vpp36 | 19.9971 | ns | schematic | met |
+| row_cycle | ff_hot_vpp30 | 20.0054 | ns | schematic | met |
+| row_cycle | ff_hot_vpp30 | 20.0002 | ns | schematic | met |
+| row_cycle | ff_hot_vpp30 | 19.9948 | ns | schematic | met |
+| row_cycle | ff_hot_vpp36 | 20.0039 | ns | schematic | met |
 | row_cycle | ff_hot_vpp36 | 20.0001 | ns | schematic | met |
 | row_cycle | ff_hot_vpp36 | 19.996 | ns | schematic | met |
-| row_cycle | fs_hot_vpp30 | 20.0067 | ns | schematic | met |
-| row_cycle | fs_hot_vpp30 | 20.0003 | ns | schematic | met |
-| row_cycle | fs_hot_vpp30 | 19.9937 | ns | schematic | met |
-| row_cycle | fs_hot_vpp36 | 20.0052 | ns | schematic | met |
+| row_cycle | fs_hot_vpp30 | 20.0063 | ns | schematic | met |
+| row_cycle | fs_hot_vpp30 | 20.0001 | ns | schematic | met |
+| row_cycle | fs_hot_vpp30 | 19.9941 | ns | schematic | met |
+| row_cycle | fs_hot_vpp36 | 20.0049 | ns | schematic | met |
 | row_cycle | fs_hot_vpp36 | 20.0001 | ns | schematic | met |
-| row_cycle | fs_hot_vpp36 | 19.9952 | ns | schematic | met |
-| row_cycle | ss_bcs_cold | 20.0045 | ns | schematic | met |
-| row_cycle | ss_bcs_cold | 20.0001 | ns | schematic | met |
-| row_cycle | ss_bcs_cold | 19.9956 | ns | schematic | met |
-| row_cycle | ff_wcs_hot | 20.0044 | ns | schematic | met |
+| row_cycle | fs_hot_vpp36 | 19.9955 | ns | schematic | met |
+| row_cycle | ss_bcs_cold | 20.0043 | ns | schematic | met |
+| row_cycle | ss_bcs_cold | 20.0002 | ns | schematic | met |
+| row_cycle | ss_bcs_cold | 19.9957 | ns | schematic | met |
+| row_cycle | ff_wcs_hot | 20.0041 | ns | schematic | met |
 | row_cycle | ff_wcs_hot | 20.0001 | ns | schematic | met |
-| row_cycle | ff_wcs_hot | 19.9958 | ns | schematic | met |
-| restore_level | ss_cold_vpp30 | 98.9407 | % | schematic | met |
-| restore_level | ss_cold_vpp30 | 100.535 | % | schematic | met |
-| restore_level | ss_cold_vpp30 | 100.48 | % | schematic | met |
-| restore_level | ss_cold_vpp30 | 99.9157 | % | schematic | met |
-| restore_level | ss_cold_vpp36 | 98.956 | % | schematic | met |
-| restore_level | ss_cold_vpp36 | 100.538 | % | schematic | met |
-| restore_level | ss_cold_vpp36 | 100.492 | % | schematic | met |
-| restore_level | ss_cold_vpp36 | 100.034 | % | schematic | met |
-| restore_level | sf_cold_vpp30 | 99.2234 | % | schematic | met |
-| restore_level | sf_cold_vpp30 | 100.585 | % | schematic | met |
-| restore_level | sf_cold_vpp30 | 100.503 | % | schematic | met |
-| restore_level | sf_cold_vpp30 | 99.74 | % | schematic | met |
-| restore_level | sf_cold_vpp36 | 99.0889 | % | schematic | met |
-| restore_level | sf_cold_vpp36 | 100.594 | % | schematic | met |
-| restore_level | sf_cold_vpp36 | 100.481 | % | schematic | met |
-| restore_level | sf_cold_vpp36 | 99.8628 | % | schematic | met |
-| restore_level | ff_hot_vpp30 | 98.8669 | % | schematic | met |
-| restore_level | ff_hot_vpp30 | 100.772 | % | schematic | met |
-| restore_level | ff_hot_vpp30 | 99.6902 | % | schematic | met |
-| restore_level | ff_hot_vpp30 | 99.3623 | % | schematic | met |
-| restore_level | ff_hot_vpp36 | 98.7181 | % | schematic | met |
-| restore_level | ff_hot_vpp36 | 100.832 | % | schematic | met |
-| restore_level | ff_hot_vpp36 | 99.4621 | % | schematic | met |
-| restore_level | ff_hot_vpp36 | 99.4105 | % | schematic | met |
-| restore_level | fs_hot_vpp30 | 98.5684 | % | schematic | met |
-| restore_level | fs_hot_vpp30 | 100.731 | % | schematic | met |
-| restore_level | fs_hot_vpp30 | 99.6134 | % | schematic | met |
-| restore_level | fs_hot_vpp30 | 99.6264 | % | schematic | met |
-| restore_level | fs_hot_vpp36 | 98.5678 | % | schematic | met |
-| restore_level | fs_hot_vpp36 | 100.783 | % | schematic | met |
-| restore_level | fs_hot_vpp36 | 99.5172 | % | schematic | met |
-| restore_level | fs_hot_vpp36 | 99.6991 | % | schematic | met |
-| restore_level | ss_bcs_cold | 98.8673 | % | schematic | met |
-| restore_level | ss_bcs_cold | 100.572 | % | schematic | met |
-| restore_level | ss_bcs_cold | 100.402 | % | schematic | met |
-| restore_level | ss_bcs_cold | 100.069 | % | schematic | met |
-| restore_level | ff_wcs_hot | 98.8274 | % | schematic | met |
-| restore_level | ff_wcs_hot | 100.766 | % | schematic | met |
-| restore_level | ff_wcs_hot | 99.736 | % | schematic | met |
-| restore_level | ff_wcs_hot | 99.2877 | % | schematic | met |
-| lv_stress | ss_cold_vpp30 | 1.21265 | V | schematic | met |
-| lv_stress | ss_cold_vpp36 | 1.21264 | V | schematic | met |
-| lv_stress | sf_cold_vpp30 | 1.18918 | V | schematic | met |
-| lv_stress | sf_cold_vpp36 | 1.18918 | V | schematic | met |
-| lv_stress | ff_hot_vpp30 | 1.19146 | V | schematic | met |
-| lv_stress | ff_hot_vpp36 | 1.19139 | V | schematic | met |
-| lv_stress | fs_hot_vpp30 | 1.18981 | V | schematic | met |
-| lv_stress | fs_hot_vpp36 | 1.19017 | V | schematic | met |
-| lv_stress | ss_bcs_cold | 1.21267 | V | schematic | met |
-| lv_stress | ff_wcs_hot | 1.20713 | V | schematic | met |
-| hv_stress | ss_cold_vpp30 | 3.1407 | V | schematic | stretch |
-| hv_stress | ss_cold_vpp36 | 3.74073 | V | schematic | stretch |
-| hv_stress | sf_cold_vpp30 | 3.15046 | V | schematic | stretch |
-| hv_stress | sf_cold_vpp36 | 3.75212 | V | schematic | stretch |
-| hv_stress | ff_hot_vpp30 | 3.19315 | V | schematic | stretch |
-| hv_stress | ff_hot_vpp36 | 3.79526 | V | schematic | stretch |
-| hv_stress | fs_hot_vpp30 | 3.17652 | V | schematic | stretch |
-| hv_stress | fs_hot_vpp36 | 3.78036 | V | schematic | stretch |
-| hv_stress | ss_bcs_cold | 3.1407 | V | schematic | stretch |
-| hv_stress | ff_wcs_hot | 3.79524 | V | schematic | stretch |
+| row_cycle | ff_wcs_hot | 19.9959 | ns | schematic | met |
+| restore_level | ss_cold_vpp30 | 98.9599 | % | schematic | met |
+| restore_level | ss_cold_vpp30 | 100.534 | % | schematic | met |
+| restore_level | ss_cold_vpp30 | 100.464 | % | schematic | met |
+| restore_level | ss_cold_vpp30 | 99.9307 | % | schematic | met |
+| restore_level | ss_cold_vpp36 | 98.9644 | % | schematic | met |
+| restore_level | ss_cold_vpp36 | 100.533 | % | schematic | met |
+| restore_level | ss_cold_vpp36 | 100.483 | % | schematic | met |
+| restore_level | ss_cold_vpp36 | 100.054 | % | schematic | met |
+| restore_level | sf_cold_vpp30 | 99.2142 | % | schematic | met |
+| restore_level | sf_cold_vpp30 | 100.582 | % | schematic | met |
+| restore_level | sf_cold_vpp30 | 100.496 | % | schematic | met |
+| restore_level | sf_cold_vpp30 | 99.7573 | % | schematic | met |
+| restore_level | sf_cold_vpp36 | 99.0826 | % | schematic | met |
+| restore_level | sf_cold_vpp36 | 100.589 | % | schematic | met |
+| restore_level | sf_cold_vpp36 | 100.466 | % | schematic | met |
+| restore_level | sf_cold_vpp36 | 99.882 | % | schematic | met |
+| restore_level | ff_hot_vpp30 | 98.8431 | % | schematic | met |
+| restore_level | ff_hot_vpp30 | 100.804 | % | schematic | met |
+| restore_level | ff_hot_vpp30 | 99.6553 | % | schematic | met |
+| restore_level | ff_hot_vpp30 | 99.391 | % | schematic | met |
+| restore_level | ff_hot_vpp36 | 98.6931 | % | schematic | met |
+| restore_level | ff_hot_vpp36 | 100.848 | % | schematic | met |
+| restore_level | ff_hot_vpp36 | 99.4408 | % | schematic | met |
+| restore_level | ff_hot_vpp36 | 99.4225 | % | schematic | met |
+| restore_level | fs_hot_vpp30 | 98.5765 | % | schematic | met |
+| restore_level | fs_hot_vpp30 | 100.765 | % | schematic | met |
+| restore_level | fs_hot_vpp30 | 99.57 | % | schematic | met |
+| restore_level | fs_hot_vpp30 | 99.6243 | % | schematic | met |
+| restore_level | fs_hot_vpp36 | 98.5603 | % | schematic | met |
+| restore_level | fs_hot_vpp36 | 100.801 | % | schematic | met |
+| restore_level | fs_hot_vpp36 | 99.4832 | % | schematic | met |
+| restore_level | fs_hot_vpp36 | 99.6866 | % | schematic | met |
+| restore_level | ss_bcs_cold | 98.8918 | % | schematic | met |
+| restore_level | ss_bcs_cold | 100.569 | % | schematic | met |
+| restore_level | ss_bcs_cold | 100.38 | % | schematic | met |
+| restore_level | ss_bcs_cold | 100.077 | % | schematic | met |
+| restore_level | ff_wcs_hot | 98.8055 | % | schematic | met |
+| restore_level | ff_wcs_hot | 100.783 | % | schematic | met |
+| restore_level | ff_wcs_hot | 99.7141 | % | schematic | met |
+| restore_level | ff_wcs_hot | 99.2974 | % | schematic | met |
+| lv_stress | ss_cold_vpp30 | 1.17611 | V | schematic | met |
+| lv_stress | ss_cold_vpp36 | 1.17611 | V | schematic | met |
+| lv_stress | sf_cold_vpp30 | 1.17766 | V | schematic | met |
+| lv_stress | sf_cold_vpp36 | 1.17718 | V | schematic | met |
+| lv_stress | ff_hot_vpp30 | 1.18585 | V | schematic | met |
+| lv_stress | ff_hot_vpp36 | 1.18586 | V | schematic | met |
+| lv_stress | fs_hot_vpp30 | 1.18388 | V | schematic | met |
+| lv_stress | fs_hot_vpp36 | 1.18431 | V | schematic | met |
+| lv_stress | ss_bcs_cold | 1.1761 | V | schematic | met |
+| lv_stress | ff_wcs_hot | 1.20165 | V | schematic | met |
+| hv_stress | ss_cold_vpp30 | 3.15193 | V | schematic | stretch |
+| hv_stress | ss_cold_vpp36 | 3.75393 | V | schematic | stretch |
+| hv_stress | sf_cold_vpp30 | 3.1582 | V | schematic | stretch |
+| hv_stress | sf_cold_vpp36 | 3.75958 | V | schematic | stretch |
+| hv_stress | ff_hot_vpp30 | 3.19769 | V | schematic | stretch |
+| hv_stress | ff_hot_vpp36 | 3.79972 | V | schematic | stretch |
+| hv_stress | fs_hot_vpp30 | 3.18296 | V | schematic | stretch |
+| hv_stress | fs_hot_vpp36 | 3.78573 | V | schematic | stretch |
+| hv_stress | ss_bcs_cold | 3.15175 | V | schematic | stretch |
+| hv_stress | ff_wcs_hot | 3.79973 | V | schematic | stretch |
