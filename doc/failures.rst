@@ -522,6 +522,21 @@ Print step as time-step limit
    bench's clock is two pulse trains of set length, so no clock edge falls
    inside the hold.
 
+Offset bench drive and load
+   [offset at ss_cold, 30 samples, seeds 1, 31 and 61] The offset bench
+   drove the core from ideal phase edges through 200 ohm, without the
+   column's control buffers, column select or I/O lines, on lumped kit
+   capacitors. A miss of 12.74 mV at ss_cold was reported for the core
+   driven and loaded as in the column. The bench now drives the core from
+   sequencer outputs with 50 ps edges through 200 ohm into control_buffers,
+   loads it with column_select, 50 fF I/O lines precharged as in a read and
+   bitline_load with 128 drains a side, and measures a read that follows a
+   read of 0. The miss was not reproduced: 9.68, 8.76 and 8.99 mV for the
+   three seeds (sigma 2.24 to 2.55 mV, nominal 1.76 mV), against 8.36 mV on
+   the former bench. A kit buffer behind each sequencer output, 0.1 ns
+   source edges, an idle start and reads judged on the I/O lines at CSL fall
+   each left the nominal offset at 1.76 mV. The core is unchanged.
+
 Access energy
 -------------
 

@@ -154,47 +154,9 @@ def access_ns():
     return phases.ACCESS_HALF_TICKS * phases.HALF_TICK_NS
 
 
-def phase_name(name, write):
-    variant = f"{name}_write"
-    return variant if write and variant in phases.PHASES else name
-
-
-def level_at(name, half, write):
-    """Sequencer level of one phase in half tick `half` of an access."""
-    if name == "set" and write:
-        return False
-    if name == "wen" and not write:
-        return False
-    rise, fall = phases.PHASES[phase_name(name, write)]
-    if rise <= fall:
-        return rise <= half < fall
-    return not fall <= half < rise
-
-
-IDLE = {"eq": True, "iopre": True}
-
-
 def control_points(name, accesses, start_ns=FIRST_ACCESS_NS, edge_ns=EDGE_NS):
     """PWL points of one sequencer output over the given accesses (True is a write)."""
-    level = IDLE.get(name, False)
-    points = [(0.0, level)]
-    for index, write in enumerate(accesses):
-        start = start_ns + index * access_ns()
-        for half in range(phases.ACCESS_HALF_TICKS):
-            new = level_at(name, half, write)
-            if new != level:
-                time = start + half * phases.HALF_TICK_NS
-                points += [(time, level), (time + edge_ns, new)]
-                level = new
-    end = start_ns + len(accesses) * access_ns()
-    idle = IDLE.get(name, False)
-    if idle != level:
-        points += [(end, level), (end + edge_ns, idle)]
-    return points
-
-
-def pwl(points, high="{vdd}"):
-    return "pwl(" + " ".join(f"{time:.4f}n {high if value else 0}" for time, value in points) + ")"
+    return phases.sequencer_points(name, accesses, start_ns, edge_ns)
 
 
 def row_points(row, rows_of, start_ns=FIRST_ACCESS_NS, edge_ns=EDGE_NS):
@@ -212,7 +174,7 @@ def row_points(row, rows_of, start_ns=FIRST_ACCESS_NS, edge_ns=EDGE_NS):
 
 def tick_ns(index, name, write=False):
     """Time of a phase's rising tick in access `index`."""
-    return FIRST_ACCESS_NS + index * access_ns() + phases.PHASES[phase_name(name, write)][0] * phases.HALF_TICK_NS
+    return FIRST_ACCESS_NS + index * access_ns() + phases.PHASES[phases.phase_name(name, write)][0] * phases.HALF_TICK_NS
 
 
 # ---------------------------------------------------------------------------
@@ -243,11 +205,11 @@ def read_path_text(header, netlist, rows_of):
         "* sequencer outputs",
     ]
     for name in CONTROLS:
-        lines.append(f"v{name:<9} {name}_s  0  {pwl(control_points(name, accesses))}")
+        lines.append(f"v{name:<9} {name}_s  0  {phases.pwl(control_points(name, accesses))}")
         lines.append(f"r{name:<9} {name}_s  {name}_in  {CONTROL_OHMS}")
     lines += ["vdin      din_s    0  0", f"rdin      din_s    din_in  {CONTROL_OHMS}", ""]
     for row in (0, 1):
-        lines.append(f"vrow{row}     row{row}_s  0  {pwl(row_points(row, rows_of))}")
+        lines.append(f"vrow{row}     row{row}_s  0  {phases.pwl(row_points(row, rows_of))}")
         lines.append(f"rrow{row}     row{row}_s  wl_in{row}  {CONTROL_OHMS}")
     lines += [
         "",

@@ -3,9 +3,11 @@
 # ---------------------------------------------------------------------------
 """Sense-core offset decks and their results.
 
-Every trial runs two accesses, so that the one under test enters trim from
-the rails latched by the first. Offsets are in mV of BL - BLB, and a
-positive offset_after_mv is the step a stored 1 needs to read as 1.
+Every trial runs two reads, so that the one under test enters trim from
+the rails latched by the first. The core is driven through the column's
+control buffers and loaded with its column select and I/O lines. Offsets
+are in mV of BL - BLB, and a positive offset_after_mv is the step a stored
+1 needs to read as 1.
 """
 
 import argparse
@@ -23,23 +25,27 @@ from ruttrimsense import phases
 CALIBRATION_V = 0.02          # injection source swing for the small-signal trials
 PREVIOUS_V = 0.6              # injection source swing of the latching first read
 ACCESSES = 2
-EDGE_NS = 0.1
-CONTROL_OHMS = 200
+EDGE_NS = 0.05                # sequencer output edge
+INJECTION_EDGE_NS = 0.1
+CONTROL_OHMS = 200            # sequencer output resistance
+SEQUENCER_OUTPUTS = ("eq", "trim", "sense", "set", "lat_en", "csl", "iopre", "wen")
 
 # The search starts about the share of the stored trip difference that trim
 # leaves (slopes of 0.09 to 0.23 of offset after against before, 30 samples a
 # corner). The half width covers what trim cannot see, the latch and the drawn
-# core's systematic offset, which lay within -1.4 to 9.0 mV of that start
-# over those 150 samples.
+# core's systematic offset, which lay within -4.8 to 8.8 mV of that start
+# over 217 samples at the five corners.
 SEARCH_RESOLUTION_MV = 80.0 / 2 ** 9
 BRACKET_SHARE = 0.2
 BRACKET_HALF_MV = 20.0
 SEARCH_TRIALS = math.ceil(math.log2(2 * BRACKET_HALF_MV / SEARCH_RESOLUTION_MV))
 
 # A print step alone would also cap the time step, since ngspice takes the
-# smaller of it and a fiftieth of the run, so the control edges set the cap.
+# smaller of it and a fiftieth of the run. The source corners are breakpoints,
+# and a 0.25 ns cap moved no threshold by more than one search step against
+# 0.1 ns.
 PRINT_STEP_NS = 0.02
-MAX_STEP_NS = EDGE_NS
+MAX_STEP_NS = 0.25
 
 # inner nets of the drawn core, as its extraction names them
 TRUE_IN, TRUE_OUT = "xcore.xsa_xt", "xcore.xsa_yt"
@@ -75,40 +81,15 @@ def probe_times_ns():
 # ---------------------------------------------------------------------------
 # deck text
 # ---------------------------------------------------------------------------
-def pulse_points(name, level, accesses=ACCESSES):
-    """PWL points of one phase over the accesses, high at `level`."""
-    rise, fall = phases.edges_ns(name)
-    points = [(0.0, "0")]
-    for index in range(accesses):
-        start = index * access_ns()
-        high_from, high_to = start + rise, start + fall
-        if high_from == 0.0:
-            points = [(0.0, level)]
-        else:
-            points += [(high_from, "0"), (high_from + EDGE_NS, level)]
-        points += [(high_to, level), (high_to + EDGE_NS, "0")]
-    return points
-
-
-def complement_points(points, level):
-    flipped = {"0": level, level: "0"}
-    return [(time, flipped[value]) for time, value in points]
-
-
-def pwl(points):
-    return "pwl(" + " ".join(f"{time:.4f}n {value}" for time, value in points) + ")"
-
-
 def control_sources():
+    """Sequencer outputs of back-to-back reads into the column's control buffers."""
     lines = []
-    for name in ("eq", "trim", "sense", "set", "lat_en"):
-        points = pulse_points(name, "{vdd}")
-        lines.append(f"v{name:<9} {name}_src   0  {pwl(points)}")
-        lines.append(f"r{name:<9} {name}_src   {name}  {CONTROL_OHMS}")
-        if name in ("eq", "trim", "sense", "lat_en"):
-            inverse = complement_points(points, "{vdd}")
-            lines.append(f"v{name}_b{' ' * (7 - len(name))} {name}_b_src 0  {pwl(inverse)}")
-            lines.append(f"r{name}_b{' ' * (7 - len(name))} {name}_b_src {name}_b  {CONTROL_OHMS}")
+    for name in SEQUENCER_OUTPUTS:
+        points = phases.sequencer_points(name, [False] * ACCESSES, 0.0, EDGE_NS)
+        lines += [f"v{name:<9} {name}_s   0  {phases.pwl(points)}",
+                  f"r{name:<9} {name}_s   {name}_in  {CONTROL_OHMS}"]
+    lines += ["vdin      din_s    0  0",
+              f"rdin      din_s    din_in  {CONTROL_OHMS}"]
     return lines
 
 
@@ -116,12 +97,13 @@ def injection_source():
     """Bitline step source: the latching read in the first access, the trial step in the last."""
     first = phases.edges_ns("wl")[0]
     last = first + (ACCESSES - 1) * access_ns()
-    return (f"vinj      inj_src  0  pwl(0 0 {first:.4f}n 0 {first + EDGE_NS:.4f}n {{previous}} "
-            f"{last:.4f}n {{previous}} {last + EDGE_NS:.4f}n {{previous+step}})")
+    edge = INJECTION_EDGE_NS
+    return (f"vinj      inj_src  0  pwl(0 0 {first:.4f}n 0 {first + edge:.4f}n {{previous}} "
+            f"{last:.4f}n {{previous}} {last + edge:.4f}n {{previous+step}})")
 
 
 def circuit_text(header, netlist, cell_on_complement=False):
-    """Sense core with lumped bitlines, supplies, controls and the step injection.
+    """Sense core on lumped bitlines, driven and loaded as in the column, with the step injection.
 
     The step goes on bench node bl. With cell_on_complement it reaches the
     core's blb port, as for a cell on the complement bitline.
@@ -140,13 +122,15 @@ def circuit_text(header, netlist, cell_on_complement=False):
         "vblp_src  vblp_s   0  {vdd/2}",
         "rblp      vblp_s   vblp  100",
         "",
-        "* controls",
+        "* sequencer outputs and the column's control buffers",
         *control_sources(),
+        "xctl eq_in trim_in sense_in set_in lat_en_in csl_in iopre_in wen_in din_in",
+        "+ eq eq_b trim trim_b sense sense_b set lat_en lat_en_b csl iopre_b write_zero write_one",
+        "+ vdd 0 control_buffers",
         "",
-        "* lumped bitlines",
-        "* 260 fF of wire and drains a side, plus the 35 fF injection capacitor",
-        "xcbl      bl       0  cap_cmim  w=13.2u  l=13.2u",
-        "xcblb     blb      0  cap_cmim  w=13.2u  l=13.2u",
+        "* lumped bitlines, every position an off drain",
+        "xload_bl  bl   0  bitline_load  drains=128",
+        "xload_blb blb  0  bitline_load  drains=128",
         "",
         "* bitline step through a kit capacitor, matched on BLB",
         injection_source(),
@@ -158,6 +142,11 @@ def circuit_text(header, netlist, cell_on_complement=False):
         "",
         "* device under test",
         f"xcore  {ports} eq eq_b vblp trim trim_b sense sense_b set lat_en lat_en_b vdd 0  sense_core",
+        "",
+        "* column select and the I/O lines' next stage",
+        f"xsel   {ports} io iob csl iopre_b write_zero write_one vdd 0  column_select",
+        "cio       io       0  50f",
+        "ciob      iob      0  50f",
         "",
     ])
 

@@ -37,6 +37,55 @@ def edges_ns(name):
     return rise * HALF_TICK_NS, fall * HALF_TICK_NS
 
 
+# ---------------------------------------------------------------------------
+# sequencer output levels
+# ---------------------------------------------------------------------------
+IDLE = {"eq": True, "iopre": True}
+
+
+def phase_name(name, write):
+    variant = f"{name}_write"
+    return variant if write and variant in PHASES else name
+
+
+def level_at(name, half, write):
+    """Sequencer level of one phase in half tick `half` of an access."""
+    if name == "set" and write:
+        return False
+    if name == "wen" and not write:
+        return False
+    rise, fall = PHASES[phase_name(name, write)]
+    if rise <= fall:
+        return rise <= half < fall
+    return not fall <= half < rise
+
+
+def sequencer_points(name, accesses, start_ns, edge_ns):
+    """PWL points of one sequencer output over the given accesses (True is a write)."""
+    level = IDLE.get(name, False)
+    points = [(0.0, level)]
+    for index, write in enumerate(accesses):
+        start = start_ns + index * ACCESS_HALF_TICKS * HALF_TICK_NS
+        for half in range(ACCESS_HALF_TICKS):
+            new = level_at(name, half, write)
+            if new != level:
+                time = start + half * HALF_TICK_NS
+                if time == 0.0:
+                    points = [(0.0, new)]
+                else:
+                    points += [(time, level), (time + edge_ns, new)]
+                level = new
+    end = start_ns + len(accesses) * ACCESS_HALF_TICKS * HALF_TICK_NS
+    idle = IDLE.get(name, False)
+    if idle != level:
+        points += [(end, level), (end + edge_ns, idle)]
+    return points
+
+
+def pwl(points, high="{vdd}"):
+    return "pwl(" + " ".join(f"{time:.4f}n {high if value else 0}" for time, value in points) + ")"
+
+
 def svh_text():
     lines = [
         "// ---------------------------------------------------------------------------",

@@ -263,7 +263,7 @@ def test_all_leaves_the_netlist_as_it_is():
 
 def test_bench_capacitors_lose_mismatch_with_the_latch_part():
     deck = offset.deck_text("header.spice", "netlist.spice", "latch")
-    assert switched_off(deck) == {"xcbl", "xcblb", "xcinj", "xcinjb"}
+    assert switched_off(deck) == {"xcinj", "xcinjb"}
     assert not switched_off(offset.deck_text("header.spice", "netlist.spice", "others"))
 
 

@@ -70,3 +70,24 @@ def test_write_csl_before_latch():
 def test_edges_in_ns():
     assert phases.edges_ns("wl") == (8.75, 18.75)
     assert phases.edges_ns("trim") == (0.0, 7.5)
+
+
+# ---------------------------------------------------------------------------
+# sequencer output sources
+# ---------------------------------------------------------------------------
+def test_sequencer_points_follow_the_table():
+    points = phases.sequencer_points("set", [False], 5.0, 0.05)
+    rise, fall = (5.0 + edge * phases.HALF_TICK_NS for edge in phases.PHASES["set"])
+    assert points == [(0.0, False), (rise, False), (rise + 0.05, True), (fall, True), (fall + 0.05, False)]
+
+
+def test_sequencer_points_start_at_the_first_access_level():
+    trim = phases.sequencer_points("trim", [False, False], 0.0, 0.05)
+    assert trim[0] == (0.0, True)
+    assert all(later > earlier for (earlier, _), (later, _) in zip(trim, trim[1:]))
+    assert phases.sequencer_points("eq", [False], 0.0, 0.05)[0] == (0.0, True)
+
+
+def test_sequencer_points_of_a_write_hold_no_set():
+    assert phases.sequencer_points("set", [True], 5.0, 0.05) == [(0.0, False)]
+    assert phases.sequencer_points("wen", [False], 5.0, 0.05) == [(0.0, False)]
