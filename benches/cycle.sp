@@ -8,13 +8,15 @@ row cycle and restore level, reads and writes over opposite data
 
 .include benches/four_accesses.inc
 
-.param t_stop  = {t_start + 4*t_access + 1n}
+* the last cell is read once idle EQ has run as long as a read's
+.param t_stop  = {t_start + 4*t_access + t_eq_fall + 1n}
 
 .csparam t_first = {t_start}
 .csparam span    = {t_access}
 .csparam stop_cs = {t_stop}
 .csparam vdd_cs  = {vdd}
 .csparam vpp_cs  = {vpp}
+.csparam eq_done = {t_eq_fall}
 
 * ---------------------------------------------------------------------------
 * measurement
@@ -45,15 +47,16 @@ echo "row_cycle_ns = $&row_cycle_ns"
 let row_cycle_ns = (act3 - act2) * 1e9
 echo "row_cycle_ns = $&row_cycle_ns"
 
-* cell level at wordline fall, as a share of its rail
-meas tran fall0 when v(xcol.wl0)=wl_half fall=1
-meas tran fall1 when v(xcol.wl1)=wl_half fall=1
-meas tran fall2 when v(xcol.wl2)=wl_half fall=1
-meas tran fall3 when v(xcol.wl3)=wl_half fall=1
-meas tran cell0 find v(xcol.xcell0.sn) at=$&fall0
-meas tran cell1 find v(xcol.xcell1.sn) at=$&fall1
-meas tran cell2 find v(xcol.xcell2.sn) at=$&fall2
-meas tran cell3 find v(xcol.xcell3.sn) at=$&fall3
+* cell level as a share of its rail at the EQ fall tick of the next access,
+* since EQ can still reach the cell while its wordline falls
+let done0 = t_first + span + eq_done
+let done1 = t_first + 2 * span + eq_done
+let done2 = t_first + 3 * span + eq_done
+let done3 = t_first + 4 * span + eq_done
+meas tran cell0 find v(xcol.xcell0.sn) at=$&done0
+meas tran cell1 find v(xcol.xcell1.sn) at=$&done1
+meas tran cell2 find v(xcol.xcell2.sn) at=$&done2
+meas tran cell3 find v(xcol.xcell3.sn) at=$&done3
 let restore_pct = 100 * cell0 / vdd_cs
 echo "restore_pct = $&restore_pct"
 let restore_pct = 100 * (vdd_cs - cell1) / vdd_cs

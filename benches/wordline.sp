@@ -73,6 +73,7 @@ set hv_pair = ( "xloada gate-source" "xloada gate-drain" "xloada drain-source"
 +  "xcasb gate-source" "xcasb gate-drain" "xcasb drain-source" "xcasb drain-bulk" "xcasb source-bulk"
 +  "xoutp gate-source" "xoutp gate-drain" "xoutp drain-source"
 +  "xoutc gate-source" "xoutc gate-drain" "xoutc drain-source" "xoutc drain-bulk" "xoutc source-bulk"
++  "xoutd gate-source" "xoutd gate-drain" "xoutd drain-source"
 +  "xaccess gate-bulk" "xaccess gate-drain" "xaccess gate-source" "xaccess drain-source" )
 set hv_one = ( "v(xdut.select)" "v(xdut.select)" "v(xdut.select_b)"
 +  "v(xdut.select_b)" "v(xdut.select_b)" "v(xdut.select)"
@@ -80,6 +81,7 @@ set hv_one = ( "v(xdut.select)" "v(xdut.select)" "v(xdut.select_b)"
 +  "v(vdd)" "v(vdd)" "v(xdut.select)" "v(xdut.select)" "v(xdut.footb)"
 +  "v(xdut.select_b)" "v(xdut.select_b)" "v(wl)"
 +  "v(vdd)" "v(vdd)" "v(wl)" "v(wl)" "v(xdut.outfoot)"
++  "v(xdut.select_b)" "v(xdut.select_b)" "v(wl)"
 +  "v(wl)" "v(wl)" "v(wl)" "v(bl)" )
 set hv_two = ( "v(vpp)" "v(xdut.select_b)" "v(vpp)"
 +  "v(vpp)" "v(xdut.select)" "v(vpp)"
@@ -87,6 +89,7 @@ set hv_two = ( "v(vpp)" "v(xdut.select_b)" "v(vpp)"
 +  "v(xdut.footb)" "v(xdut.select)" "v(xdut.footb)" "0" "0"
 +  "v(vpp)" "v(wl)" "v(vpp)"
 +  "v(xdut.outfoot)" "v(wl)" "v(xdut.outfoot)" "0" "0"
++  "0" "v(wl)" "0"
 +  "0" "v(bl)" "v(xcell.sn)" "v(xcell.sn)" )
 
 set lv_pair = ( "xinvp gate-source" "xinvp gate-drain" "xinvp drain-source"

@@ -21,23 +21,27 @@ xloadb   select    select_b  vpp      vpp  sg13_hv_pmos  w=0.15u   l=0.50u
 * The input devices are lv because the cascode gates at VDD hold their drains
 * below VDD less one hv threshold. The cascodes carry only VDD of gate drive.
 * Two fingers share one drain, which halves the junction on the select nodes
-* that swing to VPP. The select_b side at 2.0 um still holds WL to 50 % within
-* 1 ns at fs_hot. The select side is kept at 2.5 um because it turns the
-* output pull-up off as WL falls, and a narrower one leaves the pull-up on
-* long enough for EQ to lift a stored 0.
-xcasa    select_b  vdd       foota    vss  sg13_hv_nmos  w=2.00u   l=0.50u  ng=2
+* that swing to VPP. The select_b side at 2.2 um pulls select_b down past the
+* output pull-down's threshold in time for WL to reach 50 % within 1 ns at
+* fs_hot. The select side at 2.5 um raises select_b early as WL falls.
+xcasa    select_b  vdd       foota    vss  sg13_hv_nmos  w=2.20u   l=0.50u  ng=2
 xina     foota     in        vss      vss  sg13_lv_nmos  w=1.50u   l=0.13u
 xcasb    select    vdd       footb    vss  sg13_hv_nmos  w=2.50u   l=0.50u  ng=2
 xinb     footb     in_b      vss      vss  sg13_lv_nmos  w=1.50u   l=0.13u
 
 * wordline inverter
-* The pull-down is driven from in_b, so it turns on before select_b has risen
-* and WL falls one level-shifter delay earlier. The pull-up is kept at 0.4 um,
-* enough for one cell and 20 fF, because it conducts until select_b has risen.
-* The output cascode is two fingers on one drain, which halves its junction
-* on WL.
+* An hv inverter on select_b. Its pull-down has VPP of gate drive, so WL is
+* below the access threshold before the next EQ at ss, 105 C, 1.08 V and
+* VPP 3.6 V. It sees VPP across drain and source while WL is high. The
+* pull-up is kept at 0.4 um, enough for one cell and 20 fF.
 xoutp    wl        select_b  vpp      vpp  sg13_hv_pmos  w=0.40u   l=0.50u
-xoutc    wl        vdd       outfoot  vss  sg13_hv_nmos  w=2.00u   l=0.50u  ng=2
-xoutn    outfoot   in_b      vss      vss  sg13_lv_nmos  w=1.00u   l=0.13u
+xoutd    wl        select_b  vss      vss  sg13_hv_nmos  w=0.30u   l=0.50u
+
+* early pull-down
+* Driven from in_b, so WL starts to fall one level-shifter delay before
+* select_b has risen. Small, because it only fights the pull-up until then
+* and its drain junction on WL is charged to VPP in every access.
+xoutc    wl        vdd       outfoot  vss  sg13_hv_nmos  w=0.60u   l=0.50u  ng=2
+xoutn    outfoot   in_b      vss      vss  sg13_lv_nmos  w=0.40u   l=0.13u
 
 .ends wordline_driver

@@ -79,6 +79,11 @@ vblp                                 supply    bitline precharge, VDD/2
 vss                                  supply    ground and MIM plate
 ===================================  ========  ======================================
 
+VDD must be within its range before VPP ramps up. If both ramp together, a
+level shifter can start with its wordline high, and an idle wordline can
+rise for the length of the ramp. The cells hold no data until both supplies
+are up.
+
 The sequencer (rtl/sequencer.sv) has the pins below.
 
 ===================================  ========  ======================================
@@ -512,7 +517,11 @@ The lv devices must stay within 1.5 V (project row lv_stress), and the hv
 devices are rated for 3.3 V. Because VPP reaches 3.6 V, the hv devices run
 up to 9 % over their rating at the top of the range. Every hv device is
 drawn at L 0.5 um or more, and the NMOS pull-downs of the level shifter are
-cascoded with their gates at VDD. The table gives the largest voltages.
+cascoded with their gates at VDD. The wordline's own pull-down is an hv
+NMOS gated by select_b. It holds VPP from drain to source while its
+wordline is high and switches with up to 3.3 V across it, and the kit gives
+no hot-carrier data from which a lifetime would follow. The table gives the
+largest voltages.
 
 .. list-table::
    :header-rows: 1

@@ -274,10 +274,67 @@ showed G1 to G3. The figures in the failing cases are the reviewers'.
      - G1 removes the case. trim_settle still enters trim from it.
      - trim_settle at every corner (trim_startup).
    * - G4
-     - open
-     - The wordline now falls one half tick before EQ rises, where it had
-       two, and at ff_hot it reaches 50 % 1.15 ns after its edge. A cell
-       holding 0 may still conduct a little as its bitline rises to VBLP.
-     - None yet.
-     - checkerboard and hold read every stored 0 back correctly. The cell
-       disturbance across that edge is not measured.
+     - major
+     - The wordline falls one half tick before EQ rises. At ss, 105 C,
+       1.08 V and VPP 3.6 V, EQ reached a stored 0 through its access
+       device and left it at 85.2 % of its rail.
+     - The wordline's output stage is an hv inverter on select_b (Wordline
+       output inverter below).
+     - cycle bench, the cell read at the next EQ fall tick (restore_level
+       over 40 conditions, restore_level_hot_rail).
+
+Wordline output inverter
+------------------------
+
+The wordline driver's output stage gained an hv NMOS pull-down gated by
+select_b, so that it is an hv inverter with VPP of gate drive, and the
+cascoded pull-down from the input side was cut to an early start. One
+reviewer who had no part in the change was given the specification and the
+project's description of it, and ran decks of its own on the driver with an
+estimated load at every corner, -40 and 105 C, both supplies and both rail
+ends. Its findings are below. Figures in the last column are from the
+project's benches on the schematic driver.
+
+.. list-table:: Findings on the wordline output inverter
+   :header-rows: 1
+   :widths: 5 8 35 30 22
+
+   * - Id
+     - Severity
+     - Failing case
+     - Fix
+     - Covered by
+   * - V1
+     - minor
+     - VDD and VPP ramped together over 10 to 100 us with the row input
+       low: the new pull-down's gate on select_b lets the level shifter
+       start with select_b low, and an idle wordline rose to about 2 V for
+       up to 45 us at 105 C. With VDD up first it stayed under 13 mV.
+     - VDD must be in range before VPP ramps. The cells hold no data
+       before both supplies are up. The datasheet states the order.
+     - The reviewer's ramp runs. The column benches ramp both supplies
+       together in 2 ns, and every cell is preset after the ramp.
+   * - V2
+     - major
+     - The new pull-down holds VPP (3.6 V) from drain to source while WL
+       is high and switches with up to 3.3 V across it, at 308 uA/um and
+       38 fC/um a fall at ff, -40 C. The old cascode reached 3.53 V at
+       84 uA/um. The kit gives no hot-carrier data, so no lifetime follows.
+     - None. A cascode with its gate at VPP kept both devices under 3.0 V
+       but cost 15 fJ an access at tt (over the 1.40 pJ row) and brought
+       the wordline delay at fs_hot to 0.983 ns. The stress is stated in
+       the datasheet.
+     - wordline bench (hv_stress_v, with the new device's terminal pairs)
+       at every corner.
+   * - V3
+     - minor
+     - The pull-down was drawn at 0.25 um, under the hv model's 0.30 um.
+     - 0.30 um.
+     - wordline_delay, 0.940 ns at fs_hot, 1.08 V, VPP 3.0 V.
+   * - V4
+     - minor
+     - The wordline delay has 60 ps of margin, which about 1 fF of wire on
+       select_b takes, and the driver carries no estimated wire load.
+     - None yet. The driver is not drawn. The margin was the same before
+       the change (50 ps).
+     - wordline_delay at every corner, both supplies and rail ends.

@@ -350,6 +350,22 @@ Narrow cascodes lift a stored 0
    to 87.2 mV and restore from 97.8 to 96.7 %. Only the select_b cascode,
    which sets the WL rise, is narrowed to 2.0 um.
 
+Stored 0 lifted by the next EQ
+   [cycle at ss, 105 C, 1.08 V, VPP 3.6 V] The cycle bench read the cell
+   when WL passed 50 % of VPP, while the access device still conducted.
+   Read at the next access's EQ fall tick, a stored 0 kept 159 mV (85.2 %)
+   after a write and 154 mV after a read, and sf at the same condition kept
+   89.4 %. The only pull-down was the cascode with VDD on its gate, which
+   at slow, hot devices and 1.08 V let WL fall at 1.45 V/ns, 1.48 ns from
+   the driver input to 50 %, so EQ rose with WL still near 2 V. A wider
+   cascode (3.0 and 4.0 um) brought the fall to 1.09 and 0.91 ns for 19
+   and 43 fJ more an access at tt, beyond the 1.40 pJ row. The output
+   stage is now an hv inverter on select_b (a 0.30 um pull-down with VPP
+   of gate drive) with the cascoded pull-down cut to 0.6 um as an early
+   start, and the select_b cascode at 2.2 um. The fall takes 1.00 ns, the
+   worst restore level over 40 conditions is 97.6 %, and the access
+   costs 7 fJ less.
+
 Column select
 -------------
 

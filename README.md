@@ -65,6 +65,9 @@ The column subcircuit (cells/column.sp) has these ports.
 | vblp | supply | bitline precharge, VDD/2 |
 | vss | supply | ground and MIM plate |
 
+VDD must be within its range before VPP ramps up, or an idle wordline can
+rise while the supplies ramp. The cells hold no data until both are up.
+
 The sequencer (rtl/sequencer.sv) has these ports.
 
 | Port | Direction | Description |
@@ -160,7 +163,9 @@ The largest hv device voltage is 3.75 V, across the gate and drain of a cross-co
 is 14 % over the hv devices' 3.3 V rating. The select node whose pull-down has
 just released is kicked about 0.13 V below ground as the other one falls. VPP
 itself is 9 % over the rating at 3.6 V. Every hv device is at L 0.5 um or
-more and the NMOS pull-downs are cascoded with their gates at VDD. The sense
+more, and the level shifter's NMOS pull-downs are cascoded with their gates
+at VDD. The wordline's own pull-down is gated by select_b and holds VPP from
+drain to source while its wordline is high. The sense
 bench prints the I/O line level at CSL rise, 1.120 V at ss_cold (1.08 V), where
 the I/O precharge gates have kicked the floating lines above VDD.
 
