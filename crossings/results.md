@@ -22,22 +22,22 @@ over every corner at once. Stretch rows gate nothing.
 
 | Row | Status | Judgement |
 |---|---|---|
-| wordline_delay | met | 0.94958 ns (at most 1) at fs_hot_vpp30; 10 values from 0.7277 to 0.94958 |
-| wordline_lv_stress | met | 1.16174 V (at most 1.5) at ss_cold_vpp30; 10 values from 1.1085 to 1.1617 |
+| wordline_delay | met | 0.940391 ns (at most 1) at fs_hot_vpp30; 10 values from 0.73769 to 0.94039 |
+| wordline_lv_stress | met | 1.1685 V (at most 1.5) at ss_cold_vpp30; 10 values from 1.1091 to 1.1685 |
 | trim_stability | met | 80.1114 deg (at least 60) at ss_bcs_cold; 10 values from 80.111 to 90.59 |
 | trim_startup | met | 0.661675 mV (at most 1) at ss_cold_vpp30; 20 values from 0.01843 to 0.66168 |
 | set_csl_gap | met | 0.12432 ns (at least 0) at ff_hot_vpp30; 10 values from 0.12432 to 0.20804 |
 | trim_sense_gap | met | 1.23722 ns (at least 0) at fs_hot_vpp30; 10 values from 1.2372 to 1.2464 |
-| sense_time | met | 5.09028 ns (at most 6) at ss_bcs_cold; 20 values from 3.6392 to 5.0903 |
-| bitline_signal | met | 73.7366 mV (at least 60) at fs_hot_vpp36; 20 values from 73.737 to 102.89 |
-| row_cycle | met | 20.0063 ns (at most 25) at fs_hot_vpp30; 30 values from 19.994 to 20.006 |
-| restore_level | met | 98.5603 % (at least 90) at fs_hot_vpp36; 40 values from 98.56 to 100.85 |
-| lv_stress | met | 1.20165 V (at most 1.5) at ff_wcs_hot; 10 values from 1.1761 to 1.2017 |
+| sense_time | met | 5.08658 ns (at most 6) at ss_bcs_cold; 20 values from 3.6256 to 5.0866 |
+| bitline_signal | met | 78.4906 mV (at least 60) at ff_hot_vpp36; 20 values from 78.491 to 102.33 |
+| row_cycle | met | 20.0065 ns (at most 25) at fs_hot_vpp30; 30 values from 19.994 to 20.006 |
+| restore_level | met | 97.7978 % (at least 90) at fs_hot_vpp36; 40 values from 97.798 to 102.21 |
+| lv_stress | met | 1.20163 V (at most 1.5) at ff_wcs_hot; 10 values from 1.1772 to 1.2016 |
 | retention_1ms | stretch | met: 2 bits (at least 2) at ss_cold_vpp30; 10 values from 2 to 2 |
 | retention_signal | stretch | measured: 115.719 mV (no limit) at ss_cold_vpp30; 20 values from 74.867 to 118.16 |
-| wordline_fall | stretch | measured on the schematic: 0.971738 ns (no limit) at ss_cold_vpp30; 10 values from 0.83009 to 1.1163 |
-| wordline_hv_stress | stretch | measured on the schematic: 3.1117 V (no limit) at ss_cold_vpp30; 10 values from 3.1094 to 3.7356 |
-| wordline_idle | stretch | measured on the schematic: 3.87024e-05 nA (no limit) at ss_cold_vpp30; 10 values from 3.8702e-05 to 4.0511 |
+| wordline_fall | stretch | measured on the schematic: 0.753679 ns (no limit) at ss_cold_vpp30; 10 values from 0.65104 to 0.92689 |
+| wordline_hv_stress | stretch | measured on the schematic: 3.10834 V (no limit) at ss_cold_vpp30; 10 values from 3.1065 to 3.7275 |
+| wordline_idle | stretch | measured on the schematic: 3.9076e-05 nA (no limit) at ss_cold_vpp30; 10 values from 3.9076e-05 to 4.0614 |
 | eq_trim_gap | stretch | measured on the schematic: 2.45375 ns (no limit) at ss_cold_vpp30; 10 values from 2.4537 to 2.4695 |
 | control_delay | stretch | measured on the schematic: 0.41685 ns (no limit) at ss_cold_vpp30; 10 values from 0.29156 to 0.41685 |
 | trim_skew | stretch | measured on the schematic: 8.47 ps (no limit) at ss_cold_vpp30; 10 values from 4.58 to 11.15 |
@@ -45,9 +45,9 @@ over every corner at once. Stretch rows gate nothing.
 | lat_en_skew | stretch | measured on the schematic: 20.42 ps (no limit) at ss_cold_vpp30; 10 values from 10.97 to 27.55 |
 | read_wen_peak | stretch | measured on the schematic: 23.1545 mV (no limit) at ss_cold_vpp30; 10 values from 22.724 to 23.316 |
 | write_set_peak | stretch | measured on the schematic: 18.485 mV (no limit) at ss_cold_vpp30; 10 values from 18.485 to 27.252 |
-| resolve_time | stretch | measured on the schematic: 2.76276 ns (no limit) at ss_cold_vpp30; 20 values from 1.3358 to 3.0115 |
+| resolve_time | stretch | measured on the schematic: 2.76291 ns (no limit) at ss_cold_vpp30; 20 values from 1.3378 to 3.0137 |
 | io_at_csl | stretch | measured on the schematic: 1.10776 V (no limit) at ss_cold_vpp30; 21 values from 1.1078 to 1.1089 |
-| hv_stress | stretch | measured on the schematic: 3.15193 V (no limit) at ss_cold_vpp30; 10 values from 3.1517 to 3.7997 |
+| hv_stress | stretch | measured on the schematic: 3.14164 V (no limit) at ss_cold_vpp30; 10 values from 3.1399 to 3.7932 |
 
 The row table below is copied from the run's spec/table.md.
 
@@ -55,11 +55,11 @@ The row table below is copied from the run's spec/table.md.
 |---|---|---|---|---|---|---|---|
 | stored 0 and 1 read correctly after a 1 ms hold, single-cell bench | at least 2 | 2 | bits | ss_cold_vpp30 | 2 | 2 | met (stretch) |
 | retention bench signal of a 1 and a 0 against the reference bitline, printed only | no limit | 115.72 | mV | ss_cold_vpp30 | 74.867 | 118.16 | measured (stretch) |
-| wordline driver input at 50 % of VDD to WL at 50 % of VPP, one cell and 20 fF of wire | at most 1 | 0.94958 | ns | fs_hot_vpp30 | 0.7277 | 0.94958 | met on the schematic |
-| largest voltage across any lv device of the wordline driver, held as row lv_stress | at most 1.5 | 1.1617 | V | ss_cold_vpp30 | 1.1085 | 1.1617 | met on the schematic |
-| wordline driver input fall to WL at 50 % of VPP, printed only | no limit | 0.97174 | ns | ss_cold_vpp30 | 0.83009 | 1.1163 | measured on the schematic (stretch) |
-| largest voltage across any hv device of the driver and cell, printed only | no limit | 3.1117 | V | ss_cold_vpp30 | 3.1094 | 3.7356 | measured on the schematic (stretch) |
-| idle VPP current of one driver, printed only | no limit | 3.8702e-05 | nA | ss_cold_vpp30 | 3.8702e-05 | 4.0511 | measured on the schematic (stretch) |
+| wordline driver input at 50 % of VDD to WL at 50 % of VPP, one cell and 20 fF of wire | at most 1 | 0.94039 | ns | fs_hot_vpp30 | 0.73769 | 0.94039 | met on the schematic |
+| largest voltage across any lv device of the wordline driver, held as row lv_stress | at most 1.5 | 1.1685 | V | ss_cold_vpp30 | 1.1091 | 1.1685 | met on the schematic |
+| wordline driver input fall to WL at 50 % of VPP, printed only | no limit | 0.75368 | ns | ss_cold_vpp30 | 0.65104 | 0.92689 | measured on the schematic (stretch) |
+| largest voltage across any hv device of the driver and cell, printed only | no limit | 3.1083 | V | ss_cold_vpp30 | 3.1065 | 3.7275 | measured on the schematic (stretch) |
+| idle VPP current of one driver, printed only | no limit | 3.9076e-05 | nA | ss_cold_vpp30 | 3.9076e-05 | 4.0614 | measured on the schematic (stretch) |
 | phase margin of each sense inverter closed on its own feedback switch, loaded as in the column | at least 60 | 80.111 | deg | ss_bcs_cold | 80.111 | 90.59 | met |
 | distance of each sense inverter input from its trip point at the end of trim, starting from the opposite rail | at most 1 | 0.66168 | mV | ss_cold_vpp30 | 0.01843 | 0.66168 | met |
 | CSL rise after SET fall on the column's control lines, co-simulated sequencer and kit-cell buffers | at least 0 | 0.12432 | ns | ff_hot_vpp30 | 0.12432 | 0.20804 | met on the schematic |
@@ -71,14 +71,14 @@ The row table below is copied from the run's spec/table.md.
 | skew between lat_en and lat_en_b, printed only | no limit | 20.42 | ps | ss_cold_vpp30 | 10.97 | 27.55 | measured on the schematic (stretch) |
 | largest write pull-down gate level during a read, printed only | no limit | 23.154 | mV | ss_cold_vpp30 | 22.724 | 23.316 | measured on the schematic (stretch) |
 | largest SET level during a write, printed only | no limit | 18.485 | mV | ss_cold_vpp30 | 18.485 | 27.252 | measured on the schematic (stretch) |
-| wordline 50% to an I/O line differential of 80% of VDD | at most 6 | 5.0903 | ns | ss_bcs_cold | 3.6392 | 5.0903 | met on the schematic |
-| sense tick at 50 % to the pair split by 80 % of VDD, printed only; the latch is enabled 1.25 ns after the tick | no limit | 2.7628 | ns | ss_cold_vpp30 | 1.3358 | 3.0115 | measured on the schematic (stretch) |
+| wordline 50% to an I/O line differential of 80% of VDD | at most 6 | 5.0866 | ns | ss_bcs_cold | 3.6256 | 5.0866 | met on the schematic |
+| sense tick at 50 % to the pair split by 80 % of VDD, printed only; the latch is enabled 1.25 ns after the tick | no limit | 2.7629 | ns | ss_cold_vpp30 | 1.3378 | 3.0137 | measured on the schematic (stretch) |
 | higher I/O line at CSL rise, printed only | no limit | 1.1078 | V | ss_cold_vpp30 | 1.1078 | 1.1089 | measured on the schematic (stretch) |
-| bitline differential at sense enable in the direction of the stored data, stored 0 and 1, after a 10 us hold | at least 60 | 73.737 | mV | fs_hot_vpp36 | 73.737 | 102.89 | met on the schematic |
+| bitline differential at sense enable in the direction of the stored data, stored 0 and 1, after a 10 us hold | at least 60 | 78.491 | mV | ff_hot_vpp36 | 78.491 | 102.33 | met on the schematic |
 | one activate to the next | at most 25 | 20.006 | ns | fs_hot_vpp30 | 19.994 | 20.006 | met on the schematic |
-| cell level at wordline fall as a share of its rail, worst of a read and of a write over the opposite data, for 0 and 1 | at least 90 | 98.56 | % | fs_hot_vpp36 | 98.56 | 100.85 | met on the schematic |
-| largest voltage across any lv device over read and write accesses | at most 1.5 | 1.2017 | V | ff_wcs_hot | 1.1761 | 1.2017 | met on the schematic |
-| largest voltage between hv nodes of the driver and cells over read and write accesses, printed only | no limit | 3.1519 | V | ss_cold_vpp30 | 3.1517 | 3.7997 | measured on the schematic (stretch) |
+| cell level once its wordline is off and the next access has equalized the bitlines, as a share of its rail, worst of a read and of a write over the opposite data, for 0 and 1 | at least 90 | 97.798 | % | fs_hot_vpp36 | 97.798 | 102.21 | met on the schematic |
+| largest voltage across any lv device over read and write accesses | at most 1.5 | 1.2016 | V | ff_wcs_hot | 1.1772 | 1.2016 | met on the schematic |
+| largest voltage between hv nodes of the driver and cells over read and write accesses, printed only | no limit | 3.1416 | V | ss_cold_vpp30 | 3.1399 | 3.7932 | measured on the schematic (stretch) |
 
 ## 3 Figures
 
@@ -119,56 +119,56 @@ fall outside.
 | retention_signal | ss_bcs_cold | 89.958 | mV | configured | stretch |
 | retention_signal | ff_wcs_hot | 117.467 | mV | configured | stretch |
 | retention_signal | ff_wcs_hot | 90.5476 | mV | configured | stretch |
-| wordline_delay | ss_cold_vpp30 | 0.86564 | ns | schematic | met |
-| wordline_delay | ss_cold_vpp36 | 0.922873 | ns | schematic | met |
-| wordline_delay | sf_cold_vpp30 | 0.734311 | ns | schematic | met |
-| wordline_delay | sf_cold_vpp36 | 0.857966 | ns | schematic | met |
-| wordline_delay | ff_hot_vpp30 | 0.791614 | ns | schematic | met |
-| wordline_delay | ff_hot_vpp36 | 0.7277 | ns | schematic | met |
-| wordline_delay | fs_hot_vpp30 | 0.94958 | ns | schematic | met |
-| wordline_delay | fs_hot_vpp36 | 0.863121 | ns | schematic | met |
-| wordline_delay | ss_bcs_cold | 0.865491 | ns | schematic | met |
-| wordline_delay | ff_wcs_hot | 0.727862 | ns | schematic | met |
-| wordline_lv_stress | ss_cold_vpp30 | 1.16174 | V | schematic | met |
-| wordline_lv_stress | ss_cold_vpp36 | 1.16174 | V | schematic | met |
-| wordline_lv_stress | sf_cold_vpp30 | 1.13719 | V | schematic | met |
-| wordline_lv_stress | sf_cold_vpp36 | 1.13718 | V | schematic | met |
-| wordline_lv_stress | ff_hot_vpp30 | 1.10851 | V | schematic | met |
-| wordline_lv_stress | ff_hot_vpp36 | 1.10851 | V | schematic | met |
-| wordline_lv_stress | fs_hot_vpp30 | 1.11999 | V | schematic | met |
-| wordline_lv_stress | fs_hot_vpp36 | 1.11999 | V | schematic | met |
-| wordline_lv_stress | ss_bcs_cold | 1.16174 | V | schematic | met |
-| wordline_lv_stress | ff_wcs_hot | 1.10851 | V | schematic | met |
-| wordline_fall | ss_cold_vpp30 | 0.971738 | ns | schematic | stretch |
-| wordline_fall | ss_cold_vpp36 | 1.11626 | ns | schematic | stretch |
-| wordline_fall | sf_cold_vpp30 | 0.842426 | ns | schematic | stretch |
-| wordline_fall | sf_cold_vpp36 | 0.991495 | ns | schematic | stretch |
-| wordline_fall | ff_hot_vpp30 | 0.830091 | ns | schematic | stretch |
-| wordline_fall | ff_hot_vpp36 | 0.933459 | ns | schematic | stretch |
-| wordline_fall | fs_hot_vpp30 | 0.928978 | ns | schematic | stretch |
-| wordline_fall | fs_hot_vpp36 | 1.03974 | ns | schematic | stretch |
-| wordline_fall | ss_bcs_cold | 0.971728 | ns | schematic | stretch |
-| wordline_fall | ff_wcs_hot | 0.933469 | ns | schematic | stretch |
-| wordline_hv_stress | ss_cold_vpp30 | 3.1117 | V | schematic | stretch |
-| wordline_hv_stress | ss_cold_vpp36 | 3.71347 | V | schematic | stretch |
-| wordline_hv_stress | sf_cold_vpp30 | 3.10942 | V | schematic | stretch |
-| wordline_hv_stress | sf_cold_vpp36 | 3.71027 | V | schematic | stretch |
-| wordline_hv_stress | ff_hot_vpp30 | 3.1351 | V | schematic | stretch |
-| wordline_hv_stress | ff_hot_vpp36 | 3.73558 | V | schematic | stretch |
-| wordline_hv_stress | fs_hot_vpp30 | 3.12903 | V | schematic | stretch |
-| wordline_hv_stress | fs_hot_vpp36 | 3.72912 | V | schematic | stretch |
-| wordline_hv_stress | ss_bcs_cold | 3.1117 | V | schematic | stretch |
-| wordline_hv_stress | ff_wcs_hot | 3.73558 | V | schematic | stretch |
-| wordline_idle | ss_cold_vpp30 | 3.87024e-05 | nA | schematic | stretch |
-| wordline_idle | ss_cold_vpp36 | 4.19699e-05 | nA | schematic | stretch |
-| wordline_idle | sf_cold_vpp30 | 0.000162087 | nA | schematic | stretch |
-| wordline_idle | sf_cold_vpp36 | 0.000319745 | nA | schematic | stretch |
-| wordline_idle | ff_hot_vpp30 | 3.97261 | nA | schematic | stretch |
-| wordline_idle | ff_hot_vpp36 | 4.05115 | nA | schematic | stretch |
-| wordline_idle | fs_hot_vpp30 | 1.85125 | nA | schematic | stretch |
-| wordline_idle | fs_hot_vpp36 | 1.88033 | nA | schematic | stretch |
-| wordline_idle | ss_bcs_cold | 3.87025e-05 | nA | schematic | stretch |
-| wordline_idle | ff_wcs_hot | 4.05115 | nA | schematic | stretch |
+| wordline_delay | ss_cold_vpp30 | 0.870192 | ns | schematic | met |
+| wordline_delay | ss_cold_vpp36 | 0.937528 | ns | schematic | met |
+| wordline_delay | sf_cold_vpp30 | 0.737692 | ns | schematic | met |
+| wordline_delay | sf_cold_vpp36 | 0.85289 | ns | schematic | met |
+| wordline_delay | ff_hot_vpp30 | 0.786534 | ns | schematic | met |
+| wordline_delay | ff_hot_vpp36 | 0.743049 | ns | schematic | met |
+| wordline_delay | fs_hot_vpp30 | 0.940391 | ns | schematic | met |
+| wordline_delay | fs_hot_vpp36 | 0.876487 | ns | schematic | met |
+| wordline_delay | ss_bcs_cold | 0.870045 | ns | schematic | met |
+| wordline_delay | ff_wcs_hot | 0.743208 | ns | schematic | met |
+| wordline_lv_stress | ss_cold_vpp30 | 1.1685 | V | schematic | met |
+| wordline_lv_stress | ss_cold_vpp36 | 1.1685 | V | schematic | met |
+| wordline_lv_stress | sf_cold_vpp30 | 1.14012 | V | schematic | met |
+| wordline_lv_stress | sf_cold_vpp36 | 1.14012 | V | schematic | met |
+| wordline_lv_stress | ff_hot_vpp30 | 1.10914 | V | schematic | met |
+| wordline_lv_stress | ff_hot_vpp36 | 1.10914 | V | schematic | met |
+| wordline_lv_stress | fs_hot_vpp30 | 1.12154 | V | schematic | met |
+| wordline_lv_stress | fs_hot_vpp36 | 1.12154 | V | schematic | met |
+| wordline_lv_stress | ss_bcs_cold | 1.1685 | V | schematic | met |
+| wordline_lv_stress | ff_wcs_hot | 1.10914 | V | schematic | met |
+| wordline_fall | ss_cold_vpp30 | 0.753679 | ns | schematic | stretch |
+| wordline_fall | ss_cold_vpp36 | 0.739152 | ns | schematic | stretch |
+| wordline_fall | sf_cold_vpp30 | 0.651041 | ns | schematic | stretch |
+| wordline_fall | sf_cold_vpp36 | 0.665644 | ns | schematic | stretch |
+| wordline_fall | ff_hot_vpp30 | 0.812213 | ns | schematic | stretch |
+| wordline_fall | ff_hot_vpp36 | 0.732162 | ns | schematic | stretch |
+| wordline_fall | fs_hot_vpp30 | 0.926891 | ns | schematic | stretch |
+| wordline_fall | fs_hot_vpp36 | 0.826994 | ns | schematic | stretch |
+| wordline_fall | ss_bcs_cold | 0.753673 | ns | schematic | stretch |
+| wordline_fall | ff_wcs_hot | 0.732169 | ns | schematic | stretch |
+| wordline_hv_stress | ss_cold_vpp30 | 3.10834 | V | schematic | stretch |
+| wordline_hv_stress | ss_cold_vpp36 | 3.70936 | V | schematic | stretch |
+| wordline_hv_stress | sf_cold_vpp30 | 3.10653 | V | schematic | stretch |
+| wordline_hv_stress | sf_cold_vpp36 | 3.70681 | V | schematic | stretch |
+| wordline_hv_stress | ff_hot_vpp30 | 3.1278 | V | schematic | stretch |
+| wordline_hv_stress | ff_hot_vpp36 | 3.72752 | V | schematic | stretch |
+| wordline_hv_stress | fs_hot_vpp30 | 3.12189 | V | schematic | stretch |
+| wordline_hv_stress | fs_hot_vpp36 | 3.72339 | V | schematic | stretch |
+| wordline_hv_stress | ss_bcs_cold | 3.10834 | V | schematic | stretch |
+| wordline_hv_stress | ff_wcs_hot | 3.72752 | V | schematic | stretch |
+| wordline_idle | ss_cold_vpp30 | 3.9076e-05 | nA | schematic | stretch |
+| wordline_idle | ss_cold_vpp36 | 4.23013e-05 | nA | schematic | stretch |
+| wordline_idle | sf_cold_vpp30 | 0.000162945 | nA | schematic | stretch |
+| wordline_idle | sf_cold_vpp36 | 0.000320543 | nA | schematic | stretch |
+| wordline_idle | ff_hot_vpp30 | 3.98324 | nA | schematic | stretch |
+| wordline_idle | ff_hot_vpp36 | 4.06141 | nA | schematic | stretch |
+| wordline_idle | fs_hot_vpp30 | 1.85654 | nA | schematic | stretch |
+| wordline_idle | fs_hot_vpp36 | 1.88544 | nA | schematic | stretch |
+| wordline_idle | ss_bcs_cold | 3.9076e-05 | nA | schematic | stretch |
+| wordline_idle | ff_wcs_hot | 4.06141 | nA | schematic | stretch |
 | trim_stability | ss_cold_vpp30 | 81.1567 | deg | configured | met |
 | trim_stability | ss_cold_vpp36 | 81.1567 | deg | configured | met |
 | trim_stability | sf_cold_vpp30 | 84.0415 | deg | configured | met |
@@ -289,46 +289,46 @@ fall outside.
 | write_set_peak | fs_hot_vpp36 | 22.5258 | mV | schematic | stretch |
 | write_set_peak | ss_bcs_cold | 18.485 | mV | schematic | stretch |
 | write_set_peak | ff_wcs_hot | 27.2517 | mV | schematic | stretch |
-| sense_time | ss_cold_vpp30 | 4.72512 | ns | schematic | met |
-| sense_time | ss_cold_vpp30 | 4.82224 | ns | schematic | met |
-| sense_time | ss_cold_vpp36 | 4.6026 | ns | schematic | met |
-| sense_time | ss_cold_vpp36 | 4.78313 | ns | schematic | met |
-| sense_time | sf_cold_vpp30 | 3.9113 | ns | schematic | met |
-| sense_time | sf_cold_vpp30 | 3.99945 | ns | schematic | met |
-| sense_time | sf_cold_vpp36 | 3.7664 | ns | schematic | met |
-| sense_time | sf_cold_vpp36 | 3.91213 | ns | schematic | met |
-| sense_time | ff_hot_vpp30 | 3.70027 | ns | schematic | met |
-| sense_time | ff_hot_vpp30 | 4.11612 | ns | schematic | met |
-| sense_time | ff_hot_vpp36 | 3.7113 | ns | schematic | met |
-| sense_time | ff_hot_vpp36 | 4.16433 | ns | schematic | met |
-| sense_time | fs_hot_vpp30 | 4.02813 | ns | schematic | met |
-| sense_time | fs_hot_vpp30 | 4.76452 | ns | schematic | met |
-| sense_time | fs_hot_vpp36 | 3.96915 | ns | schematic | met |
-| sense_time | fs_hot_vpp36 | 4.74169 | ns | schematic | met |
-| sense_time | ss_bcs_cold | 4.96145 | ns | schematic | met |
-| sense_time | ss_bcs_cold | 5.09028 | ns | schematic | met |
-| sense_time | ff_wcs_hot | 3.63917 | ns | schematic | met |
-| sense_time | ff_wcs_hot | 3.97736 | ns | schematic | met |
-| resolve_time | ss_cold_vpp30 | 2.76276 | ns | schematic | stretch |
-| resolve_time | ss_cold_vpp30 | 2.85167 | ns | schematic | stretch |
-| resolve_time | ss_cold_vpp36 | 2.66893 | ns | schematic | stretch |
-| resolve_time | ss_cold_vpp36 | 2.84933 | ns | schematic | stretch |
-| resolve_time | sf_cold_vpp30 | 1.62613 | ns | schematic | stretch |
-| resolve_time | sf_cold_vpp30 | 1.6489 | ns | schematic | stretch |
-| resolve_time | sf_cold_vpp36 | 1.59722 | ns | schematic | stretch |
-| resolve_time | sf_cold_vpp36 | 1.67931 | ns | schematic | stretch |
-| resolve_time | ff_hot_vpp30 | 1.39988 | ns | schematic | stretch |
-| resolve_time | ff_hot_vpp30 | 1.49263 | ns | schematic | stretch |
-| resolve_time | ff_hot_vpp36 | 1.33585 | ns | schematic | stretch |
-| resolve_time | ff_hot_vpp36 | 1.46569 | ns | schematic | stretch |
-| resolve_time | fs_hot_vpp30 | 1.94999 | ns | schematic | stretch |
-| resolve_time | fs_hot_vpp30 | 2.00797 | ns | schematic | stretch |
-| resolve_time | fs_hot_vpp36 | 1.82921 | ns | schematic | stretch |
-| resolve_time | fs_hot_vpp36 | 1.95498 | ns | schematic | stretch |
-| resolve_time | ss_bcs_cold | 2.92426 | ns | schematic | stretch |
-| resolve_time | ss_bcs_cold | 3.01152 | ns | schematic | stretch |
-| resolve_time | ff_wcs_hot | 1.33758 | ns | schematic | stretch |
-| resolve_time | ff_wcs_hot | 1.44124 | ns | schematic | stretch |
+| sense_time | ss_cold_vpp30 | 4.72024 | ns | schematic | met |
+| sense_time | ss_cold_vpp30 | 4.81858 | ns | schematic | met |
+| sense_time | ss_cold_vpp36 | 4.59174 | ns | schematic | met |
+| sense_time | ss_cold_vpp36 | 4.77218 | ns | schematic | met |
+| sense_time | sf_cold_vpp30 | 3.90723 | ns | schematic | met |
+| sense_time | sf_cold_vpp30 | 3.99578 | ns | schematic | met |
+| sense_time | sf_cold_vpp36 | 3.77232 | ns | schematic | met |
+| sense_time | sf_cold_vpp36 | 3.91415 | ns | schematic | met |
+| sense_time | ff_hot_vpp30 | 3.70387 | ns | schematic | met |
+| sense_time | ff_hot_vpp30 | 4.11961 | ns | schematic | met |
+| sense_time | ff_hot_vpp36 | 3.69829 | ns | schematic | met |
+| sense_time | ff_hot_vpp36 | 4.15399 | ns | schematic | met |
+| sense_time | fs_hot_vpp30 | 4.03066 | ns | schematic | met |
+| sense_time | fs_hot_vpp30 | 4.76521 | ns | schematic | met |
+| sense_time | fs_hot_vpp36 | 3.95943 | ns | schematic | met |
+| sense_time | fs_hot_vpp36 | 4.73983 | ns | schematic | met |
+| sense_time | ss_bcs_cold | 4.9566 | ns | schematic | met |
+| sense_time | ss_bcs_cold | 5.08658 | ns | schematic | met |
+| sense_time | ff_wcs_hot | 3.6256 | ns | schematic | met |
+| sense_time | ff_wcs_hot | 3.96579 | ns | schematic | met |
+| resolve_time | ss_cold_vpp30 | 2.76291 | ns | schematic | stretch |
+| resolve_time | ss_cold_vpp30 | 2.85366 | ns | schematic | stretch |
+| resolve_time | ss_cold_vpp36 | 2.6759 | ns | schematic | stretch |
+| resolve_time | ss_cold_vpp36 | 2.85689 | ns | schematic | stretch |
+| resolve_time | sf_cold_vpp30 | 1.62641 | ns | schematic | stretch |
+| resolve_time | sf_cold_vpp30 | 1.6498 | ns | schematic | stretch |
+| resolve_time | sf_cold_vpp36 | 1.59375 | ns | schematic | stretch |
+| resolve_time | sf_cold_vpp36 | 1.67735 | ns | schematic | stretch |
+| resolve_time | ff_hot_vpp30 | 1.39755 | ns | schematic | stretch |
+| resolve_time | ff_hot_vpp30 | 1.49115 | ns | schematic | stretch |
+| resolve_time | ff_hot_vpp36 | 1.33781 | ns | schematic | stretch |
+| resolve_time | ff_hot_vpp36 | 1.46957 | ns | schematic | stretch |
+| resolve_time | fs_hot_vpp30 | 1.94452 | ns | schematic | stretch |
+| resolve_time | fs_hot_vpp30 | 2.00494 | ns | schematic | stretch |
+| resolve_time | fs_hot_vpp36 | 1.8324 | ns | schematic | stretch |
+| resolve_time | fs_hot_vpp36 | 1.9595 | ns | schematic | stretch |
+| resolve_time | ss_bcs_cold | 2.92448 | ns | schematic | stretch |
+| resolve_time | ss_bcs_cold | 3.01365 | ns | schematic | stretch |
+| resolve_time | ff_wcs_hot | 1.33909 | ns | schematic | stretch |
+| resolve_time | ff_wcs_hot | 1.44499 | ns | schematic | stretch |
 | io_at_csl | ss_cold_vpp30 | 1.10776 | V | schematic | stretch |
 | io_at_csl | ss_cold_vpp30 | 1.10777 | V | schematic | stretch |
 | io_at_csl | ss_cold_vpp36 | 1.10776 | V | schematic | stretch |
@@ -350,113 +350,113 @@ fall outside.
 | io_at_csl | ff_wcs_hot | 1.10892 | V | schematic | stretch |
 | io_at_csl | ff_wcs_hot | 1.10894 | V | schematic | stretch |
 | io_at_csl | ff_wcs_hot | 1.10893 | V | schematic | stretch |
-| bitline_signal | ss_cold_vpp30 | 100.537 | mV | schematic | met |
-| bitline_signal | ss_cold_vpp30 | 96.6683 | mV | schematic | met |
-| bitline_signal | ss_cold_vpp36 | 102.861 | mV | schematic | met |
-| bitline_signal | ss_cold_vpp36 | 86.3734 | mV | schematic | met |
-| bitline_signal | sf_cold_vpp30 | 101.727 | mV | schematic | met |
-| bitline_signal | sf_cold_vpp30 | 100.7 | mV | schematic | met |
-| bitline_signal | sf_cold_vpp36 | 102.891 | mV | schematic | met |
-| bitline_signal | sf_cold_vpp36 | 96.2418 | mV | schematic | met |
-| bitline_signal | ff_hot_vpp30 | 85.5417 | mV | schematic | met |
-| bitline_signal | ff_hot_vpp30 | 78.9328 | mV | schematic | met |
-| bitline_signal | ff_hot_vpp36 | 87.8613 | mV | schematic | met |
-| bitline_signal | ff_hot_vpp36 | 75.8197 | mV | schematic | met |
-| bitline_signal | fs_hot_vpp30 | 80.6117 | mV | schematic | met |
-| bitline_signal | fs_hot_vpp30 | 78.8272 | mV | schematic | met |
-| bitline_signal | fs_hot_vpp36 | 86.4219 | mV | schematic | met |
-| bitline_signal | fs_hot_vpp36 | 73.7366 | mV | schematic | met |
-| bitline_signal | ss_bcs_cold | 87.7769 | mV | schematic | met |
-| bitline_signal | ss_bcs_cold | 82.2745 | mV | schematic | met |
-| bitline_signal | ff_wcs_hot | 100.64 | mV | schematic | met |
-| bitline_signal | ff_wcs_hot | 89.4575 | mV | schematic | met |
+| bitline_signal | ss_cold_vpp30 | 100.208 | mV | schematic | met |
+| bitline_signal | ss_cold_vpp30 | 97.3704 | mV | schematic | met |
+| bitline_signal | ss_cold_vpp36 | 102.268 | mV | schematic | met |
+| bitline_signal | ss_cold_vpp36 | 96.5671 | mV | schematic | met |
+| bitline_signal | sf_cold_vpp30 | 101.359 | mV | schematic | met |
+| bitline_signal | sf_cold_vpp30 | 101.103 | mV | schematic | met |
+| bitline_signal | sf_cold_vpp36 | 102.333 | mV | schematic | met |
+| bitline_signal | sf_cold_vpp36 | 99.8942 | mV | schematic | met |
+| bitline_signal | ff_hot_vpp30 | 84.9628 | mV | schematic | met |
+| bitline_signal | ff_hot_vpp30 | 79.4482 | mV | schematic | met |
+| bitline_signal | ff_hot_vpp36 | 87.4616 | mV | schematic | met |
+| bitline_signal | ff_hot_vpp36 | 78.4906 | mV | schematic | met |
+| bitline_signal | fs_hot_vpp30 | 80.3917 | mV | schematic | met |
+| bitline_signal | fs_hot_vpp30 | 79.8088 | mV | schematic | met |
+| bitline_signal | fs_hot_vpp36 | 85.9859 | mV | schematic | met |
+| bitline_signal | fs_hot_vpp36 | 80.0439 | mV | schematic | met |
+| bitline_signal | ss_bcs_cold | 87.4932 | mV | schematic | met |
+| bitline_signal | ss_bcs_cold | 83.1448 | mV | schematic | met |
+| bitline_signal | ff_wcs_hot | 100.261 | mV | schematic | met |
+| bitline_signal | ff_wcs_hot | 91.998 | mV | schematic | met |
 | row_cycle | ss_cold_vpp30 | 20.0045 | ns | schematic | met |
 | row_cycle | ss_cold_vpp30 | 20.0002 | ns | schematic | met |
-| row_cycle | ss_cold_vpp30 | 19.9956 | ns | schematic | met |
-| row_cycle | ss_cold_vpp36 | 20.0035 | ns | schematic | met |
+| row_cycle | ss_cold_vpp30 | 19.9952 | ns | schematic | met |
+| row_cycle | ss_cold_vpp36 | 20.0036 | ns | schematic | met |
 | row_cycle | ss_cold_vpp36 | 20.0002 | ns | schematic | met |
-| row_cycle | ss_cold_vpp36 | 19.9963 | ns | schematic | met |
+| row_cycle | ss_cold_vpp36 | 19.9964 | ns | schematic | met |
 | row_cycle | sf_cold_vpp30 | 20.0038 | ns | schematic | met |
-| row_cycle | sf_cold_vpp30 | 20.0002 | ns | schematic | met |
-| row_cycle | sf_cold_vpp30 | 19.9965 | ns | schematic | met |
-| row_cycle | sf_cold_vpp36 | 20.003 | ns | schematic | met |
-| row_cycle | sf_cold_vpp36 | 20.0003 | ns | schematic | met |
-| row_cycle | sf_cold_vpp36 | 19.9971 | ns | schematic | met |
-| row_cycle | ff_hot_vpp30 | 20.0054 | ns | schematic | met |
-| row_cycle | ff_hot_vpp30 | 20.0002 | ns | schematic | met |
+| row_cycle | sf_cold_vpp30 | 20.0001 | ns | schematic | met |
+| row_cycle | sf_cold_vpp30 | 19.9961 | ns | schematic | met |
+| row_cycle | sf_cold_vpp36 | 20.0029 | ns | schematic | met |
+| row_cycle | sf_cold_vpp36 | 19.9998 | ns | schematic | met |
+| row_cycle | sf_cold_vpp36 | 19.9974 | ns | schematic | met |
+| row_cycle | ff_hot_vpp30 | 20.0055 | ns | schematic | met |
+| row_cycle | ff_hot_vpp30 | 19.9999 | ns | schematic | met |
 | row_cycle | ff_hot_vpp30 | 19.9948 | ns | schematic | met |
-| row_cycle | ff_hot_vpp36 | 20.0039 | ns | schematic | met |
-| row_cycle | ff_hot_vpp36 | 20.0001 | ns | schematic | met |
-| row_cycle | ff_hot_vpp36 | 19.996 | ns | schematic | met |
-| row_cycle | fs_hot_vpp30 | 20.0063 | ns | schematic | met |
+| row_cycle | ff_hot_vpp36 | 20.0041 | ns | schematic | met |
+| row_cycle | ff_hot_vpp36 | 20.0 | ns | schematic | met |
+| row_cycle | ff_hot_vpp36 | 19.9961 | ns | schematic | met |
+| row_cycle | fs_hot_vpp30 | 20.0065 | ns | schematic | met |
 | row_cycle | fs_hot_vpp30 | 20.0001 | ns | schematic | met |
-| row_cycle | fs_hot_vpp30 | 19.9941 | ns | schematic | met |
-| row_cycle | fs_hot_vpp36 | 20.0049 | ns | schematic | met |
+| row_cycle | fs_hot_vpp30 | 19.9937 | ns | schematic | met |
+| row_cycle | fs_hot_vpp36 | 20.005 | ns | schematic | met |
 | row_cycle | fs_hot_vpp36 | 20.0001 | ns | schematic | met |
 | row_cycle | fs_hot_vpp36 | 19.9955 | ns | schematic | met |
 | row_cycle | ss_bcs_cold | 20.0043 | ns | schematic | met |
 | row_cycle | ss_bcs_cold | 20.0002 | ns | schematic | met |
-| row_cycle | ss_bcs_cold | 19.9957 | ns | schematic | met |
-| row_cycle | ff_wcs_hot | 20.0041 | ns | schematic | met |
-| row_cycle | ff_wcs_hot | 20.0001 | ns | schematic | met |
-| row_cycle | ff_wcs_hot | 19.9959 | ns | schematic | met |
-| restore_level | ss_cold_vpp30 | 98.9599 | % | schematic | met |
-| restore_level | ss_cold_vpp30 | 100.534 | % | schematic | met |
-| restore_level | ss_cold_vpp30 | 100.464 | % | schematic | met |
-| restore_level | ss_cold_vpp30 | 99.9307 | % | schematic | met |
-| restore_level | ss_cold_vpp36 | 98.9644 | % | schematic | met |
-| restore_level | ss_cold_vpp36 | 100.533 | % | schematic | met |
-| restore_level | ss_cold_vpp36 | 100.483 | % | schematic | met |
-| restore_level | ss_cold_vpp36 | 100.054 | % | schematic | met |
-| restore_level | sf_cold_vpp30 | 99.2142 | % | schematic | met |
-| restore_level | sf_cold_vpp30 | 100.582 | % | schematic | met |
-| restore_level | sf_cold_vpp30 | 100.496 | % | schematic | met |
-| restore_level | sf_cold_vpp30 | 99.7573 | % | schematic | met |
-| restore_level | sf_cold_vpp36 | 99.0826 | % | schematic | met |
-| restore_level | sf_cold_vpp36 | 100.589 | % | schematic | met |
-| restore_level | sf_cold_vpp36 | 100.466 | % | schematic | met |
-| restore_level | sf_cold_vpp36 | 99.882 | % | schematic | met |
-| restore_level | ff_hot_vpp30 | 98.8431 | % | schematic | met |
-| restore_level | ff_hot_vpp30 | 100.804 | % | schematic | met |
-| restore_level | ff_hot_vpp30 | 99.6553 | % | schematic | met |
-| restore_level | ff_hot_vpp30 | 99.391 | % | schematic | met |
-| restore_level | ff_hot_vpp36 | 98.6931 | % | schematic | met |
-| restore_level | ff_hot_vpp36 | 100.848 | % | schematic | met |
-| restore_level | ff_hot_vpp36 | 99.4408 | % | schematic | met |
-| restore_level | ff_hot_vpp36 | 99.4225 | % | schematic | met |
-| restore_level | fs_hot_vpp30 | 98.5765 | % | schematic | met |
-| restore_level | fs_hot_vpp30 | 100.765 | % | schematic | met |
-| restore_level | fs_hot_vpp30 | 99.57 | % | schematic | met |
-| restore_level | fs_hot_vpp30 | 99.6243 | % | schematic | met |
-| restore_level | fs_hot_vpp36 | 98.5603 | % | schematic | met |
-| restore_level | fs_hot_vpp36 | 100.801 | % | schematic | met |
-| restore_level | fs_hot_vpp36 | 99.4832 | % | schematic | met |
-| restore_level | fs_hot_vpp36 | 99.6866 | % | schematic | met |
-| restore_level | ss_bcs_cold | 98.8918 | % | schematic | met |
-| restore_level | ss_bcs_cold | 100.569 | % | schematic | met |
-| restore_level | ss_bcs_cold | 100.38 | % | schematic | met |
-| restore_level | ss_bcs_cold | 100.077 | % | schematic | met |
-| restore_level | ff_wcs_hot | 98.8055 | % | schematic | met |
-| restore_level | ff_wcs_hot | 100.783 | % | schematic | met |
-| restore_level | ff_wcs_hot | 99.7141 | % | schematic | met |
-| restore_level | ff_wcs_hot | 99.2974 | % | schematic | met |
-| lv_stress | ss_cold_vpp30 | 1.17611 | V | schematic | met |
-| lv_stress | ss_cold_vpp36 | 1.17611 | V | schematic | met |
-| lv_stress | sf_cold_vpp30 | 1.17766 | V | schematic | met |
-| lv_stress | sf_cold_vpp36 | 1.17718 | V | schematic | met |
-| lv_stress | ff_hot_vpp30 | 1.18585 | V | schematic | met |
+| row_cycle | ss_bcs_cold | 19.9953 | ns | schematic | met |
+| row_cycle | ff_wcs_hot | 20.0042 | ns | schematic | met |
+| row_cycle | ff_wcs_hot | 20.0 | ns | schematic | met |
+| row_cycle | ff_wcs_hot | 19.996 | ns | schematic | met |
+| restore_level | ss_cold_vpp30 | 98.5496 | % | schematic | met |
+| restore_level | ss_cold_vpp30 | 101.367 | % | schematic | met |
+| restore_level | ss_cold_vpp30 | 100.121 | % | schematic | met |
+| restore_level | ss_cold_vpp30 | 100.664 | % | schematic | met |
+| restore_level | ss_cold_vpp36 | 98.2889 | % | schematic | met |
+| restore_level | ss_cold_vpp36 | 101.655 | % | schematic | met |
+| restore_level | ss_cold_vpp36 | 99.9256 | % | schematic | met |
+| restore_level | ss_cold_vpp36 | 100.974 | % | schematic | met |
+| restore_level | sf_cold_vpp30 | 98.7709 | % | schematic | met |
+| restore_level | sf_cold_vpp30 | 101.425 | % | schematic | met |
+| restore_level | sf_cold_vpp30 | 100.139 | % | schematic | met |
+| restore_level | sf_cold_vpp30 | 100.513 | % | schematic | met |
+| restore_level | sf_cold_vpp36 | 98.421 | % | schematic | met |
+| restore_level | sf_cold_vpp36 | 101.723 | % | schematic | met |
+| restore_level | sf_cold_vpp36 | 99.9225 | % | schematic | met |
+| restore_level | sf_cold_vpp36 | 100.85 | % | schematic | met |
+| restore_level | ff_hot_vpp30 | 98.3418 | % | schematic | met |
+| restore_level | ff_hot_vpp30 | 101.812 | % | schematic | met |
+| restore_level | ff_hot_vpp30 | 99.1156 | % | schematic | met |
+| restore_level | ff_hot_vpp30 | 100.391 | % | schematic | met |
+| restore_level | ff_hot_vpp36 | 97.9119 | % | schematic | met |
+| restore_level | ff_hot_vpp36 | 102.212 | % | schematic | met |
+| restore_level | ff_hot_vpp36 | 98.7623 | % | schematic | met |
+| restore_level | ff_hot_vpp36 | 100.763 | % | schematic | met |
+| restore_level | fs_hot_vpp30 | 98.14 | % | schematic | met |
+| restore_level | fs_hot_vpp30 | 101.748 | % | schematic | met |
+| restore_level | fs_hot_vpp30 | 99.0856 | % | schematic | met |
+| restore_level | fs_hot_vpp30 | 100.629 | % | schematic | met |
+| restore_level | fs_hot_vpp36 | 97.7978 | % | schematic | met |
+| restore_level | fs_hot_vpp36 | 102.141 | % | schematic | met |
+| restore_level | fs_hot_vpp36 | 98.7956 | % | schematic | met |
+| restore_level | fs_hot_vpp36 | 100.993 | % | schematic | met |
+| restore_level | ss_bcs_cold | 98.3726 | % | schematic | met |
+| restore_level | ss_bcs_cold | 101.569 | % | schematic | met |
+| restore_level | ss_bcs_cold | 99.9006 | % | schematic | met |
+| restore_level | ss_bcs_cold | 100.984 | % | schematic | met |
+| restore_level | ff_wcs_hot | 98.1813 | % | schematic | met |
+| restore_level | ff_wcs_hot | 101.922 | % | schematic | met |
+| restore_level | ff_wcs_hot | 99.1819 | % | schematic | met |
+| restore_level | ff_wcs_hot | 100.417 | % | schematic | met |
+| lv_stress | ss_cold_vpp30 | 1.18423 | V | schematic | met |
+| lv_stress | ss_cold_vpp36 | 1.18423 | V | schematic | met |
+| lv_stress | sf_cold_vpp30 | 1.17767 | V | schematic | met |
+| lv_stress | sf_cold_vpp36 | 1.1772 | V | schematic | met |
+| lv_stress | ff_hot_vpp30 | 1.18587 | V | schematic | met |
 | lv_stress | ff_hot_vpp36 | 1.18586 | V | schematic | met |
-| lv_stress | fs_hot_vpp30 | 1.18388 | V | schematic | met |
-| lv_stress | fs_hot_vpp36 | 1.18431 | V | schematic | met |
-| lv_stress | ss_bcs_cold | 1.1761 | V | schematic | met |
-| lv_stress | ff_wcs_hot | 1.20165 | V | schematic | met |
-| hv_stress | ss_cold_vpp30 | 3.15193 | V | schematic | stretch |
-| hv_stress | ss_cold_vpp36 | 3.75393 | V | schematic | stretch |
-| hv_stress | sf_cold_vpp30 | 3.1582 | V | schematic | stretch |
-| hv_stress | sf_cold_vpp36 | 3.75958 | V | schematic | stretch |
-| hv_stress | ff_hot_vpp30 | 3.19769 | V | schematic | stretch |
-| hv_stress | ff_hot_vpp36 | 3.79972 | V | schematic | stretch |
-| hv_stress | fs_hot_vpp30 | 3.18296 | V | schematic | stretch |
-| hv_stress | fs_hot_vpp36 | 3.78573 | V | schematic | stretch |
-| hv_stress | ss_bcs_cold | 3.15175 | V | schematic | stretch |
-| hv_stress | ff_wcs_hot | 3.79973 | V | schematic | stretch |
+| lv_stress | fs_hot_vpp30 | 1.18393 | V | schematic | met |
+| lv_stress | fs_hot_vpp36 | 1.1843 | V | schematic | met |
+| lv_stress | ss_bcs_cold | 1.18423 | V | schematic | met |
+| lv_stress | ff_wcs_hot | 1.20163 | V | schematic | met |
+| hv_stress | ss_cold_vpp30 | 3.14164 | V | schematic | stretch |
+| hv_stress | ss_cold_vpp36 | 3.7401 | V | schematic | stretch |
+| hv_stress | sf_cold_vpp30 | 3.14861 | V | schematic | stretch |
+| hv_stress | sf_cold_vpp36 | 3.74858 | V | schematic | stretch |
+| hv_stress | ff_hot_vpp30 | 3.19138 | V | schematic | stretch |
+| hv_stress | ff_hot_vpp36 | 3.79318 | V | schematic | stretch |
+| hv_stress | fs_hot_vpp30 | 3.17371 | V | schematic | stretch |
+| hv_stress | fs_hot_vpp36 | 3.77654 | V | schematic | stretch |
+| hv_stress | ss_bcs_cold | 3.13985 | V | schematic | stretch |
+| hv_stress | ff_wcs_hot | 3.79317 | V | schematic | stretch |
