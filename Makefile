@@ -169,7 +169,9 @@ $(LAYOUT_BUILD)/%.gds: layout/%.tcl
 # offset bench (mismatch samples) at each corner and writes model/params/,
 # which is committed; ber runs the long random pattern on the model at the
 # corner with the least read margin and records model/ber_results.md, a
-# failed run too.
+# failed run too. The offset run's own rows may miss (the nominal offset at
+# ss_cold is a listed miss), so its exit status is printed, and the
+# parameter writer fails on any sample that gave no figure.
 MODEL_CORNERS ?= tt ss_cold ff_hot sf_cold fs_hot
 MODEL_JOBS    ?= 4
 MODEL_SAMPLES ?= 30
@@ -181,7 +183,8 @@ model-params: rtl
 	    signoff sim signoff/ruttrimsense.toml model --corner $$corner \
 	        --out $(MODEL_BUILD)/$$corner/model || exit 1; \
 	    signoff sim signoff/ruttrimsense.toml offset --corner $$corner --samples $(MODEL_SAMPLES) \
-	        -j $(MODEL_JOBS) --out $(MODEL_BUILD)/$$corner/offset || exit 1; \
+	        -j $(MODEL_JOBS) --out $(MODEL_BUILD)/$$corner/offset \
+	        || echo "offset rows at $$corner not all met, exit $$?"; \
 	    $(PYTHON) -m ruttrimsense.model_params --corner $$corner --model-run $(MODEL_BUILD)/$$corner/model \
 	        --offset-run $(MODEL_BUILD)/$$corner/offset --out model/params/$$corner.txt || exit 1; \
 	done

@@ -22,9 +22,10 @@ by hv level shifters from a 3.0 to 3.6 V rail. A SystemVerilog sequencer
 steps every phase on both edges of a 400 MHz clock and reaches the column
 through kit standard cells.
 
-The sense core (equalizer, sense amplifier and restore latch) is drawn and
-is simulated in the column from its extracted netlist. Every other block is
-a schematic netlist with junction areas and estimated wire loads. In the
+The bitcell and the sense core (equalizer, sense amplifier and restore
+latch) are drawn, each signed off on its own, and simulated in the column
+from their extracted netlists. Every other block is a schematic netlist
+with junction areas and estimated wire loads. In the
 testbenches 16 BL cells are transistors, and the other cell positions on
 both bitlines are matched drain and wire loads.
 

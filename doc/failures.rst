@@ -469,6 +469,13 @@ Weak 0 at ff_hot
    bench then leaves the I/O law out, compares the resolve times alone and
    leaves model_agreement unmeasured.
 
+Parameter run stopped by a listed miss
+   [make model-params] The target stopped at ss_cold because the offset
+   run's nominal row, a listed miss, made signoff sim exit with 1, so only
+   the tt file could be rewritten. The target now prints that status and
+   goes on, and the parameter writer still fails on any sample that gave
+   no figure.
+
 Benches
 -------
 

@@ -10,10 +10,11 @@ I/O lines for reads and writes. Wordlines come from hv level shifters on a
 3.0 to 3.6 V rail. A SystemVerilog sequencer steps every phase on both edges
 of a 400 MHz clock and reaches the column through kit standard cells.
 
-The sense core (equalizer, sense amplifier and restore latch) is drawn by a
-Magic script from the kit's device generators, signed off on its own, and
-simulated in the column from its extracted netlist. Every other block is a
-schematic netlist with junction areas and estimated wire loads. A
+The bitcell and the sense core (equalizer, sense amplifier and restore
+latch) are drawn by Magic scripts from the kit's device generators, each
+signed off on its own, and simulated in the column from their extracted
+netlists. Every other block is a schematic netlist with junction areas and
+estimated wire loads. A
 real-number SystemVerilog model of the column, whose parameters come from
 block runs at each corner, is held against the extracted column and gives
 the bit-error rate. The sequencer has a self-checking testbench around the
