@@ -28,6 +28,12 @@ ACCESSES = 2
 EDGE_NS = 0.05                # sequencer output edge
 INJECTION_EDGE_NS = 0.1
 CONTROL_OHMS = 200            # sequencer output resistance
+
+# The offset bench starts late in the first read, with SENSE and LAT_EN on,
+# from an operating point that nodesets hold to that read's data, so no trial
+# spends time on the first read's decision. The directed read starts idle,
+# where its scan takes the trip points with both trim loops closed.
+LATCHED_START_NS = 14.5 * phases.HALF_TICK_NS
 SEQUENCER_OUTPUTS = ("eq", "trim", "sense", "set", "lat_en", "csl", "iopre", "wen")
 
 # The search starts about the share of the stored trip difference that trim
@@ -63,9 +69,9 @@ def access_ns():
     return phases.ACCESS_HALF_TICKS * phases.HALF_TICK_NS
 
 
-def probe_times_ns():
-    """Sampling times within the access under test."""
-    start = (ACCESSES - 1) * access_ns()
+def probe_times_ns(origin_ns=0.0):
+    """Sampling times within the access under test, on a bench that starts at origin_ns."""
+    start = (ACCESSES - 1) * access_ns() - origin_ns
     trim_fall = phases.edges_ns("trim")[1]
     wl_rise = phases.edges_ns("wl")[0]
     sense_rise = phases.edges_ns("sense")[0]
@@ -78,37 +84,68 @@ def probe_times_ns():
     }
 
 
+def stop_ns(origin_ns=0.0):
+    return ACCESSES * access_ns() - origin_ns
+
+
 # ---------------------------------------------------------------------------
 # deck text
 # ---------------------------------------------------------------------------
-def control_sources():
+def clipped_points(points, origin_ns):
+    """PWL points moved to start at origin_ns; no edge may cross it."""
+    level = points[0][1]
+    kept = []
+    for time, value in points:
+        if time <= origin_ns:
+            level = value
+        else:
+            kept.append((time - origin_ns, value))
+    if kept and kept[0][0] < EDGE_NS and kept[0][1] != level:
+        raise MeasurementError(f"a source edge crosses the bench start at {origin_ns} ns")
+    return [(0.0, level)] + kept
+
+
+def control_sources(origin_ns=0.0):
     """Sequencer outputs of back-to-back reads into the column's control buffers."""
     lines = []
     for name in SEQUENCER_OUTPUTS:
         points = phases.sequencer_points(name, [False] * ACCESSES, 0.0, EDGE_NS)
-        lines += [f"v{name:<9} {name}_s   0  {phases.pwl(points)}",
+        lines += [f"v{name:<9} {name}_s   0  {phases.pwl(clipped_points(points, origin_ns))}",
                   f"r{name:<9} {name}_s   {name}_in  {CONTROL_OHMS}"]
     lines += ["vdin      din_s    0  0",
               f"rdin      din_s    din_in  {CONTROL_OHMS}"]
     return lines
 
 
-def injection_source():
+def injection_source(origin_ns=0.0):
     """Bitline step source: the latching read in the first access, the trial step in the last."""
-    first = phases.edges_ns("wl")[0]
+    first = phases.edges_ns("wl")[0] - origin_ns
     last = first + (ACCESSES - 1) * access_ns()
     edge = INJECTION_EDGE_NS
+    if first <= 0.0:
+        return f"vinj      inj_src  0  pwl(0 0 {last:.4f}n 0 {last + edge:.4f}n {{step}})"
     return (f"vinj      inj_src  0  pwl(0 0 {first:.4f}n 0 {first + edge:.4f}n {{previous}} "
             f"{last:.4f}n {{previous}} {last + edge:.4f}n {{previous+step}})")
 
 
-def circuit_text(header, netlist, cell_on_complement=False):
+def latched_nodesets():
+    """The first read's data, a 1 for previous > 0: bitlines at the rails, the pair cross-coupled."""
+    one, zero = "{vdd*(previous>0)}", "{vdd*(previous<0)}"
+    return [f".nodeset v(bl)={one} v(blb)={zero}",
+            f".nodeset v({TRUE_IN})={one} v({TRUE_OUT})={zero}",
+            f".nodeset v({COMP_IN})={zero} v({COMP_OUT})={one}"]
+
+
+def circuit_text(header, netlist, cell_on_complement=False, origin_ns=0.0):
     """Sense core on lumped bitlines, driven and loaded as in the column, with the step injection.
 
     The step goes on bench node bl. With cell_on_complement it reaches the
-    core's blb port, as for a cell on the complement bitline.
+    core's blb port, as for a cell on the complement bitline. A bench that
+    starts after the first read's decision (origin_ns) holds its data by
+    nodesets.
     """
     ports = "blb bl" if cell_on_complement else "bl blb"
+    nodesets = ["", "* the first read's data", *latched_nodesets()] if origin_ns > 0.0 else []
     return "\n".join([
         "sense core offset by bisection on the bitline step",
         "",
@@ -123,7 +160,7 @@ def circuit_text(header, netlist, cell_on_complement=False):
         "rblp      vblp_s   vblp  100",
         "",
         "* sequencer outputs and the column's control buffers",
-        *control_sources(),
+        *control_sources(origin_ns),
         "xctl eq_in trim_in sense_in set_in lat_en_in csl_in iopre_in wen_in din_in",
         "+ eq eq_b trim trim_b sense sense_b set lat_en lat_en_b csl iopre_b write_zero write_one",
         "+ vdd 0 control_buffers",
@@ -133,7 +170,7 @@ def circuit_text(header, netlist, cell_on_complement=False):
         "xload_blb blb  0  bitline_load  drains=128",
         "",
         "* bitline step through a kit capacitor, matched on BLB",
-        injection_source(),
+        injection_source(origin_ns),
         "rinj      inj_src  inj   1k",
         "xcinj     inj      bl    cap_cmim  w=4.83u  l=4.83u",
         "vinjb     injb_src 0  0",
@@ -147,19 +184,21 @@ def circuit_text(header, netlist, cell_on_complement=False):
         f"xsel   {ports} io iob csl iopre_b write_zero write_one vdd 0  column_select",
         "cio       io       0  50f",
         "ciob      iob      0  50f",
+        *nodesets,
         "",
     ])
 
 
-def measure_lines(label, full=True):
-    """Measures of one trial and the TRIAL line that reports them."""
-    times = probe_times_ns()
+def measure_lines(label, upto="end", origin_ns=0.0):
+    """Measures of one trial up to its store, sense or end probe, and the TRIAL line."""
+    times = probe_times_ns(origin_ns)
     probes = [("xt0", TRUE_IN, 0.001), ("xc0", COMP_IN, 0.001),
               ("xts", TRUE_IN, times["store"]), ("xcs", COMP_IN, times["store"])]
-    if full:
+    if upto in ("sense", "end"):
         for when in ("before", "sense"):
             probes += [(f"bl_{when}", "bl", times[when]), (f"blb_{when}", "blb", times[when]),
                        (f"xt_{when}", TRUE_IN, times[when]), (f"yt_{when}", TRUE_OUT, times[when])]
+    if upto == "end":
         probes += [("bl_end", "bl", times["end"]), ("blb_end", "blb", times["end"])]
     lines = [f"meas tran {name} find v({node}) at={time:.4f}n" for name, node, time in probes]
     values = " ".join(f"{name}=$&{name}" for name, _, _ in probes)
@@ -177,10 +216,11 @@ def search_bracket_mv(stored_mv):
     return center - BRACKET_HALF_MV, center + BRACKET_HALF_MV
 
 
-def control_text():
-    stop_full = ACCESSES * access_ns()
-    stop_store = probe_times_ns()["store"] + 0.1
-    tran_full = tran_line(stop_full)
+def control_text(origin_ns=0.0):
+    # the calibration trials need no decision, so they stop at SENSE
+    stop_store = probe_times_ns(origin_ns)["store"] + 0.1
+    stop_sense = probe_times_ns(origin_ns)["sense"] + 0.1
+    tran_full = tran_line(stop_ns(origin_ns))
     lines = [
         ".control",
         "set num_threads=1",
@@ -190,8 +230,8 @@ def control_text():
         f"alterparam previous = {-PREVIOUS_V}",
         f"alterparam step = {CALIBRATION_V}",
         "reset",
-        tran_full,
-        *measure_lines("up"),
+        tran_line(stop_sense),
+        *measure_lines("up", "sense", origin_ns),
         "let split_up = (bl_sense - blb_sense) - (bl_before - blb_before)",
         'set split_up = "$&split_up"',
         "let stored = (xts - xcs) * 1000",
@@ -199,8 +239,8 @@ def control_text():
         "destroy all",
         f"alterparam step = {-CALIBRATION_V}",
         "reset",
-        tran_full,
-        *measure_lines("down"),
+        tran_line(stop_sense),
+        *measure_lines("down", "sense", origin_ns),
         "let split_down = (bl_sense - blb_sense) - (bl_before - blb_before)",
         'set split_down = "$&split_down"',
         "destroy all",
@@ -210,7 +250,7 @@ def control_text():
         "alterparam step = 0",
         "reset",
         tran_line(stop_store),
-        *measure_lines("history", full=False),
+        *measure_lines("history", "store", origin_ns),
         "destroy all",
         "",
         "* bisection on the bitline step, after a latched 0",
@@ -230,7 +270,7 @@ def control_text():
         "  alterparam step = $&amplitude",
         "  reset",
         f"  {tran_full}",
-        *("  " + line for line in measure_lines("search $middle")),
+        *("  " + line for line in measure_lines("search $middle", origin_ns=origin_ns)),
         "  if bl_end > blb_end",
         '    set high = "$middle"',
         "  else",
@@ -245,8 +285,8 @@ def control_text():
 
 
 def deck_text(header, netlist, part="all"):
-    circuit, _ = part_mismatch(circuit_text(header, netlist), part)
-    return circuit + control_text()
+    circuit, _ = part_mismatch(circuit_text(header, netlist, origin_ns=LATCHED_START_NS), part)
+    return circuit + control_text(LATCHED_START_NS)
 
 
 # ---------------------------------------------------------------------------
@@ -334,10 +374,11 @@ def figures(text):
             raise MeasurementError(f"trial '{needed}' missing from the log")
     up, down, history, bracket = (by_label[name] for name in ("up", "down", "history", "bracket"))
 
-    for values in (down, history, *(v for l, v in trials if l[0] == "search")):
-        for name in ("xt0", "xc0"):
+    # every trial after a latched 0 is the same circuit until its step
+    for values in (down, *(v for l, v in trials if l[0] == "search")):
+        for name in ("xts", "xcs"):
             if abs(values[name] - up[name]) > 1e-6:
-                raise MeasurementError("trip points differ between trials, so the mismatch was not kept")
+                raise MeasurementError("stored trip points differ between trials, so the mismatch was not kept")
 
     input_swing = (up["xt_sense"] - up["xt_before"]) - (down["xt_sense"] - down["xt_before"])
     output_swing = (up["yt_sense"] - up["yt_before"]) - (down["yt_sense"] - down["yt_before"])
@@ -363,7 +404,6 @@ def figures(text):
         "offset_before_mv": stored_mv,
         "k": input_swing / bitline_swing,
         "gain": -output_swing / input_swing,
-        "trip_diff_mv": trip_difference_mv(up["xt0"], up["xc0"]),
         "history_mv": trip_difference_mv(history["xts"], history["xcs"]) - trip_difference_mv(up["xts"], up["xcs"]),
     }
 
@@ -506,7 +546,7 @@ def trip_control_text():
         "set num_threads=1",
         "save v(bl) v(blb) v(" + TRUE_IN + ") v(" + COMP_IN + ")",
         "tran 1p 2p",
-        *measure_lines("trip", full=False)[:2],
+        *measure_lines("trip", "store")[:2],
         'echo "TRIAL trip xt0=$&xt0 xc0=$&xc0"',
         ".endc",
         ".end",
@@ -517,7 +557,7 @@ def read_control_text(step_mv):
     """Calibration trials, then one read of the given bitline step after a latched 0."""
     text = control_text()
     head = text[:text.index("* trim entered after a latched 1")]
-    tran_full = tran_line(ACCESSES * access_ns())
+    tran_full = tran_line(stop_ns())
     return head + "\n".join([
         f"alterparam previous = {-PREVIOUS_V}",
         f"let amplitude = {step_mv / 1000} / (($split_up - $split_down) / {2 * CALIBRATION_V})",

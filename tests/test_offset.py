@@ -60,7 +60,6 @@ def test_trip_difference_keeps_value_and_sign():
 def test_offset_before_is_not_divided_by_k():
     figures = offset.figures(synthetic_log(true_trip=0.510, complement_trip=0.500, k=0.5))
     assert figures["offset_before_mv"] == pytest.approx(10.0)
-    assert figures["trip_diff_mv"] == pytest.approx(10.0)
     swapped = offset.figures(synthetic_log(true_trip=0.500, complement_trip=0.510, k=0.5))
     assert swapped["offset_before_mv"] == pytest.approx(-10.0)
 
@@ -176,7 +175,11 @@ def test_unresolved_trial_at_the_threshold_counts_by_sign():
 
 
 def test_mismatch_redrawn_between_trials_fails():
-    log = synthetic_log().replace("TRIAL down xt0=0.51", "TRIAL down xt0=0.52", 1)
+    lines = synthetic_log().splitlines()
+    down = next(index for index, line in enumerate(lines) if line.startswith("TRIAL down"))
+    lines[down] = lines[down].replace("xcs=0.5 ", "xcs=0.52 ")
+    log = "\n".join(lines)
+    assert "xcs=0.52 " in log
     with pytest.raises(offset.MeasurementError):
         offset.figures(log)
 
