@@ -154,8 +154,8 @@ wen      never         9 to 13       write pull-downs
 Figure 2 shows a read of a stored 1 and a read of a stored 0 on the sense
 testbench at ss_cold (ss, 1.08 V, -40 C, VPP 3.0 V), with the extracted core
 and schematic blocks elsewhere. It was made by ``make plots``, which reruns
-the sense testbench's deck of the CI run on commit 45f7d96 with its
-waveforms written out (sense time 5.02 ns).
+the sense testbench's deck of the CI run on commit b5d28ff with its
+waveforms written out (sense time 4.82 ns).
 
 .. figure:: plots/read.png
    :width: 100%
@@ -167,7 +167,7 @@ waveforms written out (sense time 5.02 ns).
 -----------------
 
 Every figure in this section comes from the whole sign-off run that CI made
-on commit 45f7d96 (``signoff run signoff/ruttrimsense.toml``). Each row's
+on commit b5d28ff (``signoff run signoff/ruttrimsense.toml``). Each row's
 figure is the worst over its corners and conditions, and the netlist column
 says whether the sense core was simulated from its extracted layout, the
 testbench uses schematic blocks alone, or the figure compares the model
@@ -189,7 +189,7 @@ The table lists every row of the specification with its limit.
      - Limit
      - Figure
      - Corner
-     - Netlist (CI, 45f7d96)
+     - Netlist (CI, b5d28ff)
    * - checkerboard_typical
      - 16 bits, checkerboard and its inverse
      - 16 and 16 bits
@@ -202,52 +202,53 @@ The table lists every row of the specification with its limit.
      - extracted core
    * - offset_after_trim
      - within 12 mV, \|mean\| + 3 sigma of 30 samples
-     - 10.4 mV
+     - 9.76 mV
      - ss_cold
      - extracted core
    * - offset_before_trim (stretch)
      - printed only
-     - 26.1 mV
-     - fs_hot
+     - 24.7 mV
+     - ss_cold
      - extracted core
    * - offset_sigma_stretch (stretch)
      - at most 2.0 mV sigma
-     - 2.14 mV, unmet
-     - fs_hot
+     - 2.45 mV, unmet
+     - ss_cold
      - extracted core
    * - bitline_signal
      - at least 60 mV after a 10 us hold
-     - 73.8 mV (stored 0)
+     - 78.5 mV (stored 0)
      - ff_hot
      - extracted core
    * - sense_time
      - at most 6 ns
-     - 5.02 ns
+     - 4.82 ns
      - ss_cold
      - extracted core
    * - row_cycle
      - at most 25 ns
      - 20.0 ns
-     - every corner at -40 and 105 C, 1.08 and 1.32 V
+     - every corner at -40 and 105 C, 1.08 and 1.32 V, VPP 3.0 and 3.6 V
      - extracted core
    * - restore_level
-     - at least 90 %
-     - 97.0 %
-     - sf_cold, 105 C, 1.08 V
+     - at least 90 % of the rail, the cell read once its wordline is off and
+       the next access has equalized the bitlines, at both VPP ends
+     - 97.6 %
+     - ss_cold, 105 C, 1.08 V, VPP 3.0 V
      - extracted core
    * - access_energy
      - at most 1.5 pJ
-     - 1.496 pJ (read of a 0)
+     - 1.392 pJ (read of a 0)
      - tt
      - extracted core
    * - trim_stability
      - at least 60 degrees
-     - 78.1 degrees
+     - 81.2 degrees
      - ss_cold
      - schematic (the loop is broken in the sense amplifier's netlist)
    * - trim_startup
      - at most 1 mV
-     - 0.85 mV
+     - 0.66 mV
      - ss_cold
      - extracted core
    * - retention_1ms (stretch)
@@ -257,7 +258,7 @@ The table lists every row of the specification with its limit.
      - schematic
    * - model_agreement
      - within 15 %
-     - +6.2 % (-4.4 to +6.2 % over the corners)
+     - +7.1 % (-2.4 to +7.1 % over the corners)
      - ff_hot
      - model against extracted core
    * - logic_bench
@@ -300,15 +301,15 @@ rows do not reach.
      - Limit
      - Figure
      - Corner
-     - Netlist (CI, 45f7d96)
+     - Netlist (CI, b5d28ff)
    * - lv_stress
      - at most 1.5 V on any lv device
-     - 1.482 V
-     - sf_cold, 105 C, 1.32 V
+     - 1.476 V
+     - sf_cold, 105 C, 1.32 V, VPP 3.6 V
      - extracted core
    * - directed_read
      - reads 1
-     - 1 (trip mismatch 21.6 mV against the 1)
+     - 1 (trip mismatch 28.4 mV against the 1)
      - tt
      - extracted core
    * - set_csl_gap
@@ -323,51 +324,74 @@ rows do not reach.
      - schematic
    * - wordline_delay
      - at most 1 ns
-     - 0.907 ns
+     - 0.940 ns
      - fs_hot, 1.08 V, VPP 3.0 V
      - schematic
    * - bitline_signal_cold
      - at least 60 mV after a read of the opposite data
-     - 94.2 mV
-     - sf_cold
+     - 97.4 mV
+     - ss_cold
+     - extracted core
+   * - restore_level_hot_rail
+     - at least 90 %, as restore_level
+     - 97.7 %
+     - ss devices, 105 C, 1.08 V, VPP 3.6 V
+     - extracted core
+   * - offset_nominal
+     - within 1 mV, one run without mismatch
+     - 1.76 mV, unmet (0.88 mV or less at the other corners)
+     - ss_cold
+     - extracted core
+   * - access_energy_margin
+     - at most 1.40 pJ
+     - 1.392 pJ (read of a 0)
+     - tt
+     - extracted core
+   * - sense_time_min_signal
+     - at most 6 ns, a read that leaves about 60 mV at sense enable
+     - 5.18 ns
+     - ss_cold
      - extracted core
    * - model_resolve
      - within 15 %
-     - +5.2 % (-4.9 to +5.2 % over the corners)
-     - fs_hot
+     - +8.4 % (-2.7 to +8.4 % over the corners)
+     - ff_hot
      - model against extracted core
 
 5 Offset
 --------
 
 The offset after trim is \|mean\| + 3 sigma of 30 fixed-seed samples on the
-extracted core with lumped bitlines. The offset before trim is the
+extracted core with lumped bitlines. It is measured on a read that follows
+a read of 0, with the core driven through the column's control buffers and
+loaded by its column select and 50 fF I/O lines. The offset before trim is the
 difference of the two trip points stored at the end of trim, which is the
 offset of the same pair without trim. An offset is positive when a stored 1
 needs more signal than a stored 0, that is, when the true inverter trips
 above the complement one. The table gives what the CI run on commit
-45f7d96 reports at each corner, all on the extracted core.
+b5d28ff reports at each corner, all on the extracted core.
 
 =========  ==============  ===============  ================  ==================
 Corner     After trim      Mean after trim  Sigma after trim  Before trim
 =========  ==============  ===============  ================  ==================
-tt         6.72 mV         1.62 mV          1.70 mV           26.0 mV
-ss_cold    10.37 mV        4.64 mV          1.91 mV           24.6 mV
-ff_hot     7.92 mV         1.77 mV          2.05 mV           25.5 mV
-sf_cold    6.17 mV         1.90 mV          1.43 mV           25.5 mV
-fs_hot     7.86 mV         1.43 mV          2.14 mV           26.1 mV
+tt         5.96 mV         0.73 mV          1.74 mV           24.2 mV
+ss_cold    9.76 mV         2.41 mV          2.45 mV           24.7 mV
+ff_hot     6.69 mV         0.75 mV          1.98 mV           23.6 mV
+sf_cold    5.82 mV         0.84 mV          1.66 mV           24.1 mV
+fs_hot     6.54 mV         0.90 mV          1.88 mV           24.0 mV
 =========  ==============  ===============  ================  ==================
 
-The offset comes closest to its limit at ss_cold, with a mean near 4.6 mV.
+The offset comes closest to its limit at ss_cold, with a mean of 2.41 mV.
 There the pair resolves after the restore latch is enabled, so the
-untrimmed latch also sees the split that the equalizer leaves from the
-previous read (Design failures, Trim settling on the drawn core).
+untrimmed latch shares the decision and also sees the split that the
+equalizer leaves from the previous read (Design failures, Nominal offset of
+the redrawn core).
 
 .. figure:: plots/offset.png
    :width: 90%
 
    Figure 3. Offset before and after trim at every corner, mean less and
-   plus 3 sigma of 30 samples, from the CI run on commit 45f7d96 (extracted
+   plus 3 sigma of 30 samples, from the CI run on commit b5d28ff (extracted
    core), drawn by ``make plots``.
 
 6 Access energy
@@ -375,33 +399,33 @@ previous read (Design failures, Trim settling on the drawn core).
 
 The energy testbench integrates VDD, VPP and VBLP over each of four accesses
 at tt, on the column with the extracted core. The table gives each access by
-supply, from the CI run on commit 45f7d96.
+supply, from the CI run on commit b5d28ff.
 
 ================  ==========  ========  ========  ==========
 Access            Total (pJ)  VDD (pJ)  VPP (pJ)  VBLP (pJ)
 ================  ==========  ========  ========  ==========
-read 1            1.41        0.960     0.445     0.002
-read 0            1.50        1.037     0.448     0.010
-write 1 over 0    1.34        0.899     0.443     0.003
-write 0 over 1    1.28        0.828     0.448     0.005
+read 1            1.329       0.897     0.429     0.003
+read 0            1.392       0.957     0.432     0.003
+write 1 over 0    1.279       0.844     0.426     0.010
+write 0 over 1    1.199       0.769     0.432     -0.002
 ================  ==========  ========  ========  ==========
 
-The error budget (``make budget``) books the energy item by item at tt on
-the schematic. It leaves out the drawn core's wiring, which adds about
-0.08 pJ to a read on the energy testbench.
+The error budget (``make budget``, run on commit b5d28ff) books the energy
+item by item at tt on the schematic. It leaves out the drawn core's wiring,
+which adds about 0.06 pJ to a read of a 0 on the energy testbench.
 
 ===========================================  =========  ==========
 Item                                         Read (pJ)  Write (pJ)
 ===========================================  =========  ==========
-pair bias (read TRIM to SENSE, write trim)   0.239      0.030
-pair switching                               0.031
+pair bias (read TRIM to SENSE, write trim)   0.239      0.027
+pair switching                               0.031      0.031
 bitline restore                              0.211      0.211
-control lines and kit buffers                0.348      0.351
+control lines and kit buffers                0.313      0.316
 column select and I/O recharge               0.086      0.086
-wordline and level shifter, VPP              0.442      0.442
-row enable, VDD                              0.026      0.026
+wordline and level shifter, VPP              0.415      0.415
+row enable, VDD                              0.024      0.024
 VBLP                                         0.009      0.009
-total                                        1.39       1.18
+total                                        1.33       1.12
 ===========================================  =========  ==========
 
 7 Layout and area
@@ -409,9 +433,11 @@ total                                        1.39       1.18
 
 The sense core is drawn by a Magic script from the kit's device generators
 (``make layout``). The inverter pair, the set pair and the latch pairs are
-common-centroid rows with dummies, and the two coupling capacitors are one
-matched pair above the devices. Its width is the column pitch, which the
-cells' MIM capacitors and their spacing rules set. The sense core's own
+common-centroid rows with dummies, and the two coupling capacitors lie side
+by side, mirrored about the core's axis. Its width is the column pitch, two
+drawn bitcells of 9.2 um, which their MIM capacitors and the spacing rules
+set. The bitcell has its own sign-off (``signoff run signoff/bitcell.toml``)
+with the same checks and a charge-sharing read. The sense core's own
 sign-off (``signoff run signoff/sense_core.toml``) runs the kit's DRC deck
 in KLayout, LVS with Magic and netgen, capacitance extraction, and a read of
 a +15 mV and a -15 mV bitline step, which reads 2 bits at tt, ss_cold and
@@ -420,17 +446,21 @@ ff_hot on the extracted core. The table gives the reported sizes.
 =========================  =================  =====================================
 Figure                     Value              Origin
 =========================  =================  =====================================
-sense core width, pitch    14.9 um            GDS of ``make layout``
-sense core height          69.21 um           GDS of ``make layout``
-sense core area            1031 um2           signoff, sense_core.area_um2, CI
-                                              run on 45f7d96
-routed sequencer area      30,730 um2 die     ``make flow``, CI run on 45f7d96
+column pitch               18.4 um            two bitcells, GDS of ``make layout``
+bitcell                    9.2 by 7.45 um     GDS of ``make layout``
+bitcell area               74.06 um2          signoff, bitcell.area_um2, CI run
+                                              on b5d28ff
+sense core width           18.4 um            GDS of ``make layout``
+sense core height          66.11 um           GDS of ``make layout``
+sense core area            1216.4 um2         signoff, sense_core.area_um2, CI
+                                              run on b5d28ff
+routed sequencer area      30,730 um2 die     ``make flow``, CI run on b5d28ff
 =========================  =================  =====================================
 
 .. figure:: plots/layout.png
    :height: 640px
 
-   Figure 4. The drawn sense core, built by ``make layout`` on commit 45f7d96
+   Figure 4. The drawn sense core, built by ``make layout`` on commit b5d28ff
    and rendered by KLayout in the kit's layer colours.
 
 8 Range crossings
@@ -440,8 +470,8 @@ Each block's shortest testbench was run once, outside CI, at the crossings
 of the specification's ranges: ss and sf at -40 C and 1.08 V, ff and fs at
 105 C and 1.08 V, each at VPP 3.0 and 3.6 V, and ss devices with bcs
 passives and ff devices with wcs passives. The run (``make crossings`` on
-the design of commit be289ec, whose circuits and layout are those of this
-datasheet) met every row. The sense core was simulated
+commit c12684d, whose circuits and layout are those of commit b5d28ff) met
+every row. The sense core was simulated
 from its extracted layout and every other block from its schematic, except
 that the trim_loop deck includes the sense amplifier's schematic. The full
 record is the Range crossings document (section 2, Rows).
@@ -449,15 +479,15 @@ record is the Range crossings document (section 2, Rows).
 ================  ===============  ==============================================
 Row               Worst figure     Crossing
 ================  ===============  ==============================================
-wordline_delay    0.907 ns         fs, 105 C, 1.08 V, VPP 3.0 V
-trim_stability    76.8 degrees     ss devices with bcs passives, -40 C
-trim_startup      0.85 mV          ss, -40 C, 1.08 V, VPP 3.0 V
-sense_time        5.39 ns          fs, 105 C, 1.08 V, VPP 3.0 V
-bitline_signal    70.3 mV          fs, 105 C, 1.08 V, VPP 3.6 V
+wordline_delay    0.940 ns         fs, 105 C, 1.08 V, VPP 3.0 V
+trim_stability    80.1 degrees     ss devices with bcs passives, -40 C
+trim_startup      0.66 mV          ss, -40 C, 1.08 V, VPP 3.0 V
+sense_time        5.09 ns          ss devices with bcs passives, -40 C, 1.08 V
+bitline_signal    78.5 mV          ff, 105 C, 1.08 V, VPP 3.6 V
 row_cycle         20.0 ns          every crossing
-restore_level     98.6 %           fs, 105 C, 1.08 V, VPP 3.6 V
-lv_stress         1.21 V           ss devices with bcs passives, -40 C, 1.08 V
-set_csl_gap       0.135 ns         ff, 105 C, 1.08 V, VPP 3.0 V
+restore_level     97.8 %           fs, 105 C, 1.08 V, VPP 3.6 V
+lv_stress         1.20 V           ff devices with wcs passives, 105 C, 1.08 V
+set_csl_gap       0.124 ns         ff, 105 C, 1.08 V, VPP 3.0 V
 trim_sense_gap    1.24 ns          fs, 105 C, 1.08 V, VPP 3.0 V
 retention_1ms     2 bits           ss, -40 C, 1.08 V, VPP 3.0 V (stretch)
 ================  ===============  ==============================================
@@ -473,26 +503,26 @@ base + slope * ln(1 V / \|split - offset\|). Its parameters come from three
 block runs at each corner (a cell run, a resolve run and a 10 us hold run)
 on the schematic sense path with the drawn core's extracted wire
 capacitance. The model testbench checks it against the column with the
-extracted core at every corner. The table gives the worse read of each
-corner, from the CI run on commit 45f7d96.
+extracted core at every corner. The table gives the read with the larger
+sense-time error at each corner, from the CI run on commit b5d28ff.
 
 =========  =========================  ======  =========================  ======
 Corner     Sense time, model / ext.   Error   Resolve, model / ext.      Error
 =========  =========================  ======  =========================  ======
-tt         3.654 / 3.627 ns           +0.8 %  1.438 / 1.380 ns           +4.2 %
-ss_cold    4.695 / 4.912 ns           -4.4 %  2.828 / 2.973 ns           -4.9 %
-ff_hot     4.162 / 3.920 ns           +6.2 %  1.687 / 1.639 ns           +2.9 %
-sf_cold    3.966 / 4.039 ns           -1.8 %  1.702 / 1.744 ns           -2.4 %
-fs_hot     3.697 / 3.509 ns           +5.4 %  1.450 / 1.378 ns           +5.2 %
+tt         3.613 / 3.542 ns           +2.0 %  1.328 / 1.253 ns           +6.0 %
+ss_cold    4.608 / 4.720 ns           -2.4 %  2.688 / 2.763 ns           -2.7 %
+ff_hot     3.960 / 3.698 ns           +7.1 %  1.433 / 1.338 ns           +7.1 %
+sf_cold    3.795 / 3.772 ns           +0.6 %  1.632 / 1.594 ns           +2.4 %
+fs_hot     3.536 / 3.355 ns           +5.4 %  1.299 / 1.253 ns           +3.7 %
 =========  =========================  ======  =========================  ======
 
 The bit-error rate is recorded by ``make ber`` (model/ber_results.md). It
 runs the model over 10^6 random accesses (reads and writes of random data
 to random rows, back to back, a 10 us hold after every 100th access, seed
 1) with the parameters of the corner whose worst read has the least margin
-over the residual offset, here ff_hot (``make model-params``, offset mean
-1.77 mV and sigma 2.05 mV from 30 samples of the offset testbench on the
-extracted core). The specification sets no limit on it. The table gives
+over the residual offset, here ss_cold (``make model-params`` on commit
+1aa8603, offset mean 2.37 mV and sigma 2.44 mV from 30 samples of the
+offset testbench on the extracted core). The specification sets no limit on it. The table gives
 the result.
 
 =============================================  ===============================
@@ -501,14 +531,14 @@ Figure                                         Value
 reads, writes, holds                           499,569, 500,431, 9,999
 bit errors                                     0
 counted rate, one-sided 95 % upper bound       6e-6 per read
-least read split, least margin over offset     80.0 mV, 71.7 mV
-margin estimate, worst read                    39.9 sigma, Gaussian tail
-                                               about 1e-348
+least read split, least margin over offset     99.4 mV, 88.7 mV
+margin estimate, worst read                    40.8 sigma, Gaussian tail
+                                               about 1e-364
 =============================================  ===============================
 
 The counted bound is set by the length of the pattern. The margin estimate
-is the Gaussian tail of the residual offset beyond the weakest read (a 0
-held 10 us and read after a 1), and it holds only as far as the offset
+is the Gaussian tail of the residual offset beyond the weakest read (held
+10 us and read after the opposite data), and it holds only as far as the offset
 stays Gaussian, which no sample of 30 can show.
 
 10 Device stress
@@ -533,27 +563,27 @@ largest voltages.
      - Condition
      - Origin
    * - any lv device of the column
-     - 1.482 V
-     - sf_cold, 105 C, 1.32 V
-     - cycle, extracted core, CI run on 45f7d96
+     - 1.476 V
+     - sf_cold, 105 C, 1.32 V, VPP 3.6 V
+     - cycle, extracted core, CI run on b5d28ff
    * - any lv device of the column
-     - 1.21 V
-     - ss devices with bcs passives, -40 C, 1.08 V
-     - cycle, crossings run
+     - 1.20 V
+     - ff devices with wcs passives, 105 C, 1.08 V
+     - cycle, crossings run on c12684d
    * - hv load of the level shifter, gate to drain
-     - 3.75 V
-     - VPP 3.6 V
-     - wordline, schematic, CI run on 45f7d96
+     - 3.74 V
+     - fs_hot, 1.32 V, VPP 3.6 V
+     - wordline, schematic, CI run on b5d28ff
    * - hv nodes of the column, highest to lowest
-     - 3.80 V
+     - 3.79 V
      - ff, 105 C, 1.08 V, VPP 3.6 V
-     - cycle, crossings run
+     - cycle, crossings run on c12684d
 
-The 3.75 V across the level shifter's cross-coupled load is 14 % over the
-hv rating. The select node whose pull-down has just released is kicked
-about 0.13 V below ground as the other one falls, and a clamp was not added
-because it would slow the wordline. The 3.80 V of the cycle testbench is
+The 3.74 V across the level shifter's cross-coupled load is 13 % over the
+hv rating. The select node whose pull-down has just released is kicked up
+to 0.13 V below ground as the other one falls, and a clamp was not added
+because it would slow the wordline. The 3.79 V of the cycle testbench is
 the spread between the highest and the lowest hv node, a bound taken as if
 both met on one device. The I/O lines are kicked above VDD when their
-precharge turns off, to 1.120 V at ss_cold on the sense testbench (CI run
-on commit 45f7d96, extracted core).
+precharge turns off, to 1.108 V at ss_cold on the sense testbench (CI run
+on commit b5d28ff, extracted core).

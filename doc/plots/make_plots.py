@@ -347,8 +347,7 @@ def plot_read(run, corner, path, label=None):
                 shutil.copy(item, work / item.name)
         deck = rerun_deck((deck_folder / "run.sp").read_text(), f"save {vectors}",
                           "\n".join(["set wr_singlescale", "set wr_vecnames", f"wrdata wave.txt {vectors}",
-                                     'echo "plot_t_one = $&t_one"', 'echo "plot_t_zero = $&t_zero"',
-                                     'echo "plot_span = $&span"']))
+                                     'echo "plot_t_first = $&t_first"', 'echo "plot_span = $&span"']))
         (work / "run.sp").write_text(deck)
 
         # the kit's OSDI models load from the run's own start-up file
@@ -364,9 +363,11 @@ def plot_read(run, corner, path, label=None):
         columns = read_waveform_table(work / "wave.txt")
 
     marks = dict(re.findall(r"^plot_(\w+)\s*=\s*([-+0-9.eE]+)\s*$", output, re.M))
-    if set(marks) != {"t_one", "t_zero", "span"}:
-        raise PlotError("the sense deck did not print its access times (t_one, t_zero, span)")
-    t_one, t_zero, span = (float(marks[name]) * 1e9 for name in ("t_one", "t_zero", "span"))
+    if set(marks) != {"t_first", "span"}:
+        raise PlotError("the sense deck did not print its access times (t_first, span)")
+    # the first two reads are row 0 (a stored 1) and row 1 (a stored 0)
+    t_one, span = (float(marks[name]) * 1e9 for name in ("t_first", "span"))
+    t_zero = t_one + span
     for _, vector in READ_TRACES:
         if vector not in columns:
             raise PlotError(f"waveform file lacks {vector}")

@@ -109,10 +109,11 @@ is, when the true inverter trips above the complement one.
 
 The tables give each row with the worst figure over its corners and
 conditions, from the whole `signoff run signoff/ruttrimsense.toml` that CI
-made on commit 45f7d96 (report in build/signoff/ruttrimsense/report.json).
+made on commit b5d28ff (report in build/signoff/ruttrimsense/report.json).
 The netlist column says whether the sense core was simulated from its
 extracted layout, the bench uses schematic blocks alone, or the figure is
-the model's. Every binding row is met, so signoff/pending is empty. The
+the model's. Every binding row of the specification is met. The project's
+nominal offset row is missed at ss_cold and stands in signoff/pending. The
 datasheet gives the same table with the origin of each figure.
 
 Specification rows:
@@ -121,95 +122,108 @@ Specification rows:
 |---|---|---|---|---|---|
 | checkerboard_typical | 16 bits, both patterns | 16 and 16 | tt | checkerboard | extracted core |
 | checkerboard | 16 bits, both patterns, every corner | 16 in all 10 runs | every corner | checkerboard | extracted core |
-| offset_after_trim | within 12 mV, \|mean\| + 3 sigma of 30 samples | 10.4 mV (7.9 mV or less at the other corners) | ss_cold | offset | extracted core |
-| offset_before_trim (stretch) | printed only | 26.1 mV | fs_hot | offset | extracted core |
-| offset_sigma_stretch (stretch) | at most 2.0 mV sigma | 2.14 mV, unmet | fs_hot | offset | extracted core |
-| bitline_signal | at least 60 mV | 73.8 mV (stored 0) | ff_hot | hold | extracted core |
-| sense_time | at most 6 ns | 5.02 ns | ss_cold | sense | extracted core |
-| row_cycle | at most 25 ns | 20.0 ns | all 20 conditions | cycle | extracted core |
-| restore_level | at least 90 % | 97.0 % | sf_cold, 105 C, 1.08 V | cycle | extracted core |
-| access_energy | at most 1.5 pJ | 1.496 pJ (read of a 0) | tt | energy | extracted core |
-| trim_stability | at least 60 degrees | 78.1 degrees | ss_cold | trim_loop | schematic (the deck breaks the loop in the sense amplifier's own netlist) |
-| trim_startup | at most 1 mV | 0.85 mV | ss_cold | trim_settle | extracted core |
+| offset_after_trim | within 12 mV, \|mean\| + 3 sigma of 30 samples | 9.76 mV (6.69 mV or less at the other corners) | ss_cold | offset | extracted core |
+| offset_before_trim (stretch) | printed only | 24.7 mV | ss_cold | offset | extracted core |
+| offset_sigma_stretch (stretch) | at most 2.0 mV sigma | 2.45 mV, unmet (1.98 mV or less at the other corners) | ss_cold | offset | extracted core |
+| bitline_signal | at least 60 mV | 78.5 mV (stored 0) | ff_hot | hold | extracted core |
+| sense_time | at most 6 ns | 4.82 ns | ss_cold | sense | extracted core |
+| row_cycle | at most 25 ns | 20.0 ns | all 40 conditions | cycle | extracted core |
+| restore_level | at least 90 % | 97.6 % | ss_cold, 105 C, 1.08 V, VPP 3.0 V | cycle | extracted core |
+| access_energy | at most 1.5 pJ | 1.392 pJ (read of a 0) | tt | energy | extracted core |
+| trim_stability | at least 60 degrees | 81.2 degrees | ss_cold | trim_loop | schematic (the deck breaks the loop in the sense amplifier's own netlist) |
+| trim_startup | at most 1 mV | 0.66 mV | ss_cold | trim_settle | extracted core |
 | retention_1ms (stretch) | 2 bits | 2 bits | ff_hot | retention | schematic |
 | logic_reset | 0 outputs | 0 | | logic (Icarus) | RTL |
-| model_agreement | within 15 % | +6.2 % (all corners within -4.4 to +6.2 %) | ff_hot | model | model against extracted core |
+| model_agreement | within 15 % | +7.1 % (all corners within -2.4 to +7.1 %) | ff_hot | model | model against extracted core |
 | logic_bench | 0 failures | 0 | | logic (Icarus) | RTL and model |
 | flow_setup | at least 0 ns, slow and fast, 5 % derate | 0.059 ns | slow | flow | routed sequencer |
 | flow_hold | at least 0 ns, slow and fast, 5 % derate | 0.124 ns | fast | flow | routed sequencer |
 | flow_routing | 0 violations | 0 | | flow | routed sequencer |
 
+The row cycle and the restore level run at -40 and 105 C, 1.08 and 1.32 V
+and VPP 3.0 and 3.6 V at every corner. The restore level is the cell's
+level once its wordline is off and the next access has equalized the
+bitlines, read at that access's EQ fall tick.
+
 The project adds these rows of its own:
 
 | Row | Limit | Worst figure | At | Bench | Netlist |
 |---|---|---|---|---|---|
-| lv_stress | at most 1.5 V on any lv device | 1.482 V | sf_cold, 105 C, 1.32 V | cycle | extracted core |
-| directed_read | reads 1 | 1 (trip mismatch 21.6 mV against the 1) | tt | directed_read | extracted core |
+| lv_stress | at most 1.5 V on any lv device | 1.476 V | sf_cold, 105 C, 1.32 V | cycle | extracted core |
+| directed_read | reads 1 | 1 (trip mismatch 28.4 mV against the 1) | tt | directed_read | extracted core |
 | set_csl_gap | at least 0 ns | 0.124 ns | fs_hot | sequencer_cosim | schematic |
 | trim_sense_gap | at least 0 ns | 1.24 ns | ss_cold | sequencer_cosim | schematic |
-| wordline_delay | at most 1 ns | 0.907 ns | fs_hot, 1.08 V, VPP 3.0 V | wordline | schematic |
-| bitline_signal_cold | at least 60 mV | 94.2 mV | sf_cold | hold | extracted core |
-| model_resolve | within 15 % | +5.2 % (all corners within -4.9 to +5.2 %) | fs_hot | model | model against extracted core |
+| wordline_delay | at most 1 ns | 0.940 ns | fs_hot, 1.08 V, VPP 3.0 V | wordline | schematic |
+| bitline_signal_cold | at least 60 mV | 97.4 mV | ss_cold | hold | extracted core |
+| restore_level_hot_rail | at least 90 % | 97.7 % | ss devices, 105 C, 1.08 V, VPP 3.6 V | cycle | extracted core |
+| offset_nominal | within 1 mV, one run without mismatch | 1.76 mV, unmet (0.88 mV or less at the other corners) | ss_cold | offset | extracted core |
+| access_energy_margin | at most 1.40 pJ | 1.392 pJ (read of a 0) | tt | energy | extracted core |
+| sense_time_min_signal | at most 6 ns | 5.18 ns | ss_cold | sense | extracted core |
+| model_resolve | within 15 % | +8.4 % (all corners within -2.7 to +8.4 %) | ff_hot | model | model against extracted core |
 
-The offset after trim comes closest to its limit at ss_cold on the
-extracted core (10.4 mV, a mean near 4.6 mV and a sigma of 1.9 mV). There
-the pair resolves after the restore latch is enabled (sense bench,
-resolve_ns 2.97 and 3.09 ns at ss_cold, extracted), so the untrimmed latch
-also sees what split the equalizer leaves from the previous read. The trim
-switches are 2.0 um and EQ is held to half tick 4 for this case. Design
-failures, Trim settling on the drawn core, gives the attempts and their
-figures.
+The offset after trim comes closest to its limit at ss_cold (9.76 mV, a
+mean of 2.41 mV and a sigma of 2.45 mV). It is measured on a read that
+follows a read of 0, with the core driven through the column's control
+buffers and loaded by its column select and 50 fF I/O lines. There the
+pair resolves after the restore latch is enabled (sense bench, resolve_ns
+2.76 and 2.85 ns at ss_cold, extracted), so the untrimmed latch shares the
+decision and also sees what split the equalizer leaves from the previous
+read. Design failures, Nominal offset of the redrawn core and Offset
+spread at ss_cold, give the attempts and their figures.
 
-The largest hv device voltage is 3.75 V, across the gate and drain of a cross-coupled load of the level shifter (wordline bench, VPP 3.6 V), which
-is 14 % over the hv devices' 3.3 V rating. The select node whose pull-down has
-just released is kicked about 0.13 V below ground as the other one falls. VPP
-itself is 9 % over the rating at 3.6 V. Every hv device is at L 0.5 um or
+The largest hv device voltage is 3.74 V, across the gate and drain of a
+cross-coupled load of the level shifter (wordline bench, fs_hot, 1.32 V,
+VPP 3.6 V), which is 13 % over the hv devices' 3.3 V rating. The select
+node whose pull-down has just released is kicked up to 0.13 V below ground
+as the other one falls. VPP itself is 9 % over the rating at 3.6 V. Every
+hv device is at L 0.5 um or
 more, and the level shifter's NMOS pull-downs are cascoded with their gates
 at VDD. The wordline's own pull-down is gated by select_b and holds VPP from
-drain to source while its wordline is high. The sense
-bench prints the I/O line level at CSL rise, 1.120 V at ss_cold (1.08 V), where
-the I/O precharge gates have kicked the floating lines above VDD.
+drain to source while its wordline is high. The sense bench prints the I/O
+line level at CSL rise, 1.108 V at ss_cold (1.08 V), where the I/O
+precharge gates have kicked the floating lines above VDD.
 
 ## 5 Access energy
 
 The energy bench integrates VDD, VPP and VBLP over each of four accesses at
 tt on the column with the extracted sense core. The table gives each access
-by supply, from the whole sign-off run.
+by supply, from the CI run on commit b5d28ff.
 
 | Access | Total (pJ) | VDD (pJ) | VPP (pJ) | VBLP (pJ) |
 |---|---|---|---|---|
-| read 1 | 1.41 | 0.960 | 0.445 | 0.002 |
-| read 0 | 1.50 | 1.037 | 0.448 | 0.010 |
-| write 1 over 0 | 1.34 | 0.899 | 0.443 | 0.003 |
-| write 0 over 1 | 1.28 | 0.828 | 0.448 | 0.005 |
+| read 1 | 1.329 | 0.897 | 0.429 | 0.003 |
+| read 0 | 1.392 | 0.957 | 0.432 | 0.003 |
+| write 1 over 0 | 1.279 | 0.844 | 0.426 | 0.010 |
+| write 0 over 1 | 1.199 | 0.769 | 0.432 | -0.002 |
 
 The error budget (`make budget`) books the same items at tt on the
 schematic, so it leaves out the drawn core's wiring, which adds about
-0.08 pJ to a read on the energy bench. Its items are
+0.06 pJ to a read of a 0 on the energy bench. Its items are
 the pair's bias from TRIM to SENSE, the pair's switching, the bitline
 restore, the control lines and their kit buffers, column select and I/O
 recharge, the wordline and level shifter from VPP, and VBLP.
 
 | Item | Read (pJ) | Write (pJ) |
 |---|---|---|
-| pair bias (read: TRIM to SENSE; write: closing trim) | 0.239 | 0.030 |
-| pair switching | 0.031 | |
+| pair bias (read: TRIM to SENSE; write: closing trim) | 0.239 | 0.027 |
+| pair switching | 0.031 | 0.031 |
 | bitline restore | 0.211 | 0.211 |
-| control lines and kit buffers | 0.348 | 0.351 |
+| control lines and kit buffers | 0.313 | 0.316 |
 | column select and I/O recharge | 0.086 | 0.086 |
-| wordline and level shifter, VPP | 0.442 | 0.442 |
-| row enable, VDD | 0.026 | 0.026 |
+| wordline and level shifter, VPP | 0.415 | 0.415 |
+| row enable, VDD | 0.024 | 0.024 |
 | VBLP | 0.009 | 0.009 |
-| total | 1.39 | 1.18 |
+| total | 1.33 | 1.12 |
 
 The closure took four changes, each recorded with its figures in Design
 failures, Access energy: the pair and its coupling capacitors at 0.57 of the
 first cut (E2), a smaller equalizer (E3, since widened again for the drawn
 core), lighter level-shifter loads and cascodes (E4), and writes that hold
 the pair instead of sensing (E1, in the form the review findings G1 and G2
-left). The 2.0 um trim switches that the drawn core needs at ss_cold (Design
-failures, Trim settling on the drawn core) then took most of what was left
-under the limit.
+left). The wider trim switches that the drawn core needs at ss_cold (Design
+failures, Trim settling on the drawn core) took most of what was then left
+under the limit. The worst access is now 1.392 pJ, 8 fJ inside the
+project's 1.40 pJ row (access_energy_margin).
 
 ## 6 Sense core layout
 
@@ -217,14 +231,19 @@ The sense core is drawn by layout/sense_core.tcl (`make layout`, written to
 build/layout/sense_core.gds) from the kit's Magic device generators. The
 inverter pair, the set pair and the latch NMOS and PMOS pairs are
 common-centroid (ABBA) rows with dummies, and the two coupling capacitors
-are one matched pair above the devices with their top plates on the
-inverter inputs. Inputs and outputs of the pair run in separate channels.
+lie side by side, mirrored about the core's axis, with their top plates on
+the inverter inputs. Each inverter's devices, switches and set device lie in
+adjacent rows with local wires, and no pair net has a Metal4 or Metal5
+trunk. The table gives the sizes from `make layout` and the sign-off of the
+CI run on commit b5d28ff.
 
 | Figure | Value |
 |---|---|
-| Width | 14.9 um, the column pitch (two cells of 6.85 um MIM and 0.6 um space) |
-| Height | 69.21 um |
-| Area | 1031 um2 (signoff, sense_core.area_um2) |
+| Column pitch | 18.4 um, two drawn bitcells of 9.2 um |
+| Bitcell | 9.2 by 7.45 um, 74.06 um2 (signoff, bitcell.area_um2) |
+| Sense core width | 18.4 um, the column pitch |
+| Sense core height | 66.11 um |
+| Sense core area | 1216.4 um2 (signoff, sense_core.area_um2) |
 
 `signoff run signoff/sense_core.toml` checks it on its own: DRC with the
 kit's KLayout deck, LVS with Magic and netgen, capacitance extraction, and a
@@ -266,15 +285,16 @@ then runs the model in Icarus on the sense bench's stimulus and the sense
 bench itself on the column with the extracted core, and prints the model's
 error on sense time (model_agreement) and on the pair's resolve time
 (model_resolve) for the stored 1 and the stored 0. The table gives the
-worse read at each corner, from the CI run on commit 45f7d96.
+read with the larger sense-time error at each corner, from the CI run on
+commit b5d28ff.
 
 | Corner | Sense time, model / extracted | Error | Resolve, model / extracted | Error |
 |---|---|---|---|---|
-| tt | 3.654 / 3.627 ns | +0.8 % | 1.438 / 1.380 ns | +4.2 % |
-| ss_cold | 4.695 / 4.912 ns | -4.4 % | 2.828 / 2.973 ns | -4.9 % |
-| ff_hot | 4.162 / 3.920 ns | +6.2 % | 1.687 / 1.639 ns | +2.9 % |
-| sf_cold | 3.966 / 4.039 ns | -1.8 % | 1.702 / 1.744 ns | -2.4 % |
-| fs_hot | 3.697 / 3.509 ns | +5.4 % | 1.450 / 1.378 ns | +5.2 % |
+| tt | 3.613 / 3.542 ns | +2.0 % | 1.328 / 1.253 ns | +6.0 % |
+| ss_cold | 4.608 / 4.720 ns | -2.4 % | 2.688 / 2.763 ns | -2.7 % |
+| ff_hot | 3.960 / 3.698 ns | +7.1 % | 1.433 / 1.338 ns | +7.1 % |
+| sf_cold | 3.795 / 3.772 ns | +0.6 % | 1.632 / 1.594 ns | +2.4 % |
+| fs_hot | 3.536 / 3.355 ns | +5.4 % | 1.299 / 1.253 ns | +3.7 % |
 
 The residual offset's mean and sigma are not measured by the model bench,
 which runs nominal devices. `make model-params` runs the model bench and
@@ -284,7 +304,7 @@ its generator. The sequencer testbench reads the tt file.
 
 The model's planted fault (tests/faults/half_pair_in_schematic.patch)
 halves the pair's inverter widths in the schematic and leaves the drawn
-core as it is. The model then resolves 48 to 76 % slower than the extracted
+core as it is. The model then resolves 52 to 82 % slower than the extracted
 column at every corner, so model_resolve fails, while the column's own sense
 time does not move, because the column simulates the drawn core. At
 ff_hot and fs_hot the slow pair leaves the resolve run's weak read short of
@@ -297,21 +317,21 @@ The bit-error rate comes from `make ber`, which runs model/ber_tb.sv over
 10^6 random accesses (reads and writes of random data to random rows, back
 to back, with a 10 us hold after every 100th access, seed 1) at the corner
 whose worst read has the least margin over the residual offset in sigmas,
-and writes model/ber_results.md. The last run used the ff_hot parameters.
+and writes model/ber_results.md. The last run used the ss_cold parameters.
 
 | Figure | Value |
 |---|---|
 | Reads, writes, holds | 499,569, 500,431, 9,999 |
 | Bit errors | 0 |
 | Counted rate, one-sided 95 % upper bound | 6e-6 per read |
-| Least read split, least margin over the drawn offset | 80.0 mV, 71.7 mV |
-| Margin estimate, worst read (a 0 held 10 us after a 1) | 39.9 sigma, a Gaussian tail of about 1e-348 |
+| Least read split, least margin over the drawn offset | 99.4 mV, 88.7 mV |
+| Margin estimate, worst read (held 10 us, read after the opposite data) | 40.8 sigma, a Gaussian tail of about 1e-364 |
 
 The counted bound is set by the pattern's length. The margin estimate
 assumes that the residual offset stays Gaussian that far out, which no
-sample can show. The model's worst split at ff_hot (80 mV) is larger than
-the hold bench's 73.8 mV for a stored 0 on the extracted column. The cause
-of the difference was not looked into.
+sample can show. The model's worst split at ss_cold (99.4 mV) is 2.0 mV
+above the hold bench's least signal there on the extracted column
+(97.4 mV). The cause of the difference was not looked into.
 
 ## 8 Sequencer
 
@@ -329,8 +349,9 @@ its row (logic_bench, 10,608 checks). The planted logic fault
 stock OpenROAD flow (ORFS, platform ihp-sg13g2) from synthesis to a routed
 design, with CORNERS slow and fast, a 5 % derate on every delay, a 2.5 ns
 clock whose half-period paths are timed as they are, and OR_SEED 7. It
-takes about 100 s on 2 cores. Its settings follow the kit's notes in
-`signoff help closing`. The routed sequencer has these figures.
+takes about 140 s on 2 cores. Its settings follow the kit's notes in
+`signoff help closing`. The routed sequencer has these figures, from the CI
+run on commit b5d28ff.
 
 | Figure | Value |
 |---|---|
@@ -354,20 +375,21 @@ the specification's ranges: ss and sf at -40 C and 1.08 V, ff and fs at
 105 C and 1.08 V, each at VPP 3.0 and 3.6 V, and ss devices with bcs
 passives and ff devices with wcs passives. `make crossings` runs
 crossings/crossings.toml and writes crossings/results.md with every figure,
-failures too. The last run (`make crossings CROSSINGS_JOBS=8`, 3.5 minutes
-on 8 cores, on the design as it now stands) met every row.
+failures too. The last run (`make crossings CROSSINGS_JOBS=8`, 3.9 minutes
+on 8 cores, on commit c12684d, whose circuits are those of b5d28ff) met
+every row.
 
 | Row | Worst figure | At |
 |---|---|---|
-| wordline_delay | 0.907 ns | fs, 105 C, 1.08 V, VPP 3.0 V |
-| trim_stability | 76.8 degrees | ss devices with bcs passives, -40 C |
-| trim_startup | 0.85 mV | ss, -40 C, 1.08 V, VPP 3.0 V (extracted core) |
-| sense_time | 5.39 ns | fs, 105 C, 1.08 V, VPP 3.0 V |
-| bitline_signal | 70.3 mV | fs, 105 C, 1.08 V, VPP 3.6 V |
+| wordline_delay | 0.940 ns | fs, 105 C, 1.08 V, VPP 3.0 V |
+| trim_stability | 80.1 degrees | ss devices with bcs passives, -40 C |
+| trim_startup | 0.66 mV | ss, -40 C, 1.08 V, VPP 3.0 V (extracted core) |
+| sense_time | 5.09 ns | ss devices with bcs passives, -40 C, 1.08 V |
+| bitline_signal | 78.5 mV | ff, 105 C, 1.08 V, VPP 3.6 V |
 | row_cycle | 20.0 ns | every crossing |
-| restore_level | 98.6 % | fs, 105 C, 1.08 V, VPP 3.6 V |
-| lv_stress | 1.21 V | ss devices with bcs passives, -40 C, 1.08 V |
-| set_csl_gap, trim_sense_gap | 0.135 ns, 1.24 ns | ff and fs, 105 C, 1.08 V, VPP 3.0 V |
+| restore_level | 97.8 % | fs, 105 C, 1.08 V, VPP 3.6 V |
+| lv_stress | 1.20 V | ff devices with wcs passives, 105 C, 1.08 V |
+| set_csl_gap, trim_sense_gap | 0.124 ns, 1.24 ns | ff and fs, 105 C, 1.08 V, VPP 3.0 V |
 
 The equalizer split found at slow and cold is kept as the project row
 bitline_signal_cold, and the wordline delay now runs at both core supplies
@@ -379,10 +401,11 @@ The error budget (`make budget`, ruttrimsense/budget.py) takes each item at
 the corner worst for it from short ngspice runs of the kit's devices. It now
 takes the inverter gain A and the coupling ratio k at every corner, checks
 the 6 mV offset budget at the corner with the lowest gain (ff_hot), and adds
-the independent 3-sigma offset terms in quadrature. Its offset at ff_hot is
-8.1 mV for the scaled pair with 2.0 um trim switches, over its own 6 mV
-(the 12 mV limit is the specification's), because the wider switches inject
-more charge. The offset bench gives 7.9 mV there. Its trim time constant at
+the independent 3-sigma offset terms in quadrature. Run on commit b5d28ff,
+its offset at ff_hot is 9.39 mV for the scaled pair with 2.6 um trim
+switches, over its own 6 mV (the 12 mV limit is the specification's),
+because the wider switches inject more charge. The offset bench gives
+6.69 mV there in the CI run on the same commit. Its trim time constant at
 ss_cold is 0.76 ns. Its figures are for the schematic. They carry neither
 the drawn core's wiring nor the equalizer's leftover split that the
 untrimmed latch sees, which together set the offset at ss_cold (Design
@@ -407,7 +430,8 @@ make deps test
 ```
 
 CI (.ci/run) runs `make deps test` and `make layout`, then `signoff run` on
-signoff/sense_core.toml and signoff/ruttrimsense.toml, and prints
+signoff/sense_core.toml, signoff/bitcell.toml and signoff/ruttrimsense.toml,
+and prints
 signoff/pending, the time of every run and the total. The flow bench runs
 `make flow` inside the column's sign-off.
 
@@ -421,15 +445,17 @@ result with its generator.
 | `make ber` | model/ber_results.md, the bit-error rate |
 | `make plots` | doc/plots/*.png, the datasheet's plots, from a whole sign-off run |
 
-A run of .ci/run on commit 45f7d96 in a fresh clone with an empty HOME took
-926 s (15.4 minutes) on 8 cores, against the 30-minute aim, and ended
-SIGNOFF PASS for both configurations. The build, tests, layout and the sense
-core's own sign-off took 11 s. The column's sign-off used about 107 CPU
-minutes, most of it in the ten checkerboard runs (42 CPU minutes) and the
-150 offset samples (39 CPU minutes). The model bench took 145 CPU seconds
-over its five corners and the flow 103 s. The planted faults took 93 s of
-wall time, and the model's fault ran its row at five corners in 155 CPU
-seconds.
+A run of .ci/run on commit b5d28ff in a fresh clone with an empty HOME took
+1103 s (18.4 minutes) on 8 cores, against the 30-minute aim. It ended
+SIGNOFF PASS for the sense core and the bitcell, and SIGNOFF OPEN for the
+column, whose one failing row is the listed nominal offset at ss_cold. The
+build, tests, layout and the two drawn blocks' own sign-offs took 32 s. The
+column's sign-off used about 128 CPU minutes, most of it in the ten
+checkerboard runs (46 CPU minutes), the 155 offset runs (36 CPU minutes)
+and the 40 cycle runs (26 CPU minutes). The model bench took 169 CPU
+seconds over its five corners and the flow 138 s. The planted faults took
+87 s of wall time, and the model's fault ran its row at five corners in
+143 CPU seconds.
 
 Five planted faults are caught in that run, each by the row that it names.
 
@@ -437,7 +463,7 @@ Five planted faults are caught in that run, each by the row that it names.
 |---|---|---|
 | narrow_trim_switch | trim switches drawn and entered at a stale 0.8 um (redraws the core) | trim_startup |
 | half_width_cascodes | the level shifter's cascodes at half width | wordline_delay |
-| half_pair_in_schematic | the pair's inverters halved in the schematic, the drawn core left as it is | model_resolve (+48 to +76 %) |
+| half_pair_in_schematic | the pair's inverters halved in the schematic, the drawn core left as it is | model_resolve (+52 to +82 %) |
 | set_into_csl | SET held one half tick into CSL by the sequencer | logic_bench (48 failures) |
 | swapped_coupling_plates | one coupling capacitor with its plates swapped (signoff/sense_core.toml) | LVS |
 
@@ -446,7 +472,7 @@ Five planted faults are caught in that run, each by the row that it names.
 | Path | Contents |
 |---|---|
 | cells/ | one SPICE subcircuit a block |
-| layout/ | Magic script of the sense core |
+| layout/ | Magic scripts of the bitcell and the sense core |
 | benches/ | ngspice decks and Python command benches |
 | rtl/ | sequencer and its generated phase table |
 | model/ | column model, its sense-time and bit-error testbenches, parameters and bit-error result |
