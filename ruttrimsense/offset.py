@@ -3,8 +3,8 @@
 # ---------------------------------------------------------------------------
 """Sense-core offset decks and their results.
 
-Every trial runs two reads, so that the one under test enters trim from
-the rails latched by the first. The core is driven through the column's
+Every trial follows a first read, so that the one under test enters trim
+from the rails latched by it. The core is driven through the column's
 control buffers and loaded with its column select and I/O lines. Offsets
 are in mV of BL - BLB, and a positive offset_after_mv is the step a stored
 1 needs to read as 1.
@@ -23,18 +23,18 @@ from ruttrimsense import phases
 # search settings
 # ---------------------------------------------------------------------------
 CALIBRATION_V = 0.02          # injection source swing for the small-signal trials
-PREVIOUS_V = 0.6              # injection source swing of the latching first read
+PREVIOUS_V = 0.6              # first read's injection swing, or the sign of its data
 ACCESSES = 2
 EDGE_NS = 0.05                # sequencer output edge
 INJECTION_EDGE_NS = 0.1
 CONTROL_OHMS = 200            # sequencer output resistance
+SEQUENCER_OUTPUTS = ("eq", "trim", "sense", "set", "lat_en", "csl", "iopre", "wen")
 
 # The offset bench starts late in the first read, with SENSE and LAT_EN on,
 # from an operating point that nodesets hold to that read's data, so no trial
 # spends time on the first read's decision. The directed read starts idle,
 # where its scan takes the trip points with both trim loops closed.
 LATCHED_START_NS = 14.5 * phases.HALF_TICK_NS
-SEQUENCER_OUTPUTS = ("eq", "trim", "sense", "set", "lat_en", "csl", "iopre", "wen")
 
 # The search starts about the share of the stored trip difference that trim
 # leaves (slopes of 0.09 to 0.23 of offset after against before, 30 samples a

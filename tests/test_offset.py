@@ -321,3 +321,26 @@ def test_missing_header_fails(tmp_path, monkeypatch):
     monkeypatch.setenv("SIGNOFF_VDD", "1.2")
     with pytest.raises(offset.MeasurementError):
         offset.main([])
+
+
+# ---------------------------------------------------------------------------
+# latched start
+# ---------------------------------------------------------------------------
+def test_clipped_points_keep_the_level_at_the_start():
+    points = [(0.0, False), (5.0, False), (5.05, True), (12.0, True), (12.05, False)]
+    assert offset.clipped_points(points, 8.0) == [(0.0, True), (pytest.approx(4.0), True),
+                                                  (pytest.approx(4.05), False)]
+    assert offset.clipped_points(points, 0.0) == [(0.0, False)] + points[1:]
+
+
+def test_clipped_points_refuse_an_edge_across_the_start():
+    with pytest.raises(offset.MeasurementError):
+        offset.clipped_points([(0.0, False), (5.0, False), (5.05, True)], 5.02)
+
+
+def test_latched_deck_starts_with_sense_and_latch_on():
+    deck = offset.deck_text("header.spice", "netlist.spice")
+    sources = {line.split()[0]: line for line in deck.splitlines() if line.startswith("v")}
+    assert "pwl(0.0000n {vdd}" in sources["vsense"] and "pwl(0.0000n {vdd}" in sources["vlat_en"]
+    assert "pwl(0.0000n 0" in sources["veq"] and "pwl(0.0000n 0" in sources["vtrim"]
+    assert ".nodeset v(bl)={vdd*(previous>0)} v(blb)={vdd*(previous<0)}" in deck
