@@ -32,7 +32,9 @@ xinb     footb     in_b      vss      vss  sg13_lv_nmos  w=1.50u   l=0.13u
 * wordline inverter
 * An hv inverter on select_b. Its pull-down has VPP of gate drive, so WL is
 * below the access threshold before the next EQ at ss, 105 C, 1.08 V and
-* VPP 3.6 V. It sees VPP across drain and source while WL is high. The
+* VPP 3.6 V. It sees VPP across drain and source while WL is high. It is
+* drawn at 0.30 um, the hv model's least width, because more width only
+* adds junction on WL and gate on select_b, both charged to VPP. The
 * pull-up is kept at 0.4 um, enough for one cell and 20 fF.
 xoutp    wl        select_b  vpp      vpp  sg13_hv_pmos  w=0.40u   l=0.50u
 xoutd    wl        select_b  vss      vss  sg13_hv_nmos  w=0.30u   l=0.50u

@@ -292,8 +292,8 @@ cascoded pull-down from the input side was cut to an early start. One
 reviewer who had no part in the change was given the specification and the
 project's description of it, and ran decks of its own on the driver with an
 estimated load at every corner, -40 and 105 C, both supplies and both rail
-ends. Its findings are below. Figures in the last column are from the
-project's benches on the schematic driver.
+ends. Its findings are below. Figures in the last column are from the CI
+run on commit b5d28ff, on the schematic driver.
 
 .. list-table:: Findings on the wordline output inverter
    :header-rows: 1

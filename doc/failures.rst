@@ -560,6 +560,20 @@ Offset bench drive and load
    source edges, an idle start and reads judged on the I/O lines at CSL fall
    each left the nominal offset at 1.76 mV. The core is unchanged.
 
+Offset bench run time
+   [.ci/run on 8 cores] Driven through the control buffers and loaded with
+   the column select, the offset bench took 24 s a sample, and CI took
+   1406 s against 638 s for the CI run before this bench. The bench now starts at half tick
+   14.5 of the first read from nodesets that hold its data, and its
+   calibration trials stop at SENSE, which gives 13.7 against 23.6 s for
+   the nominal run at ss_cold with the threshold moved by 0.001 mV. CI then
+   took 1103 s.
+
+Plot script behind the sense bench
+   [make plots] The read plot asked the sense deck for t_one and t_zero,
+   which the bench no longer has since it reads four rows, so the target
+   failed. It now reads t_first and span.
+
 Access energy
 -------------
 
