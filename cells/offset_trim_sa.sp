@@ -49,6 +49,10 @@ xsn   out   sense    far   vss  sg13_lv_nmos  w=1.0u  l=0.13u
 xsp   out   sense_b  far   vdd  sg13_lv_pmos  w=1.0u  l=0.13u
 
 * set device, gate-driven
-xset  bl    out      foot  vss  sg13_lv_nmos  w=1.0u  l=0.3u
+* It puts the pair's decision on the bitlines before the untrimmed latch is
+* enabled. At ss_cold the pair has barely regenerated then, and at 1.0 um the
+* latch shared the decision; 2.0 um cut the offset spread there from 2.45 to
+* 2.0 mV for 0.14 mV of nominal offset, the load on the output.
+xset  bl    out      foot  vss  sg13_lv_nmos  w=2.0u  l=0.3u
 
 .ends sense_half

@@ -143,7 +143,7 @@ figures in the failing cases are the review's hand estimates. A cover marked
 Findings from running the first column
 --------------------------------------
 
-Reading and running the first landed column gave four more findings. Each
+Reading and running the landed column gave five more findings. Each
 is listed with the run that now covers it.
 
 .. list-table:: Findings from the first column
@@ -190,6 +190,13 @@ is listed with the run that now covers it.
      - The measurement is kept as specified, and the sense bench prints the
        I/O level at CSL rise (io_at_csl_v) for the model.
      - sense bench at ss_cold, 1.120 V at 1.08 V on the schematic.
+   * - L5
+     - major
+     - Driven and loaded as in the column, the pair at ss_cold has barely
+       regenerated when LAT_EN rises, so the untrimmed latch shares the
+       decision.
+     - Set devices 2.0 um, were 1.0 um.
+     - offset bench at every corner.
 
 Energy closure and layout
 -------------------------

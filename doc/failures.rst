@@ -278,6 +278,36 @@ Offset spread at ss_cold
       unchanged. It would add 0.5 ns to the sense time through the CSL
       gate, which the small gain did not justify.
 
+Latch share at ss_cold
+   [offset at ss_cold, 30 and 90 samples, on the bench that drives the core
+   as the column does; trials on copies of the extracted netlist] The
+   offset after trim at ss_cold was 9.76 mV on seeds 1 to 30 and 10.32 mV
+   on seeds 1 to 90, with 11.30 mV on seeds 61 to 90, 0.7 mV from the
+   12 mV limit. With no signal after a read of 0 the pair's outputs were
+   11 mV apart when LAT_EN rose and the bitlines 4.4 mV, so the untrimmed
+   latch and the column select still shared the decision. Trials with the
+   same draws on seeds 1 to 30 gave (nominal offset in brackets, 1.76 mV
+   before):
+
+   - latch head 1.5 times as wide: 9.84 mV (1.92 mV); latch foot half and
+     1.5 times: 9.79 and 9.73 mV; set foot twice: 9.51 mV;
+   - latch pairs 1.5 times as wide: 8.78 mV; 0.5 um long: 9.67 mV;
+   - set devices 1.5, 2 and 3 times as wide: 8.80 mV (1.91 mV), 8.41 mV
+     (1.90 mV) and 8.09 mV (2.05 mV); twice, with latch pairs 1.5 times as
+     wide: 7.92 mV.
+
+   The set devices are now 2.0 um. They put the pair's decision on the
+   bitlines before the latch is enabled. Three times raised the nominal
+   offset by 16 %, and wider latch pairs load the bitlines and were not run
+   on the energy bench against the 1.40 pJ row. With the same draws over
+   seeds 1 to 90 the offset went from 10.32 to 8.86 mV and its sigma from
+   2.69 to 2.15 mV. The redrawn core's extraction lists its devices in
+   another order, so each sample draws differently there: 9.86 mV on seeds
+   1 to 30, 9.19 mV on seeds 1 to 90, and 8.35 and 7.77 mV on the sample
+   sets of signoff's --seed 31 and --seed 61. The 1.0 um set fingers' contact
+   strips left a Metal1 notch (M1.b) beside the set dummies, whose straps
+   now reach their via spots' edges.
+
 Bitcell
 -------
 
@@ -558,7 +588,8 @@ Offset bench drive and load
    three seeds (sigma 2.24 to 2.55 mV, nominal 1.76 mV), against 8.36 mV on
    the former bench. A kit buffer behind each sequencer output, 0.1 ns
    source edges, an idle start and reads judged on the I/O lines at CSL fall
-   each left the nominal offset at 1.76 mV. The core is unchanged.
+   each left the nominal offset at 1.76 mV. The set devices were then
+   widened (Latch share at ss_cold).
 
 Offset bench run time
    [.ci/run on 8 cores] Driven through the control buffers and loaded with

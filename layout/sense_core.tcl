@@ -13,7 +13,7 @@ set sizes {
     eq_dummy      9.0  0.13     inv_n         0.4  0.3
     inv_p         0.8  0.3      trim_n        2.6  0.13
     trim_p        2.6  0.13     cross_n       1.0  0.13
-    cross_p       1.0  0.13     set           1.0  0.3
+    cross_p       1.0  0.13     set           2.0  0.3
     set_foot      2.0  0.13     coupling     4.75  4.75
     latch_n       2.0  0.3      latch_p       3.0  0.3
     latch_foot    4.0  0.13     latch_head    8.0  0.13
@@ -285,10 +285,12 @@ proc draw_row {name} {
             set gate_y [expr {$y + [dict get $cell gate]}]
             set gate_side [expr {[dict get $cell gate] > 0 ? "up" : "down"}]
             # Dummies are strapped on metal1, so that a link can pass over
-            # or beside them. An inverter dummy's via sits outside.
+            # or beside them. An inverter dummy's via sits outside. The strap
+            # reaches the via spot's edge: the contact strips of a 1.0 um
+            # finger end below the row's centre less 0.13 um and left a notch.
             if {[is_dummy $unit]} {
                 set away [expr {$gate_side eq "up" ? -1 : 1}]
-                rect metal1 [expr {$x - $pad - 0.13}] [expr {$y + $away * 0.13}] [expr {$x + $pad + 0.13}] $gate_y
+                rect metal1 [expr {$x - $pad - 0.13}] [expr {$y + $away * 0.18}] [expr {$x + $pad + 0.13}] $gate_y
                 set spot [expr {[string match inverter* $name] ? $x + $sign * ($pad + 0.4) : $x}]
                 rect metal1 $x [expr {$y - 0.18}] $spot [expr {$y + 0.18}]
                 via_spot $spot $y

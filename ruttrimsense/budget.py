@@ -118,6 +118,10 @@ DESIGN = replace(
     # the cross-couple switches hold the pair inputs while a write swings the
     # bitlines, and the trim switches settle the trim on the drawn core
     cross_w_um=FIRST_CUT.cross_w_um, switch_w_um=2.6,
+    # set devices twice the first cut's, so that the pair's decision reaches
+    # the bitlines before the untrimmed latch at ss_cold; their gates load
+    # the outputs in proportion
+    set_w_um=2.0, set_gate_f=2 * FIRST_CUT.set_gate_f,
 )
 
 OFFSET_BUDGET_V = 6e-3                # half the 12 mV limit

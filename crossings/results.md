@@ -24,15 +24,15 @@ over every corner at once. Stretch rows gate nothing.
 |---|---|---|
 | wordline_delay | met | 0.940391 ns (at most 1) at fs_hot_vpp30; 10 values from 0.73769 to 0.94039 |
 | wordline_lv_stress | met | 1.1685 V (at most 1.5) at ss_cold_vpp30; 10 values from 1.1091 to 1.1685 |
-| trim_stability | met | 80.1114 deg (at least 60) at ss_bcs_cold; 10 values from 80.111 to 90.59 |
-| trim_startup | met | 0.661675 mV (at most 1) at ss_cold_vpp30; 20 values from 0.01843 to 0.66168 |
+| trim_stability | met | 79.2632 deg (at least 60) at ss_bcs_cold; 10 values from 79.263 to 90.757 |
+| trim_startup | met | 0.728002 mV (at most 1) at ss_cold_vpp30; 20 values from 0.022742 to 0.728 |
 | set_csl_gap | met | 0.12432 ns (at least 0) at ff_hot_vpp30; 10 values from 0.12432 to 0.20804 |
 | trim_sense_gap | met | 1.23722 ns (at least 0) at fs_hot_vpp30; 10 values from 1.2372 to 1.2464 |
-| sense_time | met | 5.08658 ns (at most 6) at ss_bcs_cold; 20 values from 3.6256 to 5.0866 |
-| bitline_signal | met | 78.4906 mV (at least 60) at ff_hot_vpp36; 20 values from 78.491 to 102.33 |
+| sense_time | met | 4.66618 ns (at most 6) at ss_bcs_cold; 20 values from 3.3567 to 4.6662 |
+| bitline_signal | met | 76.1646 mV (at least 60) at ff_hot_vpp36; 20 values from 76.165 to 101.84 |
 | row_cycle | met | 20.0065 ns (at most 25) at fs_hot_vpp30; 30 values from 19.994 to 20.006 |
-| restore_level | met | 97.7978 % (at least 90) at fs_hot_vpp36; 40 values from 97.798 to 102.21 |
-| lv_stress | met | 1.20163 V (at most 1.5) at ff_wcs_hot; 10 values from 1.1772 to 1.2016 |
+| restore_level | met | 97.8409 % (at least 90) at fs_hot_vpp36; 40 values from 97.841 to 102.21 |
+| lv_stress | met | 1.20176 V (at most 1.5) at ff_wcs_hot; 10 values from 1.1773 to 1.2018 |
 | retention_1ms | stretch | met: 2 bits (at least 2) at ss_cold_vpp30; 10 values from 2 to 2 |
 | retention_signal | stretch | measured: 115.719 mV (no limit) at ss_cold_vpp30; 20 values from 74.867 to 118.16 |
 | wordline_fall | stretch | measured on the schematic: 0.753679 ns (no limit) at ss_cold_vpp30; 10 values from 0.65104 to 0.92689 |
@@ -45,9 +45,9 @@ over every corner at once. Stretch rows gate nothing.
 | lat_en_skew | stretch | measured on the schematic: 20.42 ps (no limit) at ss_cold_vpp30; 10 values from 10.97 to 27.55 |
 | read_wen_peak | stretch | measured on the schematic: 23.1545 mV (no limit) at ss_cold_vpp30; 10 values from 22.724 to 23.316 |
 | write_set_peak | stretch | measured on the schematic: 18.485 mV (no limit) at ss_cold_vpp30; 10 values from 18.485 to 27.252 |
-| resolve_time | stretch | measured on the schematic: 2.76291 ns (no limit) at ss_cold_vpp30; 20 values from 1.3378 to 3.0137 |
-| io_at_csl | stretch | measured on the schematic: 1.10776 V (no limit) at ss_cold_vpp30; 21 values from 1.1078 to 1.1089 |
-| hv_stress | stretch | measured on the schematic: 3.14164 V (no limit) at ss_cold_vpp30; 10 values from 3.1399 to 3.7932 |
+| resolve_time | stretch | measured on the schematic: 2.68052 ns (no limit) at ss_cold_vpp30; 20 values from 1.3132 to 2.8636 |
+| io_at_csl | stretch | measured on the schematic: 1.10776 V (no limit) at ss_cold_vpp30; 20 values from 1.1078 to 1.1089 |
+| hv_stress | stretch | measured on the schematic: 3.14154 V (no limit) at ss_cold_vpp30; 10 values from 3.1415 to 3.7932 |
 
 The row table below is copied from the run's spec/table.md.
 
@@ -60,8 +60,8 @@ The row table below is copied from the run's spec/table.md.
 | wordline driver input fall to WL at 50 % of VPP, printed only | no limit | 0.75368 | ns | ss_cold_vpp30 | 0.65104 | 0.92689 | measured on the schematic (stretch) |
 | largest voltage across any hv device of the driver and cell, printed only | no limit | 3.1083 | V | ss_cold_vpp30 | 3.1065 | 3.7275 | measured on the schematic (stretch) |
 | idle VPP current of one driver, printed only | no limit | 3.9076e-05 | nA | ss_cold_vpp30 | 3.9076e-05 | 4.0614 | measured on the schematic (stretch) |
-| phase margin of each sense inverter closed on its own feedback switch, loaded as in the column | at least 60 | 80.111 | deg | ss_bcs_cold | 80.111 | 90.59 | met |
-| distance of each sense inverter input from its trip point at the end of trim, starting from the opposite rail | at most 1 | 0.66168 | mV | ss_cold_vpp30 | 0.01843 | 0.66168 | met |
+| phase margin of each sense inverter closed on its own feedback switch, loaded as in the column | at least 60 | 79.263 | deg | ss_bcs_cold | 79.263 | 90.757 | met |
+| distance of each sense inverter input from its trip point at the end of trim, starting from the opposite rail | at most 1 | 0.728 | mV | ss_cold_vpp30 | 0.022742 | 0.728 | met |
 | CSL rise after SET fall on the column's control lines, co-simulated sequencer and kit-cell buffers | at least 0 | 0.12432 | ns | ff_hot_vpp30 | 0.12432 | 0.20804 | met on the schematic |
 | cross-couple switches on after the trim switches are off, co-simulated sequencer and kit-cell buffers | at least 0 | 1.2372 | ns | fs_hot_vpp30 | 1.2372 | 1.2464 | met on the schematic |
 | TRIM fall after EQ fall, printed only | no limit | 2.4537 | ns | ss_cold_vpp30 | 2.4537 | 2.4695 | measured on the schematic (stretch) |
@@ -71,14 +71,14 @@ The row table below is copied from the run's spec/table.md.
 | skew between lat_en and lat_en_b, printed only | no limit | 20.42 | ps | ss_cold_vpp30 | 10.97 | 27.55 | measured on the schematic (stretch) |
 | largest write pull-down gate level during a read, printed only | no limit | 23.154 | mV | ss_cold_vpp30 | 22.724 | 23.316 | measured on the schematic (stretch) |
 | largest SET level during a write, printed only | no limit | 18.485 | mV | ss_cold_vpp30 | 18.485 | 27.252 | measured on the schematic (stretch) |
-| wordline 50% to an I/O line differential of 80% of VDD | at most 6 | 5.0866 | ns | ss_bcs_cold | 3.6256 | 5.0866 | met on the schematic |
-| sense tick at 50 % to the pair split by 80 % of VDD, printed only; the latch is enabled 1.25 ns after the tick | no limit | 2.7629 | ns | ss_cold_vpp30 | 1.3378 | 3.0137 | measured on the schematic (stretch) |
+| wordline 50% to an I/O line differential of 80% of VDD | at most 6 | 4.6662 | ns | ss_bcs_cold | 3.3567 | 4.6662 | met on the schematic |
+| sense tick at 50 % to the pair split by 80 % of VDD, printed only; the latch is enabled 1.25 ns after the tick | no limit | 2.6805 | ns | ss_cold_vpp30 | 1.3132 | 2.8636 | measured on the schematic (stretch) |
 | higher I/O line at CSL rise, printed only | no limit | 1.1078 | V | ss_cold_vpp30 | 1.1078 | 1.1089 | measured on the schematic (stretch) |
-| bitline differential at sense enable in the direction of the stored data, stored 0 and 1, after a 10 us hold | at least 60 | 78.491 | mV | ff_hot_vpp36 | 78.491 | 102.33 | met on the schematic |
+| bitline differential at sense enable in the direction of the stored data, stored 0 and 1, after a 10 us hold | at least 60 | 76.165 | mV | ff_hot_vpp36 | 76.165 | 101.84 | met on the schematic |
 | one activate to the next | at most 25 | 20.006 | ns | fs_hot_vpp30 | 19.994 | 20.006 | met on the schematic |
-| cell level once its wordline is off and the next access has equalized the bitlines, as a share of its rail, worst of a read and of a write over the opposite data, for 0 and 1 | at least 90 | 97.798 | % | fs_hot_vpp36 | 97.798 | 102.21 | met on the schematic |
-| largest voltage across any lv device over read and write accesses | at most 1.5 | 1.2016 | V | ff_wcs_hot | 1.1772 | 1.2016 | met on the schematic |
-| largest voltage between hv nodes of the driver and cells over read and write accesses, printed only | no limit | 3.1416 | V | ss_cold_vpp30 | 3.1399 | 3.7932 | measured on the schematic (stretch) |
+| cell level once its wordline is off and the next access has equalized the bitlines, as a share of its rail, worst of a read and of a write over the opposite data, for 0 and 1 | at least 90 | 97.841 | % | fs_hot_vpp36 | 97.841 | 102.21 | met on the schematic |
+| largest voltage across any lv device over read and write accesses | at most 1.5 | 1.2018 | V | ff_wcs_hot | 1.1773 | 1.2018 | met on the schematic |
+| largest voltage between hv nodes of the driver and cells over read and write accesses, printed only | no limit | 3.1415 | V | ss_cold_vpp30 | 3.1415 | 3.7932 | measured on the schematic (stretch) |
 
 ## 3 Figures
 
@@ -169,36 +169,36 @@ fall outside.
 | wordline_idle | fs_hot_vpp36 | 1.88544 | nA | schematic | stretch |
 | wordline_idle | ss_bcs_cold | 3.9076e-05 | nA | schematic | stretch |
 | wordline_idle | ff_wcs_hot | 4.06141 | nA | schematic | stretch |
-| trim_stability | ss_cold_vpp30 | 81.1567 | deg | configured | met |
-| trim_stability | ss_cold_vpp36 | 81.1567 | deg | configured | met |
-| trim_stability | sf_cold_vpp30 | 84.0415 | deg | configured | met |
-| trim_stability | sf_cold_vpp36 | 84.0415 | deg | configured | met |
-| trim_stability | ff_hot_vpp30 | 90.3669 | deg | configured | met |
-| trim_stability | ff_hot_vpp36 | 90.3669 | deg | configured | met |
-| trim_stability | fs_hot_vpp30 | 90.212 | deg | configured | met |
-| trim_stability | fs_hot_vpp36 | 90.212 | deg | configured | met |
-| trim_stability | ss_bcs_cold | 80.1114 | deg | configured | met |
-| trim_stability | ff_wcs_hot | 90.5901 | deg | configured | met |
-| trim_startup | ss_cold_vpp30 | 0.661675 | mV | configured | met |
-| trim_startup | ss_cold_vpp30 | 0.236727 | mV | configured | met |
-| trim_startup | ss_cold_vpp36 | 0.661675 | mV | configured | met |
-| trim_startup | ss_cold_vpp36 | 0.236727 | mV | configured | met |
-| trim_startup | sf_cold_vpp30 | 0.170352 | mV | configured | met |
-| trim_startup | sf_cold_vpp30 | 0.0347642 | mV | configured | met |
-| trim_startup | sf_cold_vpp36 | 0.170352 | mV | configured | met |
-| trim_startup | sf_cold_vpp36 | 0.0347642 | mV | configured | met |
-| trim_startup | ff_hot_vpp30 | 0.0568245 | mV | configured | met |
-| trim_startup | ff_hot_vpp30 | 0.0184295 | mV | configured | met |
-| trim_startup | ff_hot_vpp36 | 0.0568245 | mV | configured | met |
-| trim_startup | ff_hot_vpp36 | 0.0184295 | mV | configured | met |
-| trim_startup | fs_hot_vpp30 | 0.164757 | mV | configured | met |
-| trim_startup | fs_hot_vpp30 | 0.0442503 | mV | configured | met |
-| trim_startup | fs_hot_vpp36 | 0.164757 | mV | configured | met |
-| trim_startup | fs_hot_vpp36 | 0.0442503 | mV | configured | met |
-| trim_startup | ss_bcs_cold | 0.194994 | mV | configured | met |
-| trim_startup | ss_bcs_cold | 0.243788 | mV | configured | met |
-| trim_startup | ff_wcs_hot | 0.0965476 | mV | configured | met |
-| trim_startup | ff_wcs_hot | 0.0272736 | mV | configured | met |
+| trim_stability | ss_cold_vpp30 | 80.3114 | deg | configured | met |
+| trim_stability | ss_cold_vpp36 | 80.3114 | deg | configured | met |
+| trim_stability | sf_cold_vpp30 | 83.4571 | deg | configured | met |
+| trim_stability | sf_cold_vpp36 | 83.4571 | deg | configured | met |
+| trim_stability | ff_hot_vpp30 | 90.5511 | deg | configured | met |
+| trim_stability | ff_hot_vpp36 | 90.5511 | deg | configured | met |
+| trim_stability | fs_hot_vpp30 | 90.3388 | deg | configured | met |
+| trim_stability | fs_hot_vpp36 | 90.3388 | deg | configured | met |
+| trim_stability | ss_bcs_cold | 79.2632 | deg | configured | met |
+| trim_stability | ff_wcs_hot | 90.7574 | deg | configured | met |
+| trim_startup | ss_cold_vpp30 | 0.728002 | mV | configured | met |
+| trim_startup | ss_cold_vpp30 | 0.275158 | mV | configured | met |
+| trim_startup | ss_cold_vpp36 | 0.728002 | mV | configured | met |
+| trim_startup | ss_cold_vpp36 | 0.275158 | mV | configured | met |
+| trim_startup | sf_cold_vpp30 | 0.180755 | mV | configured | met |
+| trim_startup | sf_cold_vpp30 | 0.0386316 | mV | configured | met |
+| trim_startup | sf_cold_vpp36 | 0.180755 | mV | configured | met |
+| trim_startup | sf_cold_vpp36 | 0.0386316 | mV | configured | met |
+| trim_startup | ff_hot_vpp30 | 0.0682037 | mV | configured | met |
+| trim_startup | ff_hot_vpp30 | 0.0227421 | mV | configured | met |
+| trim_startup | ff_hot_vpp36 | 0.0682037 | mV | configured | met |
+| trim_startup | ff_hot_vpp36 | 0.0227421 | mV | configured | met |
+| trim_startup | fs_hot_vpp30 | 0.184262 | mV | configured | met |
+| trim_startup | fs_hot_vpp30 | 0.0505859 | mV | configured | met |
+| trim_startup | fs_hot_vpp36 | 0.184262 | mV | configured | met |
+| trim_startup | fs_hot_vpp36 | 0.0505859 | mV | configured | met |
+| trim_startup | ss_bcs_cold | 0.223249 | mV | configured | met |
+| trim_startup | ss_bcs_cold | 0.276455 | mV | configured | met |
+| trim_startup | ff_wcs_hot | 0.109917 | mV | configured | met |
+| trim_startup | ff_wcs_hot | 0.0306196 | mV | configured | met |
 | set_csl_gap | ss_cold_vpp30 | 0.20804 | ns | schematic | met |
 | set_csl_gap | ss_cold_vpp36 | 0.20804 | ns | schematic | met |
 | set_csl_gap | sf_cold_vpp30 | 0.1454 | ns | schematic | met |
@@ -289,46 +289,46 @@ fall outside.
 | write_set_peak | fs_hot_vpp36 | 22.5258 | mV | schematic | stretch |
 | write_set_peak | ss_bcs_cold | 18.485 | mV | schematic | stretch |
 | write_set_peak | ff_wcs_hot | 27.2517 | mV | schematic | stretch |
-| sense_time | ss_cold_vpp30 | 4.72024 | ns | schematic | met |
-| sense_time | ss_cold_vpp30 | 4.81858 | ns | schematic | met |
-| sense_time | ss_cold_vpp36 | 4.59174 | ns | schematic | met |
-| sense_time | ss_cold_vpp36 | 4.77218 | ns | schematic | met |
-| sense_time | sf_cold_vpp30 | 3.90723 | ns | schematic | met |
-| sense_time | sf_cold_vpp30 | 3.99578 | ns | schematic | met |
-| sense_time | sf_cold_vpp36 | 3.77232 | ns | schematic | met |
-| sense_time | sf_cold_vpp36 | 3.91415 | ns | schematic | met |
-| sense_time | ff_hot_vpp30 | 3.70387 | ns | schematic | met |
-| sense_time | ff_hot_vpp30 | 4.11961 | ns | schematic | met |
-| sense_time | ff_hot_vpp36 | 3.69829 | ns | schematic | met |
-| sense_time | ff_hot_vpp36 | 4.15399 | ns | schematic | met |
-| sense_time | fs_hot_vpp30 | 4.03066 | ns | schematic | met |
-| sense_time | fs_hot_vpp30 | 4.76521 | ns | schematic | met |
-| sense_time | fs_hot_vpp36 | 3.95943 | ns | schematic | met |
-| sense_time | fs_hot_vpp36 | 4.73983 | ns | schematic | met |
-| sense_time | ss_bcs_cold | 4.9566 | ns | schematic | met |
-| sense_time | ss_bcs_cold | 5.08658 | ns | schematic | met |
-| sense_time | ff_wcs_hot | 3.6256 | ns | schematic | met |
-| sense_time | ff_wcs_hot | 3.96579 | ns | schematic | met |
-| resolve_time | ss_cold_vpp30 | 2.76291 | ns | schematic | stretch |
-| resolve_time | ss_cold_vpp30 | 2.85366 | ns | schematic | stretch |
-| resolve_time | ss_cold_vpp36 | 2.6759 | ns | schematic | stretch |
-| resolve_time | ss_cold_vpp36 | 2.85689 | ns | schematic | stretch |
-| resolve_time | sf_cold_vpp30 | 1.62641 | ns | schematic | stretch |
-| resolve_time | sf_cold_vpp30 | 1.6498 | ns | schematic | stretch |
-| resolve_time | sf_cold_vpp36 | 1.59375 | ns | schematic | stretch |
-| resolve_time | sf_cold_vpp36 | 1.67735 | ns | schematic | stretch |
-| resolve_time | ff_hot_vpp30 | 1.39755 | ns | schematic | stretch |
-| resolve_time | ff_hot_vpp30 | 1.49115 | ns | schematic | stretch |
-| resolve_time | ff_hot_vpp36 | 1.33781 | ns | schematic | stretch |
-| resolve_time | ff_hot_vpp36 | 1.46957 | ns | schematic | stretch |
-| resolve_time | fs_hot_vpp30 | 1.94452 | ns | schematic | stretch |
-| resolve_time | fs_hot_vpp30 | 2.00494 | ns | schematic | stretch |
-| resolve_time | fs_hot_vpp36 | 1.8324 | ns | schematic | stretch |
-| resolve_time | fs_hot_vpp36 | 1.9595 | ns | schematic | stretch |
-| resolve_time | ss_bcs_cold | 2.92448 | ns | schematic | stretch |
-| resolve_time | ss_bcs_cold | 3.01365 | ns | schematic | stretch |
-| resolve_time | ff_wcs_hot | 1.33909 | ns | schematic | stretch |
-| resolve_time | ff_wcs_hot | 1.44499 | ns | schematic | stretch |
+| sense_time | ss_cold_vpp30 | 4.44541 | ns | schematic | met |
+| sense_time | ss_cold_vpp30 | 4.26852 | ns | schematic | met |
+| sense_time | ss_cold_vpp36 | 4.307 | ns | schematic | met |
+| sense_time | ss_cold_vpp36 | 4.21825 | ns | schematic | met |
+| sense_time | sf_cold_vpp30 | 3.55859 | ns | schematic | met |
+| sense_time | sf_cold_vpp30 | 3.57191 | ns | schematic | met |
+| sense_time | sf_cold_vpp36 | 3.42709 | ns | schematic | met |
+| sense_time | sf_cold_vpp36 | 3.48429 | ns | schematic | met |
+| sense_time | ff_hot_vpp30 | 3.38161 | ns | schematic | met |
+| sense_time | ff_hot_vpp30 | 3.7047 | ns | schematic | met |
+| sense_time | ff_hot_vpp36 | 3.3861 | ns | schematic | met |
+| sense_time | ff_hot_vpp36 | 3.72849 | ns | schematic | met |
+| sense_time | fs_hot_vpp30 | 3.67244 | ns | schematic | met |
+| sense_time | fs_hot_vpp30 | 4.23962 | ns | schematic | met |
+| sense_time | fs_hot_vpp36 | 3.60364 | ns | schematic | met |
+| sense_time | fs_hot_vpp36 | 4.20453 | ns | schematic | met |
+| sense_time | ss_bcs_cold | 4.66618 | ns | schematic | met |
+| sense_time | ss_bcs_cold | 4.54877 | ns | schematic | met |
+| sense_time | ff_wcs_hot | 3.35671 | ns | schematic | met |
+| sense_time | ff_wcs_hot | 3.55336 | ns | schematic | met |
+| resolve_time | ss_cold_vpp30 | 2.68052 | ns | schematic | stretch |
+| resolve_time | ss_cold_vpp30 | 2.6814 | ns | schematic | stretch |
+| resolve_time | ss_cold_vpp36 | 2.5951 | ns | schematic | stretch |
+| resolve_time | ss_cold_vpp36 | 2.68434 | ns | schematic | stretch |
+| resolve_time | sf_cold_vpp30 | 1.57254 | ns | schematic | stretch |
+| resolve_time | sf_cold_vpp30 | 1.59688 | ns | schematic | stretch |
+| resolve_time | sf_cold_vpp36 | 1.53824 | ns | schematic | stretch |
+| resolve_time | sf_cold_vpp36 | 1.62476 | ns | schematic | stretch |
+| resolve_time | ff_hot_vpp30 | 1.39075 | ns | schematic | stretch |
+| resolve_time | ff_hot_vpp30 | 1.49828 | ns | schematic | stretch |
+| resolve_time | ff_hot_vpp36 | 1.32721 | ns | schematic | stretch |
+| resolve_time | ff_hot_vpp36 | 1.47354 | ns | schematic | stretch |
+| resolve_time | fs_hot_vpp30 | 1.92624 | ns | schematic | stretch |
+| resolve_time | fs_hot_vpp30 | 1.99262 | ns | schematic | stretch |
+| resolve_time | fs_hot_vpp36 | 1.81693 | ns | schematic | stretch |
+| resolve_time | fs_hot_vpp36 | 1.94663 | ns | schematic | stretch |
+| resolve_time | ss_bcs_cold | 2.84333 | ns | schematic | stretch |
+| resolve_time | ss_bcs_cold | 2.86364 | ns | schematic | stretch |
+| resolve_time | ff_wcs_hot | 1.31318 | ns | schematic | stretch |
+| resolve_time | ff_wcs_hot | 1.43013 | ns | schematic | stretch |
 | io_at_csl | ss_cold_vpp30 | 1.10776 | V | schematic | stretch |
 | io_at_csl | ss_cold_vpp30 | 1.10777 | V | schematic | stretch |
 | io_at_csl | ss_cold_vpp36 | 1.10776 | V | schematic | stretch |
@@ -348,28 +348,27 @@ fall outside.
 | io_at_csl | ss_bcs_cold | 1.10776 | V | schematic | stretch |
 | io_at_csl | ss_bcs_cold | 1.10777 | V | schematic | stretch |
 | io_at_csl | ff_wcs_hot | 1.10892 | V | schematic | stretch |
-| io_at_csl | ff_wcs_hot | 1.10894 | V | schematic | stretch |
 | io_at_csl | ff_wcs_hot | 1.10893 | V | schematic | stretch |
-| bitline_signal | ss_cold_vpp30 | 100.208 | mV | schematic | met |
-| bitline_signal | ss_cold_vpp30 | 97.3704 | mV | schematic | met |
-| bitline_signal | ss_cold_vpp36 | 102.268 | mV | schematic | met |
-| bitline_signal | ss_cold_vpp36 | 96.5671 | mV | schematic | met |
-| bitline_signal | sf_cold_vpp30 | 101.359 | mV | schematic | met |
-| bitline_signal | sf_cold_vpp30 | 101.103 | mV | schematic | met |
-| bitline_signal | sf_cold_vpp36 | 102.333 | mV | schematic | met |
-| bitline_signal | sf_cold_vpp36 | 99.8942 | mV | schematic | met |
-| bitline_signal | ff_hot_vpp30 | 84.9628 | mV | schematic | met |
-| bitline_signal | ff_hot_vpp30 | 79.4482 | mV | schematic | met |
-| bitline_signal | ff_hot_vpp36 | 87.4616 | mV | schematic | met |
-| bitline_signal | ff_hot_vpp36 | 78.4906 | mV | schematic | met |
-| bitline_signal | fs_hot_vpp30 | 80.3917 | mV | schematic | met |
-| bitline_signal | fs_hot_vpp30 | 79.8088 | mV | schematic | met |
-| bitline_signal | fs_hot_vpp36 | 85.9859 | mV | schematic | met |
-| bitline_signal | fs_hot_vpp36 | 80.0439 | mV | schematic | met |
-| bitline_signal | ss_bcs_cold | 87.4932 | mV | schematic | met |
-| bitline_signal | ss_bcs_cold | 83.1448 | mV | schematic | met |
-| bitline_signal | ff_wcs_hot | 100.261 | mV | schematic | met |
-| bitline_signal | ff_wcs_hot | 91.998 | mV | schematic | met |
+| bitline_signal | ss_cold_vpp30 | 99.833 | mV | schematic | met |
+| bitline_signal | ss_cold_vpp30 | 96.6296 | mV | schematic | met |
+| bitline_signal | ss_cold_vpp36 | 101.838 | mV | schematic | met |
+| bitline_signal | ss_cold_vpp36 | 95.8229 | mV | schematic | met |
+| bitline_signal | sf_cold_vpp30 | 100.596 | mV | schematic | met |
+| bitline_signal | sf_cold_vpp30 | 99.903 | mV | schematic | met |
+| bitline_signal | sf_cold_vpp36 | 101.465 | mV | schematic | met |
+| bitline_signal | sf_cold_vpp36 | 98.7032 | mV | schematic | met |
+| bitline_signal | ff_hot_vpp30 | 83.4589 | mV | schematic | met |
+| bitline_signal | ff_hot_vpp30 | 77.2201 | mV | schematic | met |
+| bitline_signal | ff_hot_vpp36 | 85.6919 | mV | schematic | met |
+| bitline_signal | ff_hot_vpp36 | 76.1646 | mV | schematic | met |
+| bitline_signal | fs_hot_vpp30 | 79.1499 | mV | schematic | met |
+| bitline_signal | fs_hot_vpp30 | 78.3082 | mV | schematic | met |
+| bitline_signal | fs_hot_vpp36 | 84.446 | mV | schematic | met |
+| bitline_signal | fs_hot_vpp36 | 78.4294 | mV | schematic | met |
+| bitline_signal | ss_bcs_cold | 87.0422 | mV | schematic | met |
+| bitline_signal | ss_bcs_cold | 82.4171 | mV | schematic | met |
+| bitline_signal | ff_wcs_hot | 98.5126 | mV | schematic | met |
+| bitline_signal | ff_wcs_hot | 89.2874 | mV | schematic | met |
 | row_cycle | ss_cold_vpp30 | 20.0045 | ns | schematic | met |
 | row_cycle | ss_cold_vpp30 | 20.0002 | ns | schematic | met |
 | row_cycle | ss_cold_vpp30 | 19.9952 | ns | schematic | met |
@@ -379,7 +378,7 @@ fall outside.
 | row_cycle | sf_cold_vpp30 | 20.0038 | ns | schematic | met |
 | row_cycle | sf_cold_vpp30 | 20.0001 | ns | schematic | met |
 | row_cycle | sf_cold_vpp30 | 19.9961 | ns | schematic | met |
-| row_cycle | sf_cold_vpp36 | 20.0029 | ns | schematic | met |
+| row_cycle | sf_cold_vpp36 | 20.003 | ns | schematic | met |
 | row_cycle | sf_cold_vpp36 | 19.9998 | ns | schematic | met |
 | row_cycle | sf_cold_vpp36 | 19.9974 | ns | schematic | met |
 | row_cycle | ff_hot_vpp30 | 20.0055 | ns | schematic | met |
@@ -394,69 +393,69 @@ fall outside.
 | row_cycle | fs_hot_vpp36 | 20.005 | ns | schematic | met |
 | row_cycle | fs_hot_vpp36 | 20.0001 | ns | schematic | met |
 | row_cycle | fs_hot_vpp36 | 19.9955 | ns | schematic | met |
-| row_cycle | ss_bcs_cold | 20.0043 | ns | schematic | met |
+| row_cycle | ss_bcs_cold | 20.0044 | ns | schematic | met |
 | row_cycle | ss_bcs_cold | 20.0002 | ns | schematic | met |
 | row_cycle | ss_bcs_cold | 19.9953 | ns | schematic | met |
 | row_cycle | ff_wcs_hot | 20.0042 | ns | schematic | met |
 | row_cycle | ff_wcs_hot | 20.0 | ns | schematic | met |
 | row_cycle | ff_wcs_hot | 19.996 | ns | schematic | met |
-| restore_level | ss_cold_vpp30 | 98.5496 | % | schematic | met |
+| restore_level | ss_cold_vpp30 | 98.6151 | % | schematic | met |
 | restore_level | ss_cold_vpp30 | 101.367 | % | schematic | met |
-| restore_level | ss_cold_vpp30 | 100.121 | % | schematic | met |
-| restore_level | ss_cold_vpp30 | 100.664 | % | schematic | met |
-| restore_level | ss_cold_vpp36 | 98.2889 | % | schematic | met |
-| restore_level | ss_cold_vpp36 | 101.655 | % | schematic | met |
-| restore_level | ss_cold_vpp36 | 99.9256 | % | schematic | met |
-| restore_level | ss_cold_vpp36 | 100.974 | % | schematic | met |
-| restore_level | sf_cold_vpp30 | 98.7709 | % | schematic | met |
+| restore_level | ss_cold_vpp30 | 100.083 | % | schematic | met |
+| restore_level | ss_cold_vpp30 | 100.657 | % | schematic | met |
+| restore_level | ss_cold_vpp36 | 98.3358 | % | schematic | met |
+| restore_level | ss_cold_vpp36 | 101.656 | % | schematic | met |
+| restore_level | ss_cold_vpp36 | 99.8784 | % | schematic | met |
+| restore_level | ss_cold_vpp36 | 100.964 | % | schematic | met |
+| restore_level | sf_cold_vpp30 | 98.7819 | % | schematic | met |
 | restore_level | sf_cold_vpp30 | 101.425 | % | schematic | met |
-| restore_level | sf_cold_vpp30 | 100.139 | % | schematic | met |
-| restore_level | sf_cold_vpp30 | 100.513 | % | schematic | met |
-| restore_level | sf_cold_vpp36 | 98.421 | % | schematic | met |
-| restore_level | sf_cold_vpp36 | 101.723 | % | schematic | met |
-| restore_level | sf_cold_vpp36 | 99.9225 | % | schematic | met |
-| restore_level | sf_cold_vpp36 | 100.85 | % | schematic | met |
-| restore_level | ff_hot_vpp30 | 98.3418 | % | schematic | met |
-| restore_level | ff_hot_vpp30 | 101.812 | % | schematic | met |
-| restore_level | ff_hot_vpp30 | 99.1156 | % | schematic | met |
-| restore_level | ff_hot_vpp30 | 100.391 | % | schematic | met |
-| restore_level | ff_hot_vpp36 | 97.9119 | % | schematic | met |
-| restore_level | ff_hot_vpp36 | 102.212 | % | schematic | met |
-| restore_level | ff_hot_vpp36 | 98.7623 | % | schematic | met |
-| restore_level | ff_hot_vpp36 | 100.763 | % | schematic | met |
-| restore_level | fs_hot_vpp30 | 98.14 | % | schematic | met |
+| restore_level | sf_cold_vpp30 | 100.065 | % | schematic | met |
+| restore_level | sf_cold_vpp30 | 100.409 | % | schematic | met |
+| restore_level | sf_cold_vpp36 | 98.4274 | % | schematic | met |
+| restore_level | sf_cold_vpp36 | 101.722 | % | schematic | met |
+| restore_level | sf_cold_vpp36 | 99.8113 | % | schematic | met |
+| restore_level | sf_cold_vpp36 | 100.73 | % | schematic | met |
+| restore_level | ff_hot_vpp30 | 98.3538 | % | schematic | met |
+| restore_level | ff_hot_vpp30 | 101.81 | % | schematic | met |
+| restore_level | ff_hot_vpp30 | 98.7174 | % | schematic | met |
+| restore_level | ff_hot_vpp30 | 99.7837 | % | schematic | met |
+| restore_level | ff_hot_vpp36 | 97.9184 | % | schematic | met |
+| restore_level | ff_hot_vpp36 | 102.21 | % | schematic | met |
+| restore_level | ff_hot_vpp36 | 98.2844 | % | schematic | met |
+| restore_level | ff_hot_vpp36 | 100.162 | % | schematic | met |
+| restore_level | fs_hot_vpp30 | 98.2028 | % | schematic | met |
 | restore_level | fs_hot_vpp30 | 101.748 | % | schematic | met |
-| restore_level | fs_hot_vpp30 | 99.0856 | % | schematic | met |
-| restore_level | fs_hot_vpp30 | 100.629 | % | schematic | met |
-| restore_level | fs_hot_vpp36 | 97.7978 | % | schematic | met |
+| restore_level | fs_hot_vpp30 | 98.7244 | % | schematic | met |
+| restore_level | fs_hot_vpp30 | 100.133 | % | schematic | met |
+| restore_level | fs_hot_vpp36 | 97.8409 | % | schematic | met |
 | restore_level | fs_hot_vpp36 | 102.141 | % | schematic | met |
-| restore_level | fs_hot_vpp36 | 98.7956 | % | schematic | met |
-| restore_level | fs_hot_vpp36 | 100.993 | % | schematic | met |
-| restore_level | ss_bcs_cold | 98.3726 | % | schematic | met |
+| restore_level | fs_hot_vpp36 | 98.3684 | % | schematic | met |
+| restore_level | fs_hot_vpp36 | 100.504 | % | schematic | met |
+| restore_level | ss_bcs_cold | 98.4358 | % | schematic | met |
 | restore_level | ss_bcs_cold | 101.569 | % | schematic | met |
-| restore_level | ss_bcs_cold | 99.9006 | % | schematic | met |
-| restore_level | ss_bcs_cold | 100.984 | % | schematic | met |
-| restore_level | ff_wcs_hot | 98.1813 | % | schematic | met |
-| restore_level | ff_wcs_hot | 101.922 | % | schematic | met |
-| restore_level | ff_wcs_hot | 99.1819 | % | schematic | met |
-| restore_level | ff_wcs_hot | 100.417 | % | schematic | met |
+| restore_level | ss_bcs_cold | 99.8651 | % | schematic | met |
+| restore_level | ss_bcs_cold | 100.911 | % | schematic | met |
+| restore_level | ff_wcs_hot | 98.1919 | % | schematic | met |
+| restore_level | ff_wcs_hot | 101.921 | % | schematic | met |
+| restore_level | ff_wcs_hot | 98.783 | % | schematic | met |
+| restore_level | ff_wcs_hot | 99.9115 | % | schematic | met |
 | lv_stress | ss_cold_vpp30 | 1.18423 | V | schematic | met |
 | lv_stress | ss_cold_vpp36 | 1.18423 | V | schematic | met |
-| lv_stress | sf_cold_vpp30 | 1.17767 | V | schematic | met |
-| lv_stress | sf_cold_vpp36 | 1.1772 | V | schematic | met |
-| lv_stress | ff_hot_vpp30 | 1.18587 | V | schematic | met |
-| lv_stress | ff_hot_vpp36 | 1.18586 | V | schematic | met |
-| lv_stress | fs_hot_vpp30 | 1.18393 | V | schematic | met |
-| lv_stress | fs_hot_vpp36 | 1.1843 | V | schematic | met |
+| lv_stress | sf_cold_vpp30 | 1.1779 | V | schematic | met |
+| lv_stress | sf_cold_vpp36 | 1.17735 | V | schematic | met |
+| lv_stress | ff_hot_vpp30 | 1.18633 | V | schematic | met |
+| lv_stress | ff_hot_vpp36 | 1.18632 | V | schematic | met |
+| lv_stress | fs_hot_vpp30 | 1.18447 | V | schematic | met |
+| lv_stress | fs_hot_vpp36 | 1.18485 | V | schematic | met |
 | lv_stress | ss_bcs_cold | 1.18423 | V | schematic | met |
-| lv_stress | ff_wcs_hot | 1.20163 | V | schematic | met |
-| hv_stress | ss_cold_vpp30 | 3.14164 | V | schematic | stretch |
-| hv_stress | ss_cold_vpp36 | 3.7401 | V | schematic | stretch |
+| lv_stress | ff_wcs_hot | 1.20176 | V | schematic | met |
+| hv_stress | ss_cold_vpp30 | 3.14154 | V | schematic | stretch |
+| hv_stress | ss_cold_vpp36 | 3.74245 | V | schematic | stretch |
 | hv_stress | sf_cold_vpp30 | 3.14861 | V | schematic | stretch |
-| hv_stress | sf_cold_vpp36 | 3.74858 | V | schematic | stretch |
-| hv_stress | ff_hot_vpp30 | 3.19138 | V | schematic | stretch |
-| hv_stress | ff_hot_vpp36 | 3.79318 | V | schematic | stretch |
-| hv_stress | fs_hot_vpp30 | 3.17371 | V | schematic | stretch |
-| hv_stress | fs_hot_vpp36 | 3.77654 | V | schematic | stretch |
-| hv_stress | ss_bcs_cold | 3.13985 | V | schematic | stretch |
-| hv_stress | ff_wcs_hot | 3.79317 | V | schematic | stretch |
+| hv_stress | sf_cold_vpp36 | 3.74855 | V | schematic | stretch |
+| hv_stress | ff_hot_vpp30 | 3.19141 | V | schematic | stretch |
+| hv_stress | ff_hot_vpp36 | 3.7932 | V | schematic | stretch |
+| hv_stress | fs_hot_vpp30 | 3.17377 | V | schematic | stretch |
+| hv_stress | fs_hot_vpp36 | 3.77659 | V | schematic | stretch |
+| hv_stress | ss_bcs_cold | 3.14153 | V | schematic | stretch |
+| hv_stress | ff_wcs_hot | 3.7932 | V | schematic | stretch |

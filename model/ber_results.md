@@ -11,11 +11,11 @@ for a cell held 10 us after its restore and read after the opposite data.
 
 | Corner | Margin (sigmas) |
 |---|---|
-| ss_cold | 40.8 |
-| ff_hot | 41.4 |
-| fs_hot | 53.3 |
-| tt | 59.0 |
-| sf_cold | 60.9 |
+| ss_cold | 37.8 |
+| ff_hot | 46.3 |
+| fs_hot | 60.7 |
+| sf_cold | 62.8 |
+| tt | 68.3 |
 
 The pattern's counts are these.
 
@@ -26,8 +26,8 @@ The pattern's counts are these.
 | Writes | 500431 |
 | Holds of 10 us | 9999 |
 | Bit errors | 0 |
-| Least read margin over the drawn offset | 88.69 mV |
-| Least read split | 99.39 mV |
+| Least read margin over the drawn offset | 88.18 mV |
+| Least read split | 98.32 mV |
 
 Two rates follow. The counted rate is the model's errors over its reads, with a one-sided
 95% upper bound from the Poisson distribution. The margin estimate is the Gaussian
@@ -38,4 +38,4 @@ is as weak as the worst one.
 |---|---|
 | Counted, errors per read | 0 |
 | Counted, 95% upper bound | 6e-06 |
-| Margin estimate, worst read (40.8 sigma) | 1e-364 |
+| Margin estimate, worst read (37.8 sigma) | 1e-312 |
