@@ -154,8 +154,8 @@ wen      never         9 to 13       write pull-downs
 Figure 2 shows a read of a stored 1 and a read of a stored 0 on the sense
 testbench at ss_cold (ss, 1.08 V, -40 C, VPP 3.0 V), with the extracted core
 and schematic blocks elsewhere. It was made by ``make plots``, which reruns
-the sense testbench's deck of the CI run on commit b5d28ff with its
-waveforms written out (sense time 4.82 ns).
+the sense testbench's deck of the CI run on commit 37874cd with its
+waveforms written out (sense time 4.45 ns).
 
 .. figure:: plots/read.png
    :width: 100%
@@ -167,7 +167,7 @@ waveforms written out (sense time 4.82 ns).
 -----------------
 
 Every figure in this section comes from the whole sign-off run that CI made
-on commit b5d28ff (``signoff run signoff/ruttrimsense.toml``). Each row's
+on commit 37874cd (``signoff run signoff/ruttrimsense.toml``). Each row's
 figure is the worst over its corners and conditions, and the netlist column
 says whether the sense core was simulated from its extracted layout, the
 testbench uses schematic blocks alone, or the figure compares the model
@@ -189,7 +189,7 @@ The table lists every row of the specification with its limit.
      - Limit
      - Figure
      - Corner
-     - Netlist (CI, b5d28ff)
+     - Netlist (CI, 37874cd)
    * - checkerboard_typical
      - 16 bits, checkerboard and its inverse
      - 16 and 16 bits
@@ -202,27 +202,27 @@ The table lists every row of the specification with its limit.
      - extracted core
    * - offset_after_trim
      - within 12 mV, \|mean\| + 3 sigma of 30 samples
-     - 9.76 mV
+     - 9.86 mV
      - ss_cold
      - extracted core
    * - offset_before_trim (stretch)
      - printed only
-     - 24.7 mV
-     - ss_cold
+     - 27.2 mV
+     - tt
      - extracted core
    * - offset_sigma_stretch (stretch)
      - at most 2.0 mV sigma
-     - 2.45 mV, unmet
+     - 2.65 mV, unmet
      - ss_cold
      - extracted core
    * - bitline_signal
      - at least 60 mV after a 10 us hold
-     - 78.5 mV (stored 0)
+     - 76.2 mV (stored 0)
      - ff_hot
      - extracted core
    * - sense_time
      - at most 6 ns
-     - 4.82 ns
+     - 4.45 ns
      - ss_cold
      - extracted core
    * - row_cycle
@@ -233,22 +233,22 @@ The table lists every row of the specification with its limit.
    * - restore_level
      - at least 90 % of the rail, the cell read once its wordline is off and
        the next access has equalized the bitlines, at both VPP ends
-     - 97.6 %
+     - 97.8 %
      - ss_cold, 105 C, 1.08 V, VPP 3.0 V
      - extracted core
    * - access_energy
      - at most 1.5 pJ
-     - 1.392 pJ (read of a 0)
+     - 1.397 pJ (read of a 0)
      - tt
      - extracted core
    * - trim_stability
      - at least 60 degrees
-     - 81.2 degrees
+     - 80.3 degrees
      - ss_cold
      - schematic (the loop is broken in the sense amplifier's netlist)
    * - trim_startup
      - at most 1 mV
-     - 0.66 mV
+     - 0.73 mV
      - ss_cold
      - extracted core
    * - retention_1ms (stretch)
@@ -258,8 +258,8 @@ The table lists every row of the specification with its limit.
      - schematic
    * - model_agreement
      - within 15 %
-     - +7.1 % (-2.4 to +7.1 % over the corners)
-     - ff_hot
+     - +7.9 % (-5.2 to +7.9 % over the corners)
+     - fs_hot
      - model against extracted core
    * - logic_bench
      - 0 failures
@@ -301,7 +301,7 @@ rows do not reach.
      - Limit
      - Figure
      - Corner
-     - Netlist (CI, b5d28ff)
+     - Netlist (CI, 37874cd)
    * - lv_stress
      - at most 1.5 V on any lv device
      - 1.476 V
@@ -309,7 +309,7 @@ rows do not reach.
      - extracted core
    * - directed_read
      - reads 1
-     - 1 (trip mismatch 28.4 mV against the 1)
+     - 1 (trip mismatch 21.0 mV against the 1)
      - tt
      - extracted core
    * - set_csl_gap
@@ -329,33 +329,33 @@ rows do not reach.
      - schematic
    * - bitline_signal_cold
      - at least 60 mV after a read of the opposite data
-     - 97.4 mV
+     - 96.6 mV
      - ss_cold
      - extracted core
    * - restore_level_hot_rail
      - at least 90 %, as restore_level
-     - 97.7 %
+     - 97.9 %
      - ss devices, 105 C, 1.08 V, VPP 3.6 V
      - extracted core
    * - offset_nominal
      - within 1 mV, one run without mismatch
-     - 1.76 mV, unmet (0.88 mV or less at the other corners)
+     - 1.90 mV, unmet (0.88 mV or less at the other corners)
      - ss_cold
      - extracted core
    * - access_energy_margin
      - at most 1.40 pJ
-     - 1.392 pJ (read of a 0)
+     - 1.397 pJ (read of a 0)
      - tt
      - extracted core
    * - sense_time_min_signal
      - at most 6 ns, a read that leaves about 60 mV at sense enable
-     - 5.18 ns
+     - 4.89 ns
      - ss_cold
      - extracted core
    * - model_resolve
      - within 15 %
-     - +8.4 % (-2.7 to +8.4 % over the corners)
-     - ff_hot
+     - +8.8 % (-4.0 to +8.8 % over the corners)
+     - fs_hot
      - model against extracted core
 
 5 Offset
@@ -369,29 +369,31 @@ difference of the two trip points stored at the end of trim, which is the
 offset of the same pair without trim. An offset is positive when a stored 1
 needs more signal than a stored 0, that is, when the true inverter trips
 above the complement one. The table gives what the CI run on commit
-b5d28ff reports at each corner, all on the extracted core.
+37874cd reports at each corner, all on the extracted core.
 
 =========  ==============  ===============  ================  ==================
 Corner     After trim      Mean after trim  Sigma after trim  Before trim
 =========  ==============  ===============  ================  ==================
-tt         5.96 mV         0.73 mV          1.74 mV           24.2 mV
-ss_cold    9.76 mV         2.41 mV          2.45 mV           24.7 mV
-ff_hot     6.69 mV         0.75 mV          1.98 mV           23.6 mV
-sf_cold    5.82 mV         0.84 mV          1.66 mV           24.1 mV
-fs_hot     6.54 mV         0.90 mV          1.88 mV           24.0 mV
+tt         5.33 mV         0.86 mV          1.49 mV           27.2 mV
+ss_cold    9.86 mV         1.90 mV          2.65 mV           26.7 mV
+ff_hot     6.11 mV         0.89 mV          1.74 mV           26.0 mV
+sf_cold    5.58 mV         0.80 mV          1.59 mV           27.1 mV
+fs_hot     5.86 mV         0.99 mV          1.62 mV           26.4 mV
 =========  ==============  ===============  ================  ==================
 
-The offset comes closest to its limit at ss_cold, with a mean of 2.41 mV.
+The offset comes closest to its limit at ss_cold, with a mean of 1.90 mV.
 There the pair resolves after the restore latch is enabled, so the
 untrimmed latch shares the decision and also sees the split that the
 equalizer leaves from the previous read (Design failures, Nominal offset of
-the redrawn core).
+the redrawn core). The set devices are 2.0 um, so that the pair's decision
+reaches the bitlines before the latch is enabled (Design failures, Latch
+share at ss_cold).
 
 .. figure:: plots/offset.png
    :width: 90%
 
    Figure 3. Offset before and after trim at every corner, mean less and
-   plus 3 sigma of 30 samples, from the CI run on commit b5d28ff (extracted
+   plus 3 sigma of 30 samples, from the CI run on commit 37874cd (extracted
    core), drawn by ``make plots``.
 
 6 Access energy
@@ -399,18 +401,18 @@ the redrawn core).
 
 The energy testbench integrates VDD, VPP and VBLP over each of four accesses
 at tt, on the column with the extracted core. The table gives each access by
-supply, from the CI run on commit b5d28ff.
+supply, from the CI run on commit 37874cd.
 
 ================  ==========  ========  ========  ==========
 Access            Total (pJ)  VDD (pJ)  VPP (pJ)  VBLP (pJ)
 ================  ==========  ========  ========  ==========
-read 1            1.329       0.897     0.429     0.003
-read 0            1.392       0.957     0.432     0.003
-write 1 over 0    1.279       0.844     0.426     0.010
-write 0 over 1    1.199       0.769     0.432     -0.002
+read 1            1.333       0.902     0.429     0.003
+read 0            1.397       0.961     0.432     0.005
+write 1 over 0    1.285       0.848     0.426     0.012
+write 0 over 1    1.212       0.781     0.432     -0.000
 ================  ==========  ========  ========  ==========
 
-The error budget (``make budget``, run on commit b5d28ff) books the energy
+The error budget (``make budget``, run on commit 37874cd) books the energy
 item by item at tt on the schematic. It leaves out the drawn core's wiring,
 which adds about 0.06 pJ to a read of a 0 on the energy testbench.
 
@@ -418,7 +420,7 @@ which adds about 0.06 pJ to a read of a 0 on the energy testbench.
 Item                                         Read (pJ)  Write (pJ)
 ===========================================  =========  ==========
 pair bias (read TRIM to SENSE, write trim)   0.239      0.027
-pair switching                               0.031      0.031
+pair switching                               0.033      0.033
 bitline restore                              0.211      0.211
 control lines and kit buffers                0.313      0.316
 column select and I/O recharge               0.086      0.086
@@ -449,18 +451,18 @@ Figure                     Value              Origin
 column pitch               18.4 um            two bitcells, GDS of ``make layout``
 bitcell                    9.2 by 7.45 um     GDS of ``make layout``
 bitcell area               74.06 um2          signoff, bitcell.area_um2, CI run
-                                              on b5d28ff
+                                              on 37874cd
 sense core width           18.4 um            GDS of ``make layout``
-sense core height          66.11 um           GDS of ``make layout``
-sense core area            1216.4 um2         signoff, sense_core.area_um2, CI
-                                              run on b5d28ff
-routed sequencer area      30,730 um2 die     ``make flow``, CI run on b5d28ff
+sense core height          66.61 um           GDS of ``make layout``
+sense core area            1225.6 um2         signoff, sense_core.area_um2, CI
+                                              run on 37874cd
+routed sequencer area      30,730 um2 die     ``make flow``, CI run on 37874cd
 =========================  =================  =====================================
 
 .. figure:: plots/layout.png
    :height: 640px
 
-   Figure 4. The drawn sense core, built by ``make layout`` on commit b5d28ff
+   Figure 4. The drawn sense core, built by ``make layout`` on commit 37874cd
    and rendered by KLayout in the kit's layer colours.
 
 8 Range crossings
@@ -470,8 +472,7 @@ Each block's shortest testbench was run once, outside CI, at the crossings
 of the specification's ranges: ss and sf at -40 C and 1.08 V, ff and fs at
 105 C and 1.08 V, each at VPP 3.0 and 3.6 V, and ss devices with bcs
 passives and ff devices with wcs passives. The run (``make crossings`` on
-commit c12684d, whose circuits and layout are those of commit b5d28ff) met
-every row. The sense core was simulated
+the sources of commit 37874cd before they were committed) met every row. The sense core was simulated
 from its extracted layout and every other block from its schematic, except
 that the trim_loop deck includes the sense amplifier's schematic. The full
 record is the Range crossings document (section 2, Rows).
@@ -480,10 +481,10 @@ record is the Range crossings document (section 2, Rows).
 Row               Worst figure     Crossing
 ================  ===============  ==============================================
 wordline_delay    0.940 ns         fs, 105 C, 1.08 V, VPP 3.0 V
-trim_stability    80.1 degrees     ss devices with bcs passives, -40 C
-trim_startup      0.66 mV          ss, -40 C, 1.08 V, VPP 3.0 V
-sense_time        5.09 ns          ss devices with bcs passives, -40 C, 1.08 V
-bitline_signal    78.5 mV          ff, 105 C, 1.08 V, VPP 3.6 V
+trim_stability    79.3 degrees     ss devices with bcs passives, -40 C
+trim_startup      0.73 mV          ss, -40 C, 1.08 V, VPP 3.0 V
+sense_time        4.67 ns          ss devices with bcs passives, -40 C, 1.08 V
+bitline_signal    76.2 mV          ff, 105 C, 1.08 V, VPP 3.6 V
 row_cycle         20.0 ns          every crossing
 restore_level     97.8 %           fs, 105 C, 1.08 V, VPP 3.6 V
 lv_stress         1.20 V           ff devices with wcs passives, 105 C, 1.08 V
@@ -504,24 +505,24 @@ block runs at each corner (a cell run, a resolve run and a 10 us hold run)
 on the schematic sense path with the drawn core's extracted wire
 capacitance. The model testbench checks it against the column with the
 extracted core at every corner. The table gives the read with the larger
-sense-time error at each corner, from the CI run on commit b5d28ff.
+sense-time error at each corner, from the CI run on commit 37874cd.
 
 =========  =========================  ======  =========================  ======
 Corner     Sense time, model / ext.   Error   Resolve, model / ext.      Error
 =========  =========================  ======  =========================  ======
-tt         3.613 / 3.542 ns           +2.0 %  1.328 / 1.253 ns           +6.0 %
-ss_cold    4.608 / 4.720 ns           -2.4 %  2.688 / 2.763 ns           -2.7 %
-ff_hot     3.960 / 3.698 ns           +7.1 %  1.433 / 1.338 ns           +7.1 %
-sf_cold    3.795 / 3.772 ns           +0.6 %  1.632 / 1.594 ns           +2.4 %
-fs_hot     3.536 / 3.355 ns           +5.4 %  1.299 / 1.253 ns           +3.7 %
+tt         3.387 / 3.368 ns           +0.6 %  1.318 / 1.234 ns           +6.8 %
+ss_cold    4.213 / 4.445 ns           -5.2 %  2.573 / 2.681 ns           -4.0 %
+ff_hot     4.009 / 3.729 ns           +7.5 %  1.598 / 1.474 ns           +8.4 %
+sf_cold    3.579 / 3.484 ns           +2.7 %  1.700 / 1.625 ns           +4.6 %
+fs_hot     3.427 / 3.177 ns           +7.9 %  1.370 / 1.259 ns           +8.8 %
 =========  =========================  ======  =========================  ======
 
 The bit-error rate is recorded by ``make ber`` (model/ber_results.md). It
 runs the model over 10^6 random accesses (reads and writes of random data
 to random rows, back to back, a 10 us hold after every 100th access, seed
 1) with the parameters of the corner whose worst read has the least margin
-over the residual offset, here ss_cold (``make model-params`` on commit
-1aa8603, offset mean 2.37 mV and sigma 2.44 mV from 30 samples of the
+over the residual offset, here ss_cold (``make model-params`` on the
+sources of commit 37874cd, offset mean 1.90 mV and sigma 2.65 mV from 30 samples of the
 offset testbench on the extracted core). The specification sets no limit on it. The table gives
 the result.
 
@@ -531,9 +532,9 @@ Figure                                         Value
 reads, writes, holds                           499,569, 500,431, 9,999
 bit errors                                     0
 counted rate, one-sided 95 % upper bound       6e-6 per read
-least read split, least margin over offset     99.4 mV, 88.7 mV
-margin estimate, worst read                    40.8 sigma, Gaussian tail
-                                               about 1e-364
+least read split, least margin over offset     98.3 mV, 88.2 mV
+margin estimate, worst read                    37.8 sigma, Gaussian tail
+                                               about 1e-312
 =============================================  ===============================
 
 The counted bound is set by the length of the pattern. The margin estimate
@@ -565,19 +566,19 @@ largest voltages.
    * - any lv device of the column
      - 1.476 V
      - sf_cold, 105 C, 1.32 V, VPP 3.6 V
-     - cycle, extracted core, CI run on b5d28ff
+     - cycle, extracted core, CI run on 37874cd
    * - any lv device of the column
      - 1.20 V
      - ff devices with wcs passives, 105 C, 1.08 V
-     - cycle, crossings run on c12684d
+     - cycle, crossings run on the sources of 37874cd
    * - hv load of the level shifter, gate to drain
      - 3.74 V
      - fs_hot, 1.32 V, VPP 3.6 V
-     - wordline, schematic, CI run on b5d28ff
+     - wordline, schematic, CI run on 37874cd
    * - hv nodes of the column, highest to lowest
      - 3.79 V
      - ff, 105 C, 1.08 V, VPP 3.6 V
-     - cycle, crossings run on c12684d
+     - cycle, crossings run on the sources of 37874cd
 
 The 3.74 V across the level shifter's cross-coupled load is 13 % over the
 hv rating. The select node whose pull-down has just released is kicked up
@@ -586,4 +587,4 @@ because it would slow the wordline. The 3.79 V of the cycle testbench is
 the spread between the highest and the lowest hv node, a bound taken as if
 both met on one device. The I/O lines are kicked above VDD when their
 precharge turns off, to 1.108 V at ss_cold on the sense testbench (CI run
-on commit b5d28ff, extracted core).
+on commit 37874cd, extracted core).

@@ -109,7 +109,7 @@ is, when the true inverter trips above the complement one.
 
 The tables give each row with the worst figure over its corners and
 conditions, from the whole `signoff run signoff/ruttrimsense.toml` that CI
-made on commit b5d28ff (report in build/signoff/ruttrimsense/report.json).
+made on commit 37874cd (report in build/signoff/ruttrimsense/report.json).
 The netlist column says whether the sense core was simulated from its
 extracted layout, the bench uses schematic blocks alone, or the figure is
 the model's. Every binding row of the specification is met. The project's
@@ -122,19 +122,19 @@ Specification rows:
 |---|---|---|---|---|---|
 | checkerboard_typical | 16 bits, both patterns | 16 and 16 | tt | checkerboard | extracted core |
 | checkerboard | 16 bits, both patterns, every corner | 16 in all 10 runs | every corner | checkerboard | extracted core |
-| offset_after_trim | within 12 mV, \|mean\| + 3 sigma of 30 samples | 9.76 mV (6.69 mV or less at the other corners) | ss_cold | offset | extracted core |
-| offset_before_trim (stretch) | printed only | 24.7 mV | ss_cold | offset | extracted core |
-| offset_sigma_stretch (stretch) | at most 2.0 mV sigma | 2.45 mV, unmet (1.98 mV or less at the other corners) | ss_cold | offset | extracted core |
-| bitline_signal | at least 60 mV | 78.5 mV (stored 0) | ff_hot | hold | extracted core |
-| sense_time | at most 6 ns | 4.82 ns | ss_cold | sense | extracted core |
+| offset_after_trim | within 12 mV, \|mean\| + 3 sigma of 30 samples | 9.86 mV (6.11 mV or less at the other corners) | ss_cold | offset | extracted core |
+| offset_before_trim (stretch) | printed only | 27.2 mV | tt | offset | extracted core |
+| offset_sigma_stretch (stretch) | at most 2.0 mV sigma | 2.65 mV, unmet (1.74 mV or less at the other corners) | ss_cold | offset | extracted core |
+| bitline_signal | at least 60 mV | 76.2 mV (stored 0) | ff_hot | hold | extracted core |
+| sense_time | at most 6 ns | 4.45 ns | ss_cold | sense | extracted core |
 | row_cycle | at most 25 ns | 20.0 ns | all 40 conditions | cycle | extracted core |
-| restore_level | at least 90 % | 97.6 % | ss_cold, 105 C, 1.08 V, VPP 3.0 V | cycle | extracted core |
-| access_energy | at most 1.5 pJ | 1.392 pJ (read of a 0) | tt | energy | extracted core |
-| trim_stability | at least 60 degrees | 81.2 degrees | ss_cold | trim_loop | schematic (the deck breaks the loop in the sense amplifier's own netlist) |
-| trim_startup | at most 1 mV | 0.66 mV | ss_cold | trim_settle | extracted core |
+| restore_level | at least 90 % | 97.8 % | ss_cold, 105 C, 1.08 V, VPP 3.0 V | cycle | extracted core |
+| access_energy | at most 1.5 pJ | 1.397 pJ (read of a 0) | tt | energy | extracted core |
+| trim_stability | at least 60 degrees | 80.3 degrees | ss_cold | trim_loop | schematic (the deck breaks the loop in the sense amplifier's own netlist) |
+| trim_startup | at most 1 mV | 0.73 mV | ss_cold | trim_settle | extracted core |
 | retention_1ms (stretch) | 2 bits | 2 bits | ff_hot | retention | schematic |
 | logic_reset | 0 outputs | 0 | | logic (Icarus) | RTL |
-| model_agreement | within 15 % | +7.1 % (all corners within -2.4 to +7.1 %) | ff_hot | model | model against extracted core |
+| model_agreement | within 15 % | +7.9 % (all corners within -5.2 to +7.9 %) | fs_hot | model | model against extracted core |
 | logic_bench | 0 failures | 0 | | logic (Icarus) | RTL and model |
 | flow_setup | at least 0 ns, slow and fast, 5 % derate | 0.059 ns | slow | flow | routed sequencer |
 | flow_hold | at least 0 ns, slow and fast, 5 % derate | 0.124 ns | fast | flow | routed sequencer |
@@ -150,26 +150,28 @@ The project adds these rows of its own:
 | Row | Limit | Worst figure | At | Bench | Netlist |
 |---|---|---|---|---|---|
 | lv_stress | at most 1.5 V on any lv device | 1.476 V | sf_cold, 105 C, 1.32 V | cycle | extracted core |
-| directed_read | reads 1 | 1 (trip mismatch 28.4 mV against the 1) | tt | directed_read | extracted core |
+| directed_read | reads 1 | 1 (trip mismatch 21.0 mV against the 1) | tt | directed_read | extracted core |
 | set_csl_gap | at least 0 ns | 0.124 ns | fs_hot | sequencer_cosim | schematic |
 | trim_sense_gap | at least 0 ns | 1.24 ns | ss_cold | sequencer_cosim | schematic |
 | wordline_delay | at most 1 ns | 0.940 ns | fs_hot, 1.08 V, VPP 3.0 V | wordline | schematic |
-| bitline_signal_cold | at least 60 mV | 97.4 mV | ss_cold | hold | extracted core |
-| restore_level_hot_rail | at least 90 % | 97.7 % | ss devices, 105 C, 1.08 V, VPP 3.6 V | cycle | extracted core |
-| offset_nominal | within 1 mV, one run without mismatch | 1.76 mV, unmet (0.88 mV or less at the other corners) | ss_cold | offset | extracted core |
-| access_energy_margin | at most 1.40 pJ | 1.392 pJ (read of a 0) | tt | energy | extracted core |
-| sense_time_min_signal | at most 6 ns | 5.18 ns | ss_cold | sense | extracted core |
-| model_resolve | within 15 % | +8.4 % (all corners within -2.7 to +8.4 %) | ff_hot | model | model against extracted core |
+| bitline_signal_cold | at least 60 mV | 96.6 mV | ss_cold | hold | extracted core |
+| restore_level_hot_rail | at least 90 % | 97.9 % | ss devices, 105 C, 1.08 V, VPP 3.6 V | cycle | extracted core |
+| offset_nominal | within 1 mV, one run without mismatch | 1.90 mV, unmet (0.88 mV or less at the other corners) | ss_cold | offset | extracted core |
+| access_energy_margin | at most 1.40 pJ | 1.397 pJ (read of a 0) | tt | energy | extracted core |
+| sense_time_min_signal | at most 6 ns | 4.89 ns | ss_cold | sense | extracted core |
+| model_resolve | within 15 % | +8.8 % (all corners within -4.0 to +8.8 %) | fs_hot | model | model against extracted core |
 
-The offset after trim comes closest to its limit at ss_cold (9.76 mV, a
-mean of 2.41 mV and a sigma of 2.45 mV). It is measured on a read that
+The offset after trim comes closest to its limit at ss_cold (9.86 mV, a
+mean of 1.90 mV and a sigma of 2.65 mV). It is measured on a read that
 follows a read of 0, with the core driven through the column's control
 buffers and loaded by its column select and 50 fF I/O lines. There the
 pair resolves after the restore latch is enabled (sense bench, resolve_ns
-2.76 and 2.85 ns at ss_cold, extracted), so the untrimmed latch shares the
-decision and also sees what split the equalizer leaves from the previous
-read. Design failures, Nominal offset of the redrawn core and Offset
-spread at ss_cold, give the attempts and their figures.
+2.68 ns for both data at ss_cold, extracted), so the untrimmed latch shares
+the decision and also sees what split the equalizer leaves from the
+previous read. The set devices are 2.0 um, so that the pair's decision
+reaches the bitlines before the latch is enabled. Design failures, Nominal
+offset of the redrawn core, Offset spread at ss_cold and Latch share at
+ss_cold, give the attempts and their figures.
 
 The largest hv device voltage is 3.74 V, across the gate and drain of a
 cross-coupled load of the level shifter (wordline bench, fs_hot, 1.32 V,
@@ -187,14 +189,14 @@ precharge gates have kicked the floating lines above VDD.
 
 The energy bench integrates VDD, VPP and VBLP over each of four accesses at
 tt on the column with the extracted sense core. The table gives each access
-by supply, from the CI run on commit b5d28ff.
+by supply, from the CI run on commit 37874cd.
 
 | Access | Total (pJ) | VDD (pJ) | VPP (pJ) | VBLP (pJ) |
 |---|---|---|---|---|
-| read 1 | 1.329 | 0.897 | 0.429 | 0.003 |
-| read 0 | 1.392 | 0.957 | 0.432 | 0.003 |
-| write 1 over 0 | 1.279 | 0.844 | 0.426 | 0.010 |
-| write 0 over 1 | 1.199 | 0.769 | 0.432 | -0.002 |
+| read 1 | 1.333 | 0.902 | 0.429 | 0.003 |
+| read 0 | 1.397 | 0.961 | 0.432 | 0.005 |
+| write 1 over 0 | 1.285 | 0.848 | 0.426 | 0.012 |
+| write 0 over 1 | 1.212 | 0.781 | 0.432 | -0.000 |
 
 The error budget (`make budget`) books the same items at tt on the
 schematic, so it leaves out the drawn core's wiring, which adds about
@@ -206,7 +208,7 @@ recharge, the wordline and level shifter from VPP, and VBLP.
 | Item | Read (pJ) | Write (pJ) |
 |---|---|---|
 | pair bias (read: TRIM to SENSE; write: closing trim) | 0.239 | 0.027 |
-| pair switching | 0.031 | 0.031 |
+| pair switching | 0.033 | 0.033 |
 | bitline restore | 0.211 | 0.211 |
 | control lines and kit buffers | 0.313 | 0.316 |
 | column select and I/O recharge | 0.086 | 0.086 |
@@ -222,7 +224,7 @@ core), lighter level-shifter loads and cascodes (E4), and writes that hold
 the pair instead of sensing (E1, in the form the review findings G1 and G2
 left). The wider trim switches that the drawn core needs at ss_cold (Design
 failures, Trim settling on the drawn core) took most of what was then left
-under the limit. The worst access is now 1.392 pJ, 8 fJ inside the
+under the limit. The worst access is now 1.397 pJ, 3 fJ inside the
 project's 1.40 pJ row (access_energy_margin).
 
 ## 6 Sense core layout
@@ -235,15 +237,15 @@ lie side by side, mirrored about the core's axis, with their top plates on
 the inverter inputs. Each inverter's devices, switches and set device lie in
 adjacent rows with local wires, and no pair net has a Metal4 or Metal5
 trunk. The table gives the sizes from `make layout` and the sign-off of the
-CI run on commit b5d28ff.
+CI run on commit 37874cd.
 
 | Figure | Value |
 |---|---|
 | Column pitch | 18.4 um, two drawn bitcells of 9.2 um |
 | Bitcell | 9.2 by 7.45 um, 74.06 um2 (signoff, bitcell.area_um2) |
 | Sense core width | 18.4 um, the column pitch |
-| Sense core height | 66.11 um |
-| Sense core area | 1216.4 um2 (signoff, sense_core.area_um2) |
+| Sense core height | 66.61 um |
+| Sense core area | 1225.6 um2 (signoff, sense_core.area_um2) |
 
 `signoff run signoff/sense_core.toml` checks it on its own: DRC with the
 kit's KLayout deck, LVS with Magic and netgen, capacitance extraction, and a
@@ -286,15 +288,15 @@ bench itself on the column with the extracted core, and prints the model's
 error on sense time (model_agreement) and on the pair's resolve time
 (model_resolve) for the stored 1 and the stored 0. The table gives the
 read with the larger sense-time error at each corner, from the CI run on
-commit b5d28ff.
+commit 37874cd.
 
 | Corner | Sense time, model / extracted | Error | Resolve, model / extracted | Error |
 |---|---|---|---|---|
-| tt | 3.613 / 3.542 ns | +2.0 % | 1.328 / 1.253 ns | +6.0 % |
-| ss_cold | 4.608 / 4.720 ns | -2.4 % | 2.688 / 2.763 ns | -2.7 % |
-| ff_hot | 3.960 / 3.698 ns | +7.1 % | 1.433 / 1.338 ns | +7.1 % |
-| sf_cold | 3.795 / 3.772 ns | +0.6 % | 1.632 / 1.594 ns | +2.4 % |
-| fs_hot | 3.536 / 3.355 ns | +5.4 % | 1.299 / 1.253 ns | +3.7 % |
+| tt | 3.387 / 3.368 ns | +0.6 % | 1.318 / 1.234 ns | +6.8 % |
+| ss_cold | 4.213 / 4.445 ns | -5.2 % | 2.573 / 2.681 ns | -4.0 % |
+| ff_hot | 4.009 / 3.729 ns | +7.5 % | 1.598 / 1.474 ns | +8.4 % |
+| sf_cold | 3.579 / 3.484 ns | +2.7 % | 1.700 / 1.625 ns | +4.6 % |
+| fs_hot | 3.427 / 3.177 ns | +7.9 % | 1.370 / 1.259 ns | +8.8 % |
 
 The residual offset's mean and sigma are not measured by the model bench,
 which runs nominal devices. `make model-params` runs the model bench and
@@ -304,7 +306,7 @@ its generator. The sequencer testbench reads the tt file.
 
 The model's planted fault (tests/faults/half_pair_in_schematic.patch)
 halves the pair's inverter widths in the schematic and leaves the drawn
-core as it is. The model then resolves 52 to 82 % slower than the extracted
+core as it is. The model then resolves 52 to 81 % slower than the extracted
 column at every corner, so model_resolve fails, while the column's own sense
 time does not move, because the column simulates the drawn core. At
 ff_hot and fs_hot the slow pair leaves the resolve run's weak read short of
@@ -324,14 +326,14 @@ and writes model/ber_results.md. The last run used the ss_cold parameters.
 | Reads, writes, holds | 499,569, 500,431, 9,999 |
 | Bit errors | 0 |
 | Counted rate, one-sided 95 % upper bound | 6e-6 per read |
-| Least read split, least margin over the drawn offset | 99.4 mV, 88.7 mV |
-| Margin estimate, worst read (held 10 us, read after the opposite data) | 40.8 sigma, a Gaussian tail of about 1e-364 |
+| Least read split, least margin over the drawn offset | 98.3 mV, 88.2 mV |
+| Margin estimate, worst read (held 10 us, read after the opposite data) | 37.8 sigma, a Gaussian tail of about 1e-312 |
 
 The counted bound is set by the pattern's length. The margin estimate
 assumes that the residual offset stays Gaussian that far out, which no
-sample can show. The model's worst split at ss_cold (99.4 mV) is 2.0 mV
+sample can show. The model's worst split at ss_cold (98.3 mV) is 1.7 mV
 above the hold bench's least signal there on the extracted column
-(97.4 mV). The cause of the difference was not looked into.
+(96.6 mV). The cause of the difference was not looked into.
 
 ## 8 Sequencer
 
@@ -351,7 +353,7 @@ design, with CORNERS slow and fast, a 5 % derate on every delay, a 2.5 ns
 clock whose half-period paths are timed as they are, and OR_SEED 7. It
 takes about 140 s on 2 cores. Its settings follow the kit's notes in
 `signoff help closing`. The routed sequencer has these figures, from the CI
-run on commit b5d28ff.
+run on commit 37874cd.
 
 | Figure | Value |
 |---|---|
@@ -376,16 +378,16 @@ the specification's ranges: ss and sf at -40 C and 1.08 V, ff and fs at
 passives and ff devices with wcs passives. `make crossings` runs
 crossings/crossings.toml and writes crossings/results.md with every figure,
 failures too. The last run (`make crossings CROSSINGS_JOBS=8`, 3.9 minutes
-on 8 cores, on commit c12684d, whose circuits are those of b5d28ff) met
-every row.
+on 8 cores, on the sources of commit 37874cd before they were committed)
+met every row.
 
 | Row | Worst figure | At |
 |---|---|---|
 | wordline_delay | 0.940 ns | fs, 105 C, 1.08 V, VPP 3.0 V |
-| trim_stability | 80.1 degrees | ss devices with bcs passives, -40 C |
-| trim_startup | 0.66 mV | ss, -40 C, 1.08 V, VPP 3.0 V (extracted core) |
-| sense_time | 5.09 ns | ss devices with bcs passives, -40 C, 1.08 V |
-| bitline_signal | 78.5 mV | ff, 105 C, 1.08 V, VPP 3.6 V |
+| trim_stability | 79.3 degrees | ss devices with bcs passives, -40 C |
+| trim_startup | 0.73 mV | ss, -40 C, 1.08 V, VPP 3.0 V (extracted core) |
+| sense_time | 4.67 ns | ss devices with bcs passives, -40 C, 1.08 V |
+| bitline_signal | 76.2 mV | ff, 105 C, 1.08 V, VPP 3.6 V |
 | row_cycle | 20.0 ns | every crossing |
 | restore_level | 97.8 % | fs, 105 C, 1.08 V, VPP 3.6 V |
 | lv_stress | 1.20 V | ff devices with wcs passives, 105 C, 1.08 V |
@@ -401,12 +403,12 @@ The error budget (`make budget`, ruttrimsense/budget.py) takes each item at
 the corner worst for it from short ngspice runs of the kit's devices. It now
 takes the inverter gain A and the coupling ratio k at every corner, checks
 the 6 mV offset budget at the corner with the lowest gain (ff_hot), and adds
-the independent 3-sigma offset terms in quadrature. Run on commit b5d28ff,
-its offset at ff_hot is 9.39 mV for the scaled pair with 2.6 um trim
+the independent 3-sigma offset terms in quadrature. Run on commit 37874cd,
+its offset at ff_hot is 9.25 mV for the scaled pair with 2.6 um trim
 switches, over its own 6 mV (the 12 mV limit is the specification's),
 because the wider switches inject more charge. The offset bench gives
-6.69 mV there in the CI run on the same commit. Its trim time constant at
-ss_cold is 0.76 ns. Its figures are for the schematic. They carry neither
+6.11 mV there in the CI run on the same commit. Its trim time constant at
+ss_cold is 0.81 ns. Its figures are for the schematic. They carry neither
 the drawn core's wiring nor the equalizer's leftover split that the
 untrimmed latch sees, which together set the offset at ss_cold (Design
 failures, Trim settling on the drawn core).
@@ -445,17 +447,16 @@ result with its generator.
 | `make ber` | model/ber_results.md, the bit-error rate |
 | `make plots` | doc/plots/*.png, the datasheet's plots, from a whole sign-off run |
 
-A run of .ci/run on commit b5d28ff in a fresh clone with an empty HOME took
-1103 s (18.4 minutes) on 8 cores, against the 30-minute aim. It ended
+A run of .ci/run on commit 37874cd in a fresh clone with an empty HOME took
+855 s (14.3 minutes) on 8 cores, against the 30-minute aim. It ended
 SIGNOFF PASS for the sense core and the bitcell, and SIGNOFF OPEN for the
 column, whose one failing row is the listed nominal offset at ss_cold. The
-build, tests, layout and the two drawn blocks' own sign-offs took 32 s. The
-column's sign-off used about 128 CPU minutes, most of it in the ten
-checkerboard runs (46 CPU minutes), the 155 offset runs (36 CPU minutes)
-and the 40 cycle runs (26 CPU minutes). The model bench took 169 CPU
-seconds over its five corners and the flow 138 s. The planted faults took
-87 s of wall time, and the model's fault ran its row at five corners in
-143 CPU seconds.
+build, tests, layout and the two drawn blocks' own sign-offs took 19 s. The
+run used about 99 CPU minutes, most of it in the ten checkerboard runs (34
+CPU minutes), the 155 offset runs (29 CPU minutes) and the 40 cycle runs
+(20 CPU minutes). The model bench took 131 CPU seconds over its five
+corners and the flow 104 s. The planted faults took 76 s of wall time, and
+the model's fault ran its row at five corners in 124 CPU seconds.
 
 Five planted faults are caught in that run, each by the row that it names.
 
@@ -463,7 +464,7 @@ Five planted faults are caught in that run, each by the row that it names.
 |---|---|---|
 | narrow_trim_switch | trim switches drawn and entered at a stale 0.8 um (redraws the core) | trim_startup |
 | half_width_cascodes | the level shifter's cascodes at half width | wordline_delay |
-| half_pair_in_schematic | the pair's inverters halved in the schematic, the drawn core left as it is | model_resolve (+52 to +82 %) |
+| half_pair_in_schematic | the pair's inverters halved in the schematic, the drawn core left as it is | model_resolve (+52 to +81 %) |
 | set_into_csl | SET held one half tick into CSL by the sequencer | logic_bench (48 failures) |
 | swapped_coupling_plates | one coupling capacitor with its plates swapped (signoff/sense_core.toml) | LVS |
 
