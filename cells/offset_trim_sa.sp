@@ -51,8 +51,10 @@ xsp   out   sense_b  far   vdd  sg13_lv_pmos  w=1.0u  l=0.13u
 * set device, gate-driven
 * It puts the pair's decision on the bitlines before the untrimmed latch is
 * enabled. At ss_cold the pair has barely regenerated then, and at 1.0 um the
-* latch shared the decision; 2.0 um cut the offset spread there from 2.45 to
-* 2.0 mV for 0.14 mV of nominal offset, the load on the output.
+* latch shared the decision. With the same mismatch draws at ss_cold, 2.0 um
+* took the offset after trim from 10.3 to 8.9 mV over 90 samples, and its gate
+* load on the output added 0.14 mV of nominal offset. 3.0 um gained 0.3 mV
+* more on 30 samples for another 0.15 mV of nominal offset.
 xset  bl    out      foot  vss  sg13_lv_nmos  w=2.0u  l=0.3u
 
 .ends sense_half
