@@ -412,7 +412,7 @@ write 1 over 0    1.285       0.848     0.426     0.012
 write 0 over 1    1.212       0.781     0.432     -0.000
 ================  ==========  ========  ========  ==========
 
-The error budget (``make budget``, run on commit 37874cd) books the energy
+The error budget (``make budget``, run on the sources of commit 37874cd) books the energy
 item by item at tt on the schematic. It leaves out the drawn core's wiring,
 which adds about 0.06 pJ to a read of a 0 on the energy testbench.
 

@@ -403,7 +403,7 @@ The error budget (`make budget`, ruttrimsense/budget.py) takes each item at
 the corner worst for it from short ngspice runs of the kit's devices. It now
 takes the inverter gain A and the coupling ratio k at every corner, checks
 the 6 mV offset budget at the corner with the lowest gain (ff_hot), and adds
-the independent 3-sigma offset terms in quadrature. Run on commit 37874cd,
+the independent 3-sigma offset terms in quadrature. Run on the sources of commit 37874cd,
 its offset at ff_hot is 9.25 mV for the scaled pair with 2.6 um trim
 switches, over its own 6 mV (the 12 mV limit is the specification's),
 because the wider switches inject more charge. The offset bench gives
